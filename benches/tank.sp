@@ -1,0 +1,71 @@
+tank  tank roots and start-up kick from small-signal runs
+* ------------------------------------------------------------------------------
+* tank.sp   tank roots and start-up kick from small-signal runs
+* ------------------------------------------------------------------------------
+.include spice/transformer.spice
+.include spice/choke.spice
+.option num_threads=1
+.csparam supply = {vdd}
+
+* ==============================================================================
+* Core, tank and buffer with the bank driven directly
+* ==============================================================================
+Vdd      vdd      0  {vdd}
+Iref     vdd      iref  100u
+Ven      en       0  {vdd}
+Vb0      b0       0  0
+Vb1      b1       0  0
+Vb2      b2       0  0
+Vt       vtune    0  0.1
+XT       dp  dn  gn  gp  vdd  vdd  0  transformer
+Xcore    vdd 0 dp dn gp gn cs vtune iref en b0 b1 b2  vco_core
+Xbuffer  vdd 0 cs en col vfeed rfout  buffer
+Xchoke   col vfeed 0  choke
+Rload    rfout    0  50
+Iprobe   dp       dn  dc 0 ac 1
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* start-up kick: tank noise at f0, code 7, VTUNE 0.1 V
+* ------------------------------------------------------------------------------
+alter vb0 dc = $&supply
+alter vb1 dc = $&supply
+alter vb2 dc = $&supply
+noise v(dp, dn) iprobe lin 1 13.75g 13.75g
+let density = inoise_spectrum
+let sigma_ua = 1e6 * density * sqrt(1 / (2 * 10e-12))
+let density_pa = 1e12 * density
+echo "kick_noise_pa_rthz = $&density_pa"
+echo "kick_sigma_ua = $&sigma_ua"
+setplot const
+
+* ------------------------------------------------------------------------------
+* roots: impedance peaks across the drains with the pair biased
+* ------------------------------------------------------------------------------
+let k = 0
+while k lt 8
+  let bit0 = k - 2 * floor(k / 2)
+  let bit1 = floor(k / 2) - 2 * floor(k / 4)
+  let bit2 = floor(k / 4)
+  let v0 = bit0 * supply
+  let v1 = bit1 * supply
+  let v2 = bit2 * supply
+  alter vb0 dc = $&v0
+  alter vb1 dc = $&v1
+  alter vb2 dc = $&v2
+  ac lin 600 8g 40g
+  let z = mag(v(dp) - v(dn))
+  let lower = -1
+  let upper = -1
+  meas ac lower max_at z from=10g to=18g > /dev/null
+  meas ac upper max_at z from=18g to=40g > /dev/null
+  let lower_ghz = 2e-9 * lower
+  let upper_ghz = 2e-9 * upper
+  echo "code $&k root_lower_2f0_ghz $&lower_ghz root_upper_2f0_ghz $&upper_ghz"
+  setplot const
+  let k = k + 1
+end
+.endc
+.end
