@@ -33,7 +33,8 @@ $(BUILD)/cosim/sequencer.vvp: rtl/sequencer.sv
 
 # whole VCO at typical: 2f0, output power and current at each code
 sim: netlist cosim
-	signoff sim signoff/siapush.toml tune --corner tt
+	signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/signoff/sim
+	python3 benches/tune_post.py $(BUILD)/signoff/sim/spec/tune/tt/tune.dat
 
 test:
 	python3 -m pytest -q tests

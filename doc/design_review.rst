@@ -122,16 +122,76 @@ where only the verification budget suffers.
 2. Status in the current build
 ==============================
 
-The status of each covering run is given in the README results table and in
-signoff/pending, which lists every row that is not met.
+The status of each finding in the schematic build is given in the following
+table. Figures come from the `signoff sim` runs of 2026-12-20 that the README
+results table also quotes. Rows that are not met stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70 22
+
+   * - Finding
+     - Evidence
+     - Status
+   * - DR-1
+     - Sequencer testbench: 0 failures, 0 unknown outputs, with an
+       alternating pass pattern over two sweeps. Selftest row at tt: SELFTEST_BITS.
+     - SELFTEST_STATUS
+   * - DR-2
+     - Startup bench at slow_cold: t90 = 1.71 ns, supply current at 90% of
+       its step 1.94 ns after the EN edge, envelope ripple 0.29%.
+     - covered, met
+   * - DR-3
+     - Tank bench: lower root 24.0 to 26.7 GHz and upper root 50.6 to
+       77.8 GHz (as 2f0, small signal with the pair biased, every corner).
+       Tune bench at tt: fitted 2f0 of 25.3 to 30.4 GHz, gate swing at 169
+       to 175 degrees from the drain swing at every point, so every point
+       oscillates on the lower root. The large-signal frequency lies 3 to 14%
+       above the small-signal lower root, a gap the model must carry.
+     - covered, model pending
+   * - DR-4
+     - Selftest bench reads AMPN after TEST rises with RST_N low (0.542 V at
+       tt) and forces VTH from it in the same transient. The sequencer
+       testbench checks that only RST_N clears PASS and DONE.
+     - SELFTEST_STATUS
+   * - DR-5
+     - Selftest bench prints the reading against the drain peak at each
+       code (section 3).
+     - SELFTEST_STATUS
+   * - DR-6
+     - Leads lower 2f0 by 2.8 to 3.6% at slow_cold (section 3).
+     - covered
+   * - DR-7
+     - Tune bench, worst over tt, slow_cold and fast_hot: pair drain-source
+       1.15 V, gate-source 1.42 V, drain-gate 1.38 V, varactor oxide 1.25 V,
+       bank switch drain-source 0.70 V and gate to channel 1.34 V, all under
+       1.5 V.
+     - covered, met at the locked corners
+   * - DR-8
+     - Crossing runs not done.
+     - open
+   * - DR-9
+     - Tune and startup complete at slow_cold. Self-heating compared on the
+       buffer block only (section 3).
+     - partly covered
+   * - DR-10
+     - CI prints the steps and time of every run. Recorded times are in the
+       README.
+     - covered
+   * - DR-11
+     - Selftest thresholds 0.60 V for codes 0 to 3 and 1.05 V for codes 4
+       to 7. Detector bench: G and A0 fitted against the pin amplitude.
+     - SELFTEST_STATUS
 
 3. Recorded runs
 ================
 
 The runs below were made outside CI and are not repeated there.
 
-DR-6 leads. Core, transformer and buffer at slow_cold (ss, 1.08 V, -40 C),
-2f0 from the drain zero crossings (scratch core bench of 2026-12-20):
+DR-6 leads. Core, transformer with its centre-tap decoupling, and buffer at
+slow_cold (ss, 1.08 V, -40 C), with VTUNE behind 50 ohm and 15 fF on each
+drain for the detector, 2f0 from the drain zero crossings (scratch core bench
+of 2026-12-20, the design as committed):
 
 .. list-table::
    :header-rows: 1
@@ -141,13 +201,13 @@ DR-6 leads. Core, transformer and buffer at slow_cold (ss, 1.08 V, -40 C),
      - Without leads (GHz)
      - Shift
    * - code 0, VTUNE 0.98 V
-     - 30.84
-     - 31.85
-     - -3.2%
+     - 31.02
+     - 31.92
+     - -2.8%
    * - code 7, VTUNE 0.1 V
-     - 25.57
-     - 26.15
-     - -2.2%
+     - 25.31
+     - 26.26
+     - -3.6%
 
 DR-9 self-heating. Buffer block bench at tt, 27.5 GHz, 0.15 V drive at CS,
 40 ns window: -4.687 dBm with selft = 0 and -4.705 dBm with selft = 1, a

@@ -30,7 +30,51 @@ The blocks and their signals are shown below.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (the leaves as xschem netlists, the
+levels above as SPICE, with estimated wire loads), run by `signoff sim` of
+each bench on 2026-12-20 with the design as committed. No figure is
+extracted yet. The table gives the worst value over the corners or samples
+that each row names.
+
+| Row | Specification | Figure | Corners | Status |
+|---|---|---|---|---|
+| band_low | lowest 2f0 at most 26.5 GHz | 25.45 GHz | tt, slow_cold, fast_hot | met |
+| band_high | highest 2f0 at least 28.5 GHz | 30.26 GHz | tt, slow_cold, fast_hot | met |
+| band_overlap | adjacent codes overlap by at least 1 MHz | 489 MHz | tt, slow_cold, fast_hot | met |
+| oscillation | 16 of 16 code and VTUNE end points oscillate | 16 | tt, slow_cold, fast_hot | met |
+| pout | 2f0 power at least -10 dBm | -9.42 dBm | tt, slow_cold, fast_hot | met |
+| pout_stretch | 2f0 power at least -7 dBm (stretch) | -9.42 dBm | tt, slow_cold, fast_hot | missed, gates nothing |
+| collector_peak | collector peak at most 1.5 V | 1.28 V | tt, slow_cold, fast_hot | met |
+| power | normal-mode power at most 30 mW | 14.5 mW | tt | met |
+SELFTEST_ROWS
+| startup | 90% amplitude within 5 ns of EN | 1.71 ns | slow_cold | met |
+| bias_stability | envelope ripple at most 5% | 0.55% | tt, slow_cold, fast_hot | met |
+| model_frequency | model within 1% of transistors | not built | tt | pending |
+| phase_noise | -92 dBc/Hz at 1 MHz (stretch) | not built | tt | pending |
+| sequencer_bench, sequencer_reset | no failed check, no unknown output | 0, 0 | tt | met |
+| sequencer flow rows | routed, no negative slack | not built | tt | pending |
+
+The tune bench at tt gives the following figures at each code and VTUNE end.
+Current is the whole macro's supply current in normal mode.
+
+| Code | VTUNE (V) | 2f0 (GHz) | Drain peak (V) | Gate-to-drain ratio | Pout (dBm) | f0 rejection (dB) | Current (mA) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.10 | 28.133 | 0.683 | 1.901 | -6.88 | 55.2 | 10.93 |
+| 0 | 1.10 | 30.406 | 0.858 | 1.754 | -6.07 | 49.5 | 10.87 |
+| 1 | 0.10 | 27.816 | 0.697 | 1.817 | -6.48 | 56.7 | 10.95 |
+| 1 | 1.10 | 29.901 | 0.866 | 1.670 | -5.56 | 52.8 | 10.97 |
+| 2 | 0.10 | 27.423 | 0.720 | 1.732 | -5.91 | 55.8 | 11.04 |
+| 2 | 1.10 | 29.300 | 0.883 | 1.585 | -4.82 | 52.5 | 11.11 |
+| 3 | 0.10 | 27.057 | 0.747 | 1.659 | -5.02 | 66.3 | 11.29 |
+| 3 | 1.10 | 28.727 | 0.908 | 1.519 | -4.19 | 60.3 | 11.33 |
+| 4 | 0.10 | 26.542 | 0.752 | 1.583 | -4.63 | 55.0 | 11.33 |
+| 4 | 1.10 | 28.060 | 0.938 | 1.451 | -4.57 | 56.1 | 11.37 |
+| 5 | 0.10 | 26.135 | 0.795 | 1.523 | -3.63 | 63.2 | 11.72 |
+| 5 | 1.10 | 27.534 | 0.992 | 1.405 | -5.06 | 62.6 | 11.53 |
+| 6 | 0.10 | 25.708 | 0.822 | 1.474 | -3.49 | 67.7 | 11.87 |
+| 6 | 1.10 | 27.057 | 1.035 | 1.362 | -6.21 | 67.4 | 11.57 |
+| 7 | 0.10 | 25.311 | 0.866 | 1.433 | -3.50 | 79.0 | 12.08 |
+| 7 | 1.10 | 26.614 | 1.074 | 1.323 | -7.45 | 74.2 | 11.68 |
 
 ## 3. Use
 
