@@ -69,7 +69,6 @@ save xtop.dp xtop.dn rfout xtop.code0 xtop.code1 xtop.code2 vdd
 tran 0.5p 16n 0 0.5p
 let steps = length(time)
 echo "steps = $&steps"
-rusage elapsed
 wrdata reject.dat v(xtop.dp) v(xtop.dn) v(rfout) v(xtop.code0) v(xtop.code1)
 +      v(xtop.code2) v(vdd)
 .endc

@@ -2,15 +2,18 @@
 # ------------------------------------------------------------------------------
 # run_times.py   steps and time of every bench run
 # ------------------------------------------------------------------------------
-"""Prints the transient steps and elapsed time of each run under a sign-off folder."""
+"""Prints the transient steps and wall time of each run under a sign-off folder.
+
+The wall time runs from the deck that the sign-off tool writes into the run
+folder to the last write of the run's log.
+"""
 
 import argparse
 import pathlib
 import re
 import sys
 
-STEPS   = re.compile(r"^steps = (\d+)", re.M)
-ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+STEPS = re.compile(r"^steps = (\d+)", re.M)
 
 
 def main(argv=None):
@@ -25,13 +28,15 @@ def main(argv=None):
     for log in logs:
         text = log.read_text(errors="replace")
         steps = STEPS.findall(text)
-        elapsed = ELAPSED.findall(text)
+        deck = log.parent / "run.sp"
         bench, run = log.parent.parent.name, log.parent.name
-        if steps and elapsed:
-            count, seconds = int(steps[-1]), float(elapsed[-1])
-            print("%-12s %-24s %10d %10.1f %12.0f" % (bench, run, count, seconds, count / max(seconds, 1e-9)))
+        seconds = log.stat().st_mtime - deck.stat().st_mtime if deck.exists() else None
+        if steps and seconds:
+            count = int(steps[-1])
+            print("%-12s %-24s %10d %10.1f %12.0f" % (bench, run, count, seconds, count / seconds))
         else:
-            print("%-12s %-24s %10s %10s" % (bench, run, "-", "-"))
+            print("%-12s %-24s %10s %10s" % (bench, run, steps[-1] if steps else "-",
+                                              "%.1f" % seconds if seconds else "-"))
     return 0
 
 

@@ -97,7 +97,6 @@ resume
 
 let steps = length(time)
 echo "steps = $&steps"
-rusage elapsed
 
 * ------------------------------------------------------------------------------
 * per-code amplitude, reading and pass bit

@@ -57,7 +57,6 @@ save xtop.dp xtop.dn en i(vdd) vdd
 tran 1p 30n 0 1p
 let steps = length(time)
 echo "steps = $&steps"
-rusage elapsed
 wrdata startup.dat v(xtop.dp) v(xtop.dn) v(en) i(vdd) v(vdd)
 .endc
 .end

@@ -82,7 +82,6 @@ save xtop.dp xtop.dn xtop.gp xtop.gn xtop.cs rfout xtop.col vtune i(vdd)
 tran 0.5p 68n 0 0.5p
 let steps = length(time)
 echo "steps = $&steps"
-rusage elapsed
 wrdata tune.dat v(xtop.dp) v(xtop.dn) v(xtop.gp) v(xtop.gn) v(xtop.cs) v(rfout)
 +      v(xtop.col) v(vtune) i(vdd) v(xtop.xcore.vg1) v(xtop.xcore.vg2)
 +      v(xtop.code0) v(xtop.code1) v(xtop.code2) v(vdd) v(xtop.xcore.sa2)

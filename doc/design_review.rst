@@ -135,8 +135,8 @@ results table also quotes. Rows that are not met stand in signoff/pending.
      - Status
    * - DR-1
      - Sequencer testbench: 0 failures, 0 unknown outputs, with an
-       alternating pass pattern over two sweeps. Selftest row at tt: SELFTEST_BITS.
-     - SELFTEST_STATUS
+       alternating pass pattern over two sweeps. Selftest row at tt: 8 of 8 bits.
+     - covered, met
    * - DR-2
      - Startup bench at slow_cold: t90 = 1.71 ns, supply current at 90% of
        its step 1.94 ns after the EN edge, envelope ripple 0.29%.
@@ -153,11 +153,14 @@ results table also quotes. Rows that are not met stand in signoff/pending.
      - Selftest bench reads AMPN after TEST rises with RST_N low (0.542 V at
        tt) and forces VTH from it in the same transient. The sequencer
        testbench checks that only RST_N clears PASS and DONE.
-     - SELFTEST_STATUS
+     - covered, met
    * - DR-5
      - Selftest bench prints the reading against the drain peak at each
-       code (section 3).
-     - SELFTEST_STATUS
+       code. The whole-circuit reading lies 107 to 190 mV below the drain peak
+       at tt, far outside the 6 mV share, while the 50 ohm detector bench
+       errs by 17.6 mV at most. The bits still agree because the thresholds
+       keep 129 mV or more from every amplitude.
+     - covered, not met
    * - DR-6
      - Leads lower 2f0 by 2.8 to 3.6% at slow_cold (section 3).
      - covered
@@ -180,8 +183,10 @@ results table also quotes. Rows that are not met stand in signoff/pending.
      - covered
    * - DR-11
      - Selftest thresholds 0.60 V for codes 0 to 3 and 1.05 V for codes 4
-       to 7. Detector bench: G and A0 fitted against the pin amplitude.
-     - SELFTEST_STATUS
+       to 7, at least 129 mV from every amplitude. Detector bench: G and A0
+       fitted against the pin amplitude, which it prints beside the source
+       amplitude.
+     - covered, met
 
 3. Recorded runs
 ================

@@ -46,7 +46,10 @@ that each row names.
 | pout_stretch | 2f0 power at least -7 dBm (stretch) | -9.42 dBm | tt, slow_cold, fast_hot | missed, gates nothing |
 | collector_peak | collector peak at most 1.5 V | 1.28 V | tt, slow_cold, fast_hot | met |
 | power | normal-mode power at most 30 mW | 14.5 mW | tt | met |
-SELFTEST_ROWS
+| power_test_mode | test-mode power at most 30 mW | 13.6 mW | tt | met |
+| selftest | 8 pass bits agree with amplitude against threshold | 8 | tt | met |
+| rejection | f0 rejection at least 25 dBc, worst of 20 samples | 35.5 dBc | tt | met |
+| detector | reading error at most 30 mV, worst of 20 samples | 17.6 mV | tt | met |
 | startup | 90% amplitude within 5 ns of EN | 1.71 ns | slow_cold | met |
 | bias_stability | envelope ripple at most 5% | 0.55% | tt, slow_cold, fast_hot | met |
 | model_frequency | model within 1% of transistors | not built | tt | pending |
@@ -55,7 +58,8 @@ SELFTEST_ROWS
 | sequencer flow rows | routed, no negative slack | not built | tt | pending |
 
 The tune bench at tt gives the following figures at each code and VTUNE end.
-Current is the whole macro's supply current in normal mode.
+Current is the whole macro's supply current in normal mode. The first point
+is the start-up window, 5 to 8 ns after EN.
 
 | Code | VTUNE (V) | 2f0 (GHz) | Drain peak (V) | Gate-to-drain ratio | Pout (dBm) | f0 rejection (dB) | Current (mA) |
 |---|---|---|---|---|---|---|---|
@@ -75,6 +79,21 @@ Current is the whole macro's supply current in normal mode.
 | 6 | 1.10 | 27.057 | 1.035 | 1.362 | -6.21 | 67.4 | 11.57 |
 | 7 | 0.10 | 25.311 | 0.866 | 1.433 | -3.50 | 79.0 | 12.08 |
 | 7 | 1.10 | 26.614 | 1.074 | 1.323 | -7.45 | 74.2 | 11.68 |
+
+In the selftest run the tester read AMPN = 0.542 V, held codes 0 to 3 to an
+amplitude threshold of 0.60 V and codes 4 to 7 to 1.05 V, and every bit
+matched the drain peak measured directly. The detector reading in the whole
+circuit lies 107 to 190 mV below that drain peak (for example 0.697 V against
+0.887 V at code 7), although it is within 17.6 mV of the pin amplitude with a
+sine from 50 ohm. The thresholds keep at least 129 mV from every amplitude, so
+the bits hold. The gap comes from the common-mode 2f0 and the harmonics on the
+drains, which the detector bench does not carry, and it is the next item for
+the detector.
+
+The tank bench places the lower root of the coupled tanks at 24.0 to 26.7 GHz
+and the upper root at 50.6 to 77.8 GHz (as 2f0, small signal, every corner).
+Every tune point oscillates with the gate swing 169 to 175 degrees from the
+drain swing, which marks the lower root.
 
 ## 3. Use
 
@@ -115,7 +134,24 @@ The files are arranged as in the following table.
 
 ## 6. Run time
 
-CI_TIMES
+The whole circuit runs at about 180 transient steps a second on one core of
+this machine when eight runs share it. The benches were budgeted in steps, as
+the following table gives from the `signoff sim` runs of 2026-12-20 (all
+benches at once on 8 cores, wall time from each run's deck to its log).
+
+| Bench | Runs | Steps a run | Wall time a run |
+|---|---|---|---|
+| tune | 3 corners | 155,264 | 14 min |
+| selftest | tt | 550,939 | 53 min |
+| reject | 20 samples at tt | 36,809 | 8 min |
+| startup | 3 corners | 41,944 to 42,828 | 4.5 min |
+| detector | 20 samples at tt | not printed | 9.5 min |
+| tank | 3 corners | AC only | 3 s |
+| sequencer_bench | 1 | Icarus | seconds |
+
+The planted fault adds one startup run at each corner. The selftest sweep is
+the longest single run, so CI cannot finish in under about an hour on 8
+cores, against the 30 minutes that CI aims at. CI_WALL
 
 ## 7. Open items
 
