@@ -32,8 +32,8 @@ The blocks and their signals are shown below.
 
 Every figure below is from the schematic (the leaves as xschem netlists, the
 levels above as SPICE, with estimated wire loads), run by `signoff sim` of
-each bench on 2026-12-20 with the design as committed. No figure is
-extracted yet. The table gives the worst value over the corners or samples
+each bench on 2026-12-20 with the design as committed, and the clean-clone
+CI run of the same day gave the same figures. No figure is extracted yet. The table gives the worst value over the corners or samples
 that each row names.
 
 | Row | Specification | Figure | Corners | Status |
@@ -134,24 +134,26 @@ The files are arranged as in the following table.
 
 ## 6. Run time
 
-The whole circuit runs at about 180 transient steps a second on one core of
-this machine when eight runs share it. The benches were budgeted in steps, as
-the following table gives from the `signoff sim` runs of 2026-12-20 (all
-benches at once on 8 cores, wall time from each run's deck to its log).
+The whole circuit runs at about 190 transient steps a second on one core of
+this machine when eight runs share it, and each bench was budgeted in steps
+from that rate. The following table gives the steps and wall time of each run
+in the clean-clone run of `.ci/run` on 2026-12-20 (8 cores, wall time from
+each run's deck to its log, as `benches/run_times.py` prints it).
 
 | Bench | Runs | Steps a run | Wall time a run |
 |---|---|---|---|
-| tune | 3 corners | 155,264 | 14 min |
-| selftest | tt | 550,939 | 53 min |
-| reject | 20 samples at tt | 36,809 | 8 min |
-| startup | 3 corners | 41,944 to 42,828 | 4.5 min |
-| detector | 20 samples at tt | not printed | 9.5 min |
-| tank | 3 corners | AC only | 3 s |
+| tune | 3 corners | 155,264 | 13.5 min |
+| selftest | tt | 550,939 | 47.4 min |
+| reject | 20 samples at tt | 36,809 | 3.4 min |
+| startup | 3 corners | 41,944 to 42,828 | 3.8 min |
+| detector | 20 samples at tt | not printed | 3.6 min |
 | sequencer_bench | 1 | Icarus | seconds |
 
-The planted fault adds one startup run at each corner. The selftest sweep is
-the longest single run, so CI cannot finish in under about an hour on 8
-cores, against the 30 minutes that CI aims at. CI_WALL
+The spec check took 2,847 s and the planted fault 132 s, and the whole of
+`.ci/run` took about 50 minutes, against the 30 minutes that CI aims at. The
+selftest sweep of 1.08 us is the longest single run, so the aim cannot be met
+by spreading runs over more cores. Its verdict was SIGNOFF OPEN, with 15 of
+21 spec items met and the six open items all listed in `signoff/pending`.
 
 ## 7. Open items
 
