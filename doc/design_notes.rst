@@ -91,6 +91,20 @@ its 20 kohm bias resistors, about 7 ns for bit 2. Each switch node now has an
 NMOS pull-down driven with the switch gate, and the envelope settles by 4 ns
 (scratch whole-circuit run, slow_cold, code 7).
 
+1.9 Comparator hysteresis from its SR latch
+-------------------------------------------
+A NAND SR latch fed straight from the StrongARM outputs loaded them
+differently in its two states, which gave more than 7 mV of hysteresis in the
+comparator block bench at tt. Each latch output now drives an inverter, the
+inverters feed a NOR SR latch, and the output inverter has a matching dummy, so
+the load does not depend on the state.
+
+1.10 Comparator node shorted to another by name
+-----------------------------------------------
+The SR latch node first named Q was the same net as the StrongARM's own Q
+node, because SPICE names are case-insensitive. The latch nodes are now STATE
+and STATEB.
+
 2. Benches and tools
 ====================
 
@@ -136,3 +150,23 @@ script reported t90 = 0.06 ns, because 90% of a noise-level envelope is
 reached at once. A final envelope under 0.4 V (the oscillation level) now
 reports the whole record after the EN edge as the start-up time, a lower bound
 that fails the row, and a test covers it.
+
+2.7 Clock edges doubled by the bridge
+-------------------------------------
+With the adc_bridge defaults, a clock passing through the undefined band
+between its two thresholds gave the sequencer two rising edges (0 to x to 1)
+in the d_cosim deck. Both thresholds are now at half the supply, with no
+undefined band.
+
+2.8 Last spectral window at the end of the record
+-------------------------------------------------
+The first whole-circuit tune run (tt) gave no figures, because the last window
+ended exactly at the stop time and rounding put it a fraction outside the
+record. A window end within 1 ps of the record's end is now moved onto its
+last point.
+
+2.9 Overlap read as a unit slip
+-------------------------------
+Sign-off refused an overlap of 1,294 MHz against a 1 MHz limit as a figure
+that seemed not to be printed in MHz (tune bench, fast_hot). The tune bench
+now states that this figure is printed as it is.
