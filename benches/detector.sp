@@ -2,7 +2,7 @@ siapush detector testbench
 * ------------------------------------------------------------------------------
 * detector.sp   detector reading error at 14 GHz through 50 ohm
 * ------------------------------------------------------------------------------
-
+.include benches/detector_constants.spice
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -16,96 +16,152 @@ rtest tests test  1k
 * ------------------------------------------------------------------------------
 * 14 GHz drive, DC at VDD, 50 ohm per side
 * ------------------------------------------------------------------------------
-vp    sp    vdd   sin(0 0.2 14e9)
-vn    sn    vdd   sin(0 -0.2 14e9)
+vp    sp    vdd   sin(0 0.2095 14e9)
+vn    sn    vdd   sin(0 -0.2095 14e9)
 rp    sp    dp    50
 rn    sn    dn    50
 
 * ------------------------------------------------------------------------------
-* detector, comparator and pad loads
+* detector, comparator, wire and pad loads
 * ------------------------------------------------------------------------------
 xdet  vdd 0 dp dn test vpk vrep ampp ampn peak_detector
+cwpk  vpk   0     8f
+cwrep vrep  0     3f
 cpadp ampp  0     0.1p
 cpadn ampn  0     0.1p
 rpadp ampp  0     100meg
 rpadn ampn  0     100meg
 
-vclk  clks  0     pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+vclk  clks  0     pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 rclk  clks  clk   50
 vth   vths  0     0.7
 rth   vths  vth   1k
-cth   vth   0     0.5p
+cth   vth   0     4f
 xcmp  vddc 0 clk vpk vth out strongarm
 cout  out   0     5f
-aout  [out] [dout] sequencer_input
-.model sequencer_input adc_bridge(in_low=0.48 in_high=0.72 rise_delay=10p fall_delay=10p)
 
 .control
 set num_threads=1
-save v(dp) v(dn) v(ampp) v(ampn) i(vdd)
+save v(dp) v(dn) v(vpk) v(vrep) v(out) i(vdd) v(vddc)
 
 * ------------------------------------------------------------------------------
-* published design constants, fitted once at tt without mismatch
+* five amplitudes in one transient, each read just before a CLK edge
 * ------------------------------------------------------------------------------
-set gain   = 3.464
-set offset = 0.1396
+* The comparator decides on VPK as it stands at the rising CLK edge, and its
+* own kickback moves VPK within each clock period, so every reading is the
+* mean over the last nanosecond before an edge. The first amplitude settles
+* from the test-mode operating point for 25 ns, every later one rises on the
+* edge before its reading and settles for 20 ns. The 2.5 ps step moves the
+* readings by under 0.2 mV from those at 2 ps. Source amplitudes sit 4.7%
+* above the targets to cover the drop across 50 ohm into the detector.
+set sources = ( 0.419 0.628 0.837 1.047 1.256 )
+stop when time = 24.9n
+stop when time = 44.9n
+stop when time = 64.9n
+stop when time = 84.9n
+tran 2.5p 104.9n 0 2.5p
 
-* ------------------------------------------------------------------------------
-* five amplitudes, each settled from the test-mode operating point
-* ------------------------------------------------------------------------------
-* Source amplitudes sit 0.5% above the targets to cover the drop across 50 ohm
-* into the coupling capacitors, so the pins land near 0.4 to 1.2 V.
-* The reading is averaged over 40 to 43 ns (42 cycles). VPK settles within a
-* few ns, and the rest covers the 5 ns pad RC and the bias nodes; settling to
-* 60 ns moves the reading by under 0.4 mV.
-set sources = ( 0.402 0.603 0.804 1.005 1.206 )
 set errors = ( )
-set currents = ( )
 foreach point 1 2 3 4 5
-  set source = $sources[$point]
-  let half = $source / 2
-  alter @vp[sin] = [ 0 $&half 14e9 ]
-  alter @vn[sin] = [ 0 {-$&half} 14e9 ]
-  tran 2p 43n 36n 2p
+  let edge = 5e-9 + 20e-9 * $point
+  let from = edge - 1.1e-9
+  let to = edge - 0.1e-9
   let pin = -1
   let detected = -1
-  let idd = 1
   let drive = v(dp) - v(dn)
-  let reading = v(ampp) - v(ampn)
-  meas tran pin max drive from=36n to=43n
-  meas tran detected avg reading from=40n to=43n
-  meas tran idd avg i(vdd) from=40n to=43n
-  if pin < 0.3 | detected <= 0 | idd >= 0
-    echo error: detector measure failed at source amplitude $source V
+  let held = v(vpk) - v(vrep)
+  meas tran pin max drive from=$&from to=$&to
+  meas tran detected avg held from=$&from to=$&to
+  if pin < 0.3 | detected <= 0
+    echo error: detector measure failed at point $point
     quit 1
   end
-  let amplitude = $gain * detected + $offset
+  let amplitude = det_gain * detected + det_offset
   let error = 1e3 * (amplitude - pin)
-  let current = -1e6 * idd
-  echo source_v_$point = $source
+  echo source_v_$point = $sources[$point]
   echo pin_v_$point = $&pin
+  echo held_v_$point = $&detected
   echo reading_v_$point = $&amplitude
   echo reading_error_mv_$point = $&error
   set errors = ( $errors $&error )
-  set currents = ( $currents $&current )
+  if $point < 5
+    let next = $point + 1
+    let half = $sources[$&next] / 2
+    alter @vp[sin] = [ 0 $&half 14e9 ]
+    alter @vn[sin] = [ 0 {-$&half} 14e9 ]
+    resume
+  end
 end
+let idd = 1
+meas tran idd avg i(vdd) from=85n to=104.9n
+if idd >= 0
+  echo error: detector current not measured
+  quit 1
+end
+let current = -1e6 * idd
+let steps_reading = length(time)
 
-* ------------------------------------------------------------------------------
-* worst error and test-mode current
-* ------------------------------------------------------------------------------
 let error_max = 0
 foreach value $errors
   if abs($value) > error_max
     let error_max = abs($value)
   end
 end
-let current_max = 0
-foreach value $currents
-  if $value > current_max
-    let current_max = $value
+echo error_max_mv = $&error_max
+echo detector_current_ua = $&current
+
+* ------------------------------------------------------------------------------
+* comparator offset at the quiescent VPK, by successive approximation
+* ------------------------------------------------------------------------------
+* With the drive off VPK rests at the replica level. VTH is set there at
+* 24.5 ns and moves by 16, 8, ... mV after each decision (read 9 ns after its
+* edge), so after eight decisions it lies within 0.13 mV of the trip point.
+* The offset is VTH - VPK at the trip, positive where the comparator passes
+* with VTH above VPK.
+set steps_first = $&steps_reading
+delete all
+alter @vp[sin] = [ 0 0 14e9 ]
+alter @vn[sin] = [ 0 0 14e9 ]
+stop when time = 24.5n
+set decisions = ( 54n 74n 94n 114n 134n 154n 174n 194n )
+foreach at $decisions
+  stop when time = $at
+end
+tran 20p 194n 0 50p
+let quiet = -1
+meas tran quiet avg v(vpk) from=20n to=24n
+if quiet <= 0
+  echo error: quiescent VPK not measured
+  quit 1
+end
+alter vth dc = $&quiet
+resume
+let offset = 0
+let stride = 0.016
+let count = 0
+foreach at $decisions
+  let decided = v(out)[length(time) - 1]
+  let half = v(vddc)[0] / 2
+  if decided > half
+    let offset = offset + stride
+  else
+    let offset = offset - stride
+  end
+  let stride = stride / 2
+  let count = count + 1
+  if count < 8
+    let threshold = quiet + offset
+    alter vth dc = $&threshold
+    resume
   end
 end
-echo error_max_mv = $&error_max
-echo detector_current_ua = $&current_max
+let offset_mv = 1e3 * offset
+let offset_abs_mv = abs(offset_mv)
+echo quiescent_vpk_v = $&quiet
+echo comparator_offset_mv = $&offset_mv
+echo comparator_offset_abs_mv = $&offset_abs_mv
+
+let steps = $steps_first + length(time)
+echo steps = $&steps
 .endc
 .end

@@ -5,30 +5,19 @@ selftest  test-mode sweep with the tester flow
 .include spice/transformer.spice
 .include spice/choke.spice
 .include spice/siapush.spice
-.option num_threads=1 method=gear reltol=2e-3
-
-* ==============================================================================
-* Detector constants and thresholds
-* ==============================================================================
-* A = gain * (V(AMPP) - V(AMPN)) + offset, published design constants fitted at
-* typical against the differential peak at the detector pins.
-.csparam det_gain   = 3.464
-.csparam det_offset = 0.1396
-
-* Amplitude thresholds for the two halves of the sweep (V differential peak).
-* Codes 0 to 3 are held to ath_low and codes 4 to 7 to ath_high, each at least
-* 100 mV from every code's amplitude.
-.csparam ath_low  = 0.60
-.csparam ath_high = 1.05
+.include benches/detector_constants.spice
+.option num_threads=1 method=gear reltol=2.5e-3
 
 * ==============================================================================
 * Tester drive
 * ==============================================================================
 * CLK rises at 10 ns + k * 20 ns. TEST and EN rise at once with RST_N low, the
-* tester reads AMPN at 100 ns, forces VTH and releases RST_N on the falling
-* edge at 120 ns. Code k then starts on the rising edge at 110 ns + 120 ns * k
-* (code 0 at the release), and VTH steps to the second threshold at 590 ns.
-* DONE rises at 1070 ns.
+* tester reads AMPN at 59 ns, once the detector bias has settled, forces the
+* first VTH and releases RST_N on the falling edge at 60 ns. Code 0 is decided
+* on the rising edge at 110 ns, code k starts on the rising edge at
+* 50 ns + 120 ns * k and is decided 60 ns later, and VTH changes on every edge
+* that starts a code. DONE rises at 1010 ns.
+* VTUNE is parked at 0.6 V by the host, as the datasheet states for test mode.
 Vdd      vdd      0  {vdd}
 Iref     vdd      iref  100u
 Riref    vdd      iref  1meg
@@ -38,7 +27,7 @@ Vtest_s  test_s   0  pwl(0 0 0.2n 0 0.25n {vdd})
 Rtest    test_s   test  100
 Vclk_s   clk_s    0  pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 Rclk     clk_s    clk   50
-Vrst_s   rst_s    0  pwl(0 0 120n 0 120.05n {vdd})
+Vrst_s   rst_s    0  pwl(0 0 60n 0 60.05n {vdd})
 Rrst     rst_s    rst_n 100
 Vvth_s   vth_s    0  dc 0.6
 Rvth     vth_s    vth   1k
@@ -47,8 +36,8 @@ Rb1      band1    0  100
 Rb2      band2    0  100
 Vtune_s  vt_s     0  0.6
 Rt       vt_s     vtune  50
-Rampp    ampp     0  10meg
-Rampn    ampn     0  10meg
+Rampp    ampp     0  100meg
+Rampn    ampn     0  100meg
 
 * ==============================================================================
 * Macro and 50 ohm load
@@ -73,82 +62,113 @@ if compiled eq 0
   quit 1
 end
 
-save xtop.dp xtop.dn ampp ampn vth i(vdd) xtop.code0 xtop.code1 xtop.code2
+* ------------------------------------------------------------------------------
+* published constants of the test decision
+* ------------------------------------------------------------------------------
+* In-circuit offset E of each code at VTUNE = 0.6 V, in mV.
+compose e_code values 0 0 0 0 0 0 0 0
+* Amplitude threshold of each code, V of differential drain peak.
+compose ath values 0.66 0.88 0.71 0.93 0.75 0.96 0.79 1.01
+* Decision budget terms in mV of reading.
+let budget_50ohm_mv      = 0
+let budget_e_process_mv  = 0
+let budget_comparator_mv = 0
+let budget_drift_mv      = 0
+
+save xtop.dp xtop.dn xtop.vpk ampn vth i(vdd) xtop.code0 xtop.code1 xtop.code2
 +    pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 done vdd
 
 * ------------------------------------------------------------------------------
-* read AMPN, force the first threshold
+* read AMPN, then force each code's VTH on the edge that starts the code
 * ------------------------------------------------------------------------------
-stop when time = 100n
-stop when time = 590n
-tran 10p 1080n
+* VTH = V(AMPN) + (Ath + E - A0) / G for the code about to be judged.
+stop when time = 59n
+let k = 1
+while k lt 8
+  let t_start = 50e-9 + 120e-9 * k
+  stop when time = $&t_start
+  let k = k + 1
+end
+tran 10p 1012n
 let ampn_read = v(ampn)[length(time) - 1]
-let vth_first = ampn_read + (ath_low - det_offset) / det_gain
 echo "ampn_read_v = $&ampn_read"
-alter vvth_s dc = $&vth_first
-resume
-
-* ------------------------------------------------------------------------------
-* second threshold for codes 4 to 7
-* ------------------------------------------------------------------------------
-let vth_second = ampn_read + (ath_high - det_offset) / det_gain
-alter vvth_s dc = $&vth_second
-resume
+let k = 0
+while k lt 8
+  let forced = ampn_read + (ath[$&k] + 1e-3 * e_code[$&k] - det_offset) / det_gain
+  alter vvth_s dc = $&forced
+  echo "vth_forced_v_$&k = $&forced"
+  resume
+  let k = k + 1
+end
 
 let steps = length(time)
 echo "steps = $&steps"
 
 * ------------------------------------------------------------------------------
-* per-code amplitude, reading and pass bit
+* per-code amplitude, reading, margin at the comparator and pass bit
 * ------------------------------------------------------------------------------
+* The amplitude is the largest differential drain peak over the 30 ns before
+* the decision. The reading and the margin are taken over the last nanosecond
+* before the deciding edge, as the comparator sees VPK and VTH. The margin is
+* G * (V(VPK) - V(VTH)), signed so that it is positive when the code is judged
+* the right way.
 let level = -1
-meas tran level find v(vdd) at=50n > /dev/null
+meas tran level find v(vdd) at=20n > /dev/null
 if level lt 0.5
   echo "error: supply not measured"
   quit 1
 end
 let half = level / 2
 let drain = v(xtop.dp) - v(xtop.dn)
-let reading = det_gain * (v(ampp) - v(ampn)) + det_offset
+let held = v(xtop.vpk) - v(ampn)
+let gap = v(xtop.vpk) - v(vth)
 let bits_correct = 0
 let failed = 0
+let margin_min = 1e3
 let k = 0
 while k lt 8
-  let t_step = 110e-9 + 120e-9 * k
-  let t_from = t_step + 40e-9
-  let t_to = t_step + 110e-9
-  let t_decide = t_step + 59e-9
+  let t_decide = 110e-9 + 120e-9 * k
+  let t_from = t_decide - 30e-9
+  let t_read = t_decide - 1.1e-9
+  let t_edge = t_decide - 0.1e-9
   let amplitude = -1
   let read_k = -99
+  let gap_k = -99
   let bit = -1
-  meas tran amplitude max drain from=$&t_from to=$&t_to > /dev/null
-  meas tran read_k find reading at=$&t_decide > /dev/null
-  meas tran bit find v(pass$&k) at=1078n > /dev/null
+  meas tran amplitude max drain from=$&t_from to=$&t_decide > /dev/null
+  meas tran read_k avg held from=$&t_read to=$&t_edge > /dev/null
+  meas tran gap_k avg gap from=$&t_read to=$&t_edge > /dev/null
+  meas tran bit find v(pass$&k) at=1011n > /dev/null
   let c0 = -1
   let c1 = -1
   let c2 = -1
-  meas tran c0 find v(xtop.code0) at=$&t_decide > /dev/null
-  meas tran c1 find v(xtop.code1) at=$&t_decide > /dev/null
-  meas tran c2 find v(xtop.code2) at=$&t_decide > /dev/null
+  meas tran c0 find v(xtop.code0) at=$&t_edge > /dev/null
+  meas tran c1 find v(xtop.code1) at=$&t_edge > /dev/null
+  meas tran c2 find v(xtop.code2) at=$&t_edge > /dev/null
   let code_bits = 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
   if c0 lt -0.5 | c1 lt -0.5 | c2 lt -0.5
     let code_bits = -1
   end
-  if amplitude lt 0 | read_k lt -98 | bit lt -0.5 | code_bits ne k
+  if amplitude lt 0 | read_k lt -98 | gap_k lt -98 | bit lt -0.5 | code_bits ne k
     echo "error: code $&k not measured"
     let failed = failed + 1
   else
-    if k lt 4
-      let threshold = ath_low
-    else
-      let threshold = ath_high
-    end
+    let threshold = ath[$&k]
+    let reading = det_gain * read_k + det_offset
+    let offset_k = 1e3 * (reading - amplitude)
     let expected = amplitude gt threshold
     let latched = bit gt half
+    let sense = 2 * expected - 1
+    let margin = 1e3 * det_gain * gap_k * sense
     if expected eq latched
       let bits_correct = bits_correct + 1
     end
-    echo "code $&k amplitude_v $&amplitude reading_v $&read_k threshold_v $&threshold pass $&latched"
+    if margin lt margin_min
+      let margin_min = margin
+    end
+    echo "code $&k amplitude_v $&amplitude reading_v $&reading threshold_v $&threshold pass $&latched margin_mv $&margin"
+    echo "e_mv_code$&k = $&offset_k"
+    echo "margin_mv_code$&k = $&margin"
   end
   let k = k + 1
 end
@@ -156,8 +176,17 @@ if failed gt 0
   quit 1
 end
 
+* ------------------------------------------------------------------------------
+* decision budget in reading units at the comparator
+* ------------------------------------------------------------------------------
+let budget = budget_50ohm_mv + budget_e_process_mv + budget_comparator_mv + budget_drift_mv
+let excess = margin_min - budget
+echo "decision_budget_mv = $&budget"
+echo "margin_min_mv = $&margin_min"
+echo "margin_over_budget_mv = $&excess"
+
 let supply = -1
-meas tran supply avg i(vdd) from=110n to=1070n > /dev/null
+meas tran supply avg i(vdd) from=60n to=1010n > /dev/null
 let power_mw = -1e3 * supply * level
 echo "bits_correct = $&bits_correct"
 echo "power_mw = $&power_mw"

@@ -80,11 +80,29 @@ save xtop.dp xtop.dn xtop.gp xtop.gn xtop.cs rfout xtop.col vtune i(vdd)
 +    xtop.xcore.vg1 xtop.xcore.vg2 xtop.code0 xtop.code1 xtop.code2 vdd
 +    xtop.xcore.sa2 xtop.xcore.sb2 xtop.xcore.g2
 tran 0.5p 68n 0 0.5p
-let steps = length(time)
-echo "steps = $&steps"
+let steps_tune = length(time)
+set steps_tune = $&steps_tune
 wrdata tune.dat v(xtop.dp) v(xtop.dn) v(xtop.gp) v(xtop.gn) v(xtop.cs) v(rfout)
 +      v(xtop.col) v(vtune) i(vdd) v(xtop.xcore.vg1) v(xtop.xcore.vg2)
 +      v(xtop.code0) v(xtop.code1) v(xtop.code2) v(vdd) v(xtop.xcore.sa2)
 +      v(xtop.xcore.sb2) v(xtop.xcore.g2)
+
+* ------------------------------------------------------------------------------
+* in-circuit offset E at both VTUNE ends, from a replay of the drains
+* ------------------------------------------------------------------------------
+* TEST is low here, so the macro's detector is unbiased. Each point's drains
+* are replayed into a biased detector copy in a second circuit at the same
+* corner, which prints e_mv_code<k>_<low|high>. The sequencer is not in that
+* circuit, so its single d_cosim run is not touched.
+shell rm -f replay.sp
+shell python3 "$ROOT/benches/detector_replay.py" tune.dat replay.sp "$ROOT/benches/detector_constants.spice"
+let written = `cat replay.sp 2>/dev/null | wc -l`
+if written eq 0
+  echo "error: the replay circuit was not written"
+  quit 1
+end
+source replay.sp
+let steps = $steps_tune + replay_steps
+echo "steps = $&steps"
 .endc
 .end

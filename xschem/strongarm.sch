@@ -34,72 +34,72 @@ C {devices/lab_pin.sym} 1200 0 0 1 {name=l3_G sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 1240 30 0 0 {name=l3_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l3_B sig_type=std_logic lab=VSS}
 T {drives the tail and four resets} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 0 {name=l4_D sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l4_G sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l4_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l4_B sig_type=std_logic lab=VSS}
-T {tail switch, minimum L for speed} 1600 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail limited to about 20 uA, so the input pair never reaches deep inversion and its channel charge stays off VPK} 1600 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=M6 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l5_D sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 1880 0 0 1 {name=l5_G sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1880 0 0 1 {name=l5_G sig_type=std_logic lab=INPF}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l5_S sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l5_B sig_type=std_logic lab=VSS}
-T {WL 1 um2 for offset, small for kickback} 1940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WL 8 um2, sized from the decision budget} 1940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=M7 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l6_D sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 180 260 0 1 {name=l6_G sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 180 260 0 1 {name=l6_G sig_type=std_logic lab=INNF}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l6_S sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 260 0 0 {name=l6_B sig_type=std_logic lab=VSS}
 T {same as M6} 240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 260 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 260 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 230 0 0 {name=l7_D sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 520 260 0 1 {name=l7_G sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 560 290 0 0 {name=l7_S sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 560 260 0 0 {name=l7_B sig_type=std_logic lab=VSS}
-T {minimum L for regeneration} 580 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 260 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WL 2 um2, latch offset held under the input pair's} 580 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 260 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l8_D sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l8_G sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l8_S sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 900 260 0 0 {name=l8_B sig_type=std_logic lab=VSS}
 T {same as M8} 920 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 260 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 260 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 290 0 0 {name=l9_D sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1200 260 0 1 {name=l9_G sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1240 230 0 0 {name=l9_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l9_B sig_type=std_logic lab=VDD}
-T {minimum L for regeneration} 1260 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same area as M8} 1260 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 290 0 0 {name=l10_D sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1540 260 0 1 {name=l10_G sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1580 230 0 0 {name=l10_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l10_B sig_type=std_logic lab=VDD}
 T {same as M10} 1600 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 260 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 260 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 290 0 0 {name=l11_D sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1880 260 0 1 {name=l11_G sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 1920 230 0 0 {name=l11_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 260 0 0 {name=l11_B sig_type=std_logic lab=VDD}
-T {reset, minimum size} 1940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset} 1940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 550 0 0 {name=l12_D sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 180 520 0 1 {name=l12_G sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l12_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 520 0 0 {name=l12_B sig_type=std_logic lab=VDD}
-T {reset, minimum size} 240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 520 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset} 240 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 520 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 550 0 0 {name=l13_D sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 520 520 0 1 {name=l13_G sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 560 490 0 0 {name=l13_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 560 520 0 0 {name=l13_B sig_type=std_logic lab=VDD}
-T {reset, minimum size} 580 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 520 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset} 580 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 520 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 900 550 0 0 {name=l14_D sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 860 520 0 1 {name=l14_G sig_type=std_logic lab=CK}
 C {devices/lab_pin.sym} 900 490 0 0 {name=l14_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 520 0 0 {name=l14_B sig_type=std_logic lab=VDD}
-T {reset, minimum size} 920 560 0 0 0.2 0.2 {}
+T {reset} 920 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 520 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 550 0 0 {name=l15_D sig_type=std_logic lab=SETH}
 C {devices/lab_pin.sym} 1200 520 0 1 {name=l15_G sig_type=std_logic lab=OUTN}
@@ -196,4 +196,20 @@ C {devices/lab_pin.sym} 180 1300 0 1 {name=l30_G sig_type=std_logic lab=STATE}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l30_S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l30_B sig_type=std_logic lab=VSS}
 T {minimum size} 240 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 540 1300 0 0 {name=R1 w=0.5u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 540 1270 0 1 {name=l31_P sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l31_M sig_type=std_logic lab=INPF}
+T {2 k input filter, 0.3 ns against 2f0 ripple on VPK} 580 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 1300 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1270 0 1 {name=l32_P sig_type=std_logic lab=INPF}
+C {devices/lab_pin.sym} 880 1330 0 1 {name=l32_M sig_type=std_logic lab=VSS}
+T {0.3 pF takes the input pair's kickback} 920 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 1300 0 0 {name=R2 w=0.5u l=4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1220 1270 0 1 {name=l33_P sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1220 1330 0 1 {name=l33_M sig_type=std_logic lab=INNF}
+T {same as R1, so both inputs see the same kickback} 1260 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1300 0 0 {name=C2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1270 0 1 {name=l34_P sig_type=std_logic lab=INNF}
+C {devices/lab_pin.sym} 1560 1330 0 1 {name=l34_M sig_type=std_logic lab=VSS}
+T {same as C1} 1600 1340 0 0 0.2 0.2 {}
 T {strongarm.sch   clocked comparator with SR output latch} 200 -160 0 0 0.3 0.3 {}
