@@ -10,12 +10,14 @@ reject  f0 rejection at the 2f0 output, codes 0, 3 and 7
 * ==============================================================================
 * Tester and loop-filter drive
 * ==============================================================================
-* One transient holds codes 0, 3 and 7 at mid VTUNE. The window of code 0 ends
-* at 8 ns, the later ones 4 ns apart, and each window is the last 3 ns.
+* One transient holds codes 0, 3 and 7 at mid VTUNE. EN is high from the
+* operating point and a short kick starts the tank, so the window of code 0
+* ends at 4.5 ns. The later ones follow 4 ns apart, and each window is the
+* last 3 ns.
 Vdd      vdd      0  {vdd}
 Iref     vdd      iref  100u
 Riref    vdd      iref  1meg
-Ven_s    en_s     0  pwl(0 0 0.2n 0 0.25n {vdd})
+Ven_s    en_s     0  {vdd}
 Ren      en_s     en    100
 Ctest    test     0  20f
 Rtest    test     0  100
@@ -25,8 +27,8 @@ Rrst     rst_s    rst_n 100
 Vvth_s   vth_s    0  0.6
 Rvth     vth_s    vth   1k
 
-Vb01_s   b01_s    0  pwl(0n 0 8n 0 8.05n {vdd})
-Vb2_s    b2_s     0  pwl(0n 0 12n 0 12.05n {vdd})
+Vb01_s   b01_s    0  pwl(0n 0 4.5n 0 4.55n {vdd})
+Vb2_s    b2_s     0  pwl(0n 0 8.5n 0 8.55n {vdd})
 Rb0      b01_s    band0  100
 Rb1      b01_s    band1  100
 Rb2      b2_s     band2  100
@@ -47,10 +49,11 @@ Rload    rfout    0  50
 * ==============================================================================
 * Start-up excitation
 * ==============================================================================
-* A seeded Gaussian current across the tank, on from t = 0 and across the EN
-* edge, sized as in tune.sp.
+* A seeded Gaussian current across the tank, sized as in tune.sp, and a 2 mA
+* pulse of 50 ps that brings the tank near its final swing within 1 ns.
 .param kick_sigma = 4.9u
 Ikick    xtop.dp  xtop.dn  dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+Ipulse   xtop.dp  xtop.dn  pulse(0 2m 20p 10p 10p 50p 1)
 
 .control
 set num_threads=1
@@ -66,7 +69,7 @@ end
 
 * transient
 save xtop.dp xtop.dn rfout xtop.code0 xtop.code1 xtop.code2 vdd
-tran 0.5p 16n 0 0.5p
+tran 0.5p 12.5n 0 0.5p
 let steps = length(time)
 echo "steps = $&steps"
 wrdata reject.dat v(xtop.dp) v(xtop.dn) v(rfout) v(xtop.code0) v(xtop.code1)

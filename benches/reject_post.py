@@ -15,7 +15,7 @@ from tune_post import WINDOW, crossing_frequency, window_end, window_of  # noqa:
 
 # schedule of benches/reject.sp
 CODES       = (0, 3, 7)
-FIRST_END   = 8e-9
+FIRST_END   = 4.5e-9
 POINT_STEP  = 4e-9
 
 

@@ -153,12 +153,14 @@ def test_tune_missing_and_garbled_files_fail(tmp_path):
 # ==============================================================================
 def reject_record(path, amplitudes):
     """Codes 0, 3 and 7 on the reject schedule, with (f0, 2f0) amplitudes at RFOUT."""
-    time = uneven_time(16e-9)
+    first, step = reject_post.FIRST_END, reject_post.POINT_STEP
+    time = uneven_time(first + 2 * step)
     f0 = 13.2e9
     dp = 0.5 * np.sin(2 * math.pi * f0 * time)
-    code = np.select([time < 8e-9, time < 12e-9], [0, 3], 7)
-    a1 = np.select([time < 8e-9, time < 12e-9], [amplitudes[0][0], amplitudes[1][0]], amplitudes[2][0])
-    a2 = np.select([time < 8e-9, time < 12e-9], [amplitudes[0][1], amplitudes[1][1]], amplitudes[2][1])
+    bounds = [time < first, time < first + step]
+    code = np.select(bounds, [0, 3], 7)
+    a1 = np.select(bounds, [amplitudes[0][0], amplitudes[1][0]], amplitudes[2][0])
+    a2 = np.select(bounds, [amplitudes[0][1], amplitudes[1][1]], amplitudes[2][1])
     rfout = a1 * np.sin(2 * math.pi * f0 * time + 0.3) + a2 * np.cos(4 * math.pi * f0 * time)
     bits = [1.2 * ((code >> bit) & 1) for bit in range(3)]
     write_wrdata(path, time, [dp, -dp, rfout] + bits + [np.full_like(time, 1.2)])
