@@ -54,7 +54,7 @@ if compiled eq 0
 end
 
 save xtop.dp xtop.dn en i(vdd) vdd
-tran 1p 30n 0 1p
+tran 1p 20n 0 1p
 let steps = length(time)
 echo "steps = $&steps"
 wrdata startup.dat v(xtop.dp) v(xtop.dn) v(en) i(vdd) v(vdd)
