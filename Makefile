@@ -29,7 +29,11 @@ $(BUILD)/cosim/sequencer.vvp: rtl/sequencer.sv
 # ------------------------------------------------------------------------------
 # Simulation and checks
 # ------------------------------------------------------------------------------
-.PHONY: sim check test signoff
+.PHONY: build sim check test signoff
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+build: netlist cosim
 
 # whole VCO at typical: 2f0, output power and current at each code
 sim: netlist cosim
@@ -39,10 +43,18 @@ sim: netlist cosim
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist cosim
-	signoff run signoff/siapush.toml
-	python3 benches/run_times.py build/signoff/siapush
+# Every configuration in signoff/ runs whole, then the steps and time of every
+# run, their sum and the 2-core estimate are printed against the step budget.
+signoff:
+	@mkdir -p $(BUILD)
+	@start=$$(date +%s); $(MAKE) --no-print-directory build || exit 1; \
+	  echo $$(( $$(date +%s) - start )) > $(BUILD)/build_seconds
+	@status=0; \
+	  for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  python3 benches/run_times.py $(patsubst signoff/%.toml,$(BUILD)/signoff/%,$(CONFIGS)) \
+	    --builds $$(cat $(BUILD)/build_seconds) || status=1; \
+	  exit $$status
 
-check: test signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status

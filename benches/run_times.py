@@ -1,42 +1,236 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# run_times.py   steps and time of every bench run
+# run_times.py   steps, time and step budget of the sign-off runs
 # ------------------------------------------------------------------------------
-"""Prints the transient steps and wall time of each run under a sign-off folder.
+"""Prints the transient steps and wall time of every run under sign-off folders.
 
-The wall time runs from the deck that the sign-off tool writes into the run
-folder to the last write of the run's log.
+A run folder (spec/BENCH/RUN, also inside a planted fault's copy) holds the
+deck that the sign-off tool wrote (run.sp, with the cells in cells.spice) and
+its log (run.log). The wall time runs from the deck to the last write of the
+log. A block run's steps count by its device count against the whole
+circuit's, the largest count among the runs. The builds are the project's own
+build time plus every sign-off check that is not a simulation, from each
+folder's report.json.
 """
 
 import argparse
+import json
 import pathlib
 import re
 import sys
 
-STEPS = re.compile(r"^steps = (\d+)", re.M)
+STEPS = re.compile(r"^steps = (\d+)\s*$", re.M)
+TRAN = re.compile(r"^\s*tran\s", re.M | re.I)
+
+STEP_LIMIT    = 1_800_000
+LONGEST_LIMIT = 550_000
+MINUTES_LIMIT = 100.0
+RATE          = 190.0
+SIMULATIONS   = ("spec", "faults")
 
 
+class RunError(ValueError):
+    """A run folder that cannot be counted."""
+
+
+# ==============================================================================
+# Device count
+# ==============================================================================
+def _logical_lines(text):
+    """SPICE lines with continuations joined, comments and control blocks dropped."""
+    lines = []
+    in_control = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            in_control = True
+            continue
+        if lowered.startswith(".endc"):
+            in_control = False
+            continue
+        if in_control or not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _subckt_of(tokens):
+    """The subcircuit name of an X line: the last token that is not a parameter."""
+    names = [token for token in tokens[1:] if "=" not in token]
+    if len(names) < 2:
+        raise RunError(f"instance line without a subcircuit: {' '.join(tokens)}")
+    return names[-1].lower()
+
+
+def count_devices(texts):
+    """Kit devices (instances of subcircuits not defined here) and M, Q, D elements."""
+    bodies = {}
+    top = []
+    current = None
+    for text in texts:
+        for line in _logical_lines(text):
+            tokens = line.split()
+            head = tokens[0].lower()
+            if head == ".subckt":
+                if len(tokens) < 2:
+                    raise RunError("a .subckt line without a name")
+                current = tokens[1].lower()
+                bodies[current] = []
+            elif head == ".ends":
+                current = None
+            elif not head.startswith("."):
+                (bodies[current] if current else top).append(tokens)
+
+    memo = {}
+
+    def devices_in(elements, stack):
+        total = 0
+        for tokens in elements:
+            kind = tokens[0][0].lower()
+            if kind == "x":
+                name = _subckt_of(tokens)
+                if name in bodies:
+                    if name in stack:
+                        raise RunError(f"subcircuit {name} instantiates itself")
+                    if name not in memo:
+                        memo[name] = devices_in(bodies[name], stack | {name})
+                    total += memo[name]
+                else:
+                    total += 1
+            elif kind in "mqd":
+                total += 1
+        return total
+
+    return devices_in(top, frozenset())
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+def read_run(folder):
+    """Steps, devices and seconds of one run folder; steps is None for no transient."""
+    deck = folder / "run.sp"
+    log = folder / "run.log"
+    if not deck.exists():
+        raise RunError(f"{folder}: run.log without its deck run.sp")
+    deck_text = deck.read_text(errors="replace")
+    texts = [deck_text]
+    cells = folder / "cells.spice"
+    if cells.exists():
+        texts.append(cells.read_text(errors="replace"))
+    steps = [int(value) for value in STEPS.findall(log.read_text(errors="replace"))]
+    if TRAN.search(deck_text) and not steps:
+        raise RunError(f"{folder}: the deck runs a transient but its log prints no steps")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    return {"steps": sum(steps) if steps else None,
+            "devices": count_devices(texts),
+            "seconds": seconds}
+
+
+def collect(folders):
+    runs = []
+    for top in folders:
+        top = pathlib.Path(top)
+        if not top.is_dir():
+            raise RunError(f"no sign-off folder {top}")
+        for log in sorted(top.glob("**/spec/*/*/run.log")):
+            run = read_run(log.parent)
+            run["name"] = str(log.parent.relative_to(top.parent))
+            runs.append(run)
+    if not runs:
+        raise RunError("no run.log under " + ", ".join(str(f) for f in folders))
+    return runs
+
+
+def check_seconds(folders):
+    """Seconds of the sign-off checks that are not simulations, summed over the folders."""
+    total = 0.0
+    for top in folders:
+        path = pathlib.Path(top) / "report.json"
+        if not path.exists():
+            raise RunError(f"no report.json in {top}")
+        try:
+            checks = json.loads(path.read_text())["checks"]
+            total += sum(float(check["seconds"]) for name, check in checks.items()
+                         if name not in SIMULATIONS)
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise RunError(f"{path}: unreadable check times ({error})") from error
+    return total
+
+
+def budget(runs, builds_seconds, rate=RATE):
+    """Weighted steps of each run, their sum, the longest and the 2-core minutes."""
+    counted = [run for run in runs if run["steps"] is not None]
+    if not counted:
+        raise RunError("no run printed any steps")
+    whole = max(run["devices"] for run in counted)
+    if whole <= 0:
+        raise RunError("no run holds a device")
+    for run in counted:
+        run["weight"] = run["devices"] / whole
+        run["weighted"] = run["steps"] * run["weight"]
+    total = sum(run["weighted"] for run in counted)
+    longest = max(counted, key=lambda run: run["weighted"])
+    minutes = (max(longest["weighted"], total / 2.0) / rate + builds_seconds) / 60.0
+    return {"whole_devices": whole, "total_steps": total, "longest": longest,
+            "two_core_minutes": minutes}
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="sign-off output folder, e.g. build/signoff/siapush")
+    parser.add_argument("folders", nargs="+", help="sign-off output folders, e.g. build/signoff/siapush")
+    parser.add_argument("--builds", type=float, required=True,
+                        help="wall seconds of the project's builds (netlists, sequencer, layout)")
+    parser.add_argument("--rate", type=float, default=RATE, help="whole-circuit steps a second on one core")
     args = parser.parse_args(argv)
-    logs = sorted(pathlib.Path(args.folder).glob("spec/*/*/run.log"))
-    if not logs:
-        print(f"error: no run.log under {args.folder}/spec", file=sys.stderr)
+    try:
+        runs = collect(args.folders)
+        checks = check_seconds(args.folders)
+        figures = budget(runs, args.builds + checks, args.rate)
+    except (RunError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
-    print("%-12s %-24s %10s %10s %12s" % ("bench", "run", "steps", "seconds", "steps/s"))
-    for log in logs:
-        text = log.read_text(errors="replace")
-        steps = STEPS.findall(text)
-        deck = log.parent / "run.sp"
-        bench, run = log.parent.parent.name, log.parent.name
-        seconds = log.stat().st_mtime - deck.stat().st_mtime if deck.exists() else None
-        if steps and seconds:
-            count = int(steps[-1])
-            print("%-12s %-24s %10d %10.1f %12.0f" % (bench, run, count, seconds, count / seconds))
-        else:
-            print("%-12s %-24s %10s %10s" % (bench, run, steps[-1] if steps else "-",
-                                              "%.1f" % seconds if seconds else "-"))
+
+    print("%-44s %8s %7s %10s %10s %9s %9s" % ("run", "devices", "weight", "steps", "counted",
+                                                "seconds", "steps/s"))
+    for run in runs:
+        if run["steps"] is None:
+            print("%-44s %8d %7s %10s %10s %9.1f %9s" % (run["name"], run["devices"], "-", "-", "-",
+                                                        run["seconds"], "-"))
+            continue
+        rate = run["steps"] / run["seconds"] if run["seconds"] > 0 else float("nan")
+        print("%-44s %8d %7.3f %10d %10.0f %9.1f %9.0f" % (run["name"], run["devices"], run["weight"],
+                                                          run["steps"], run["weighted"],
+                                                          run["seconds"], rate))
+
+    whole = [run for run in runs if run["steps"] is not None and run["weight"] == 1.0]
+    measured = sum(run["steps"] for run in whole) / max(sum(run["seconds"] for run in whole), 1e-9)
+    print("whole circuit: %d devices, %.0f steps a second measured here" % (figures["whole_devices"], measured))
+    print("steps_total = %.0f (limit %d)" % (figures["total_steps"], STEP_LIMIT))
+    print("steps_longest = %.0f, %s (limit %d)" % (figures["longest"]["weighted"], figures["longest"]["name"],
+                                                   LONGEST_LIMIT))
+    print("builds_s = %.0f (project builds %.0f, sign-off checks that are not simulations %.0f)"
+          % (args.builds + checks, args.builds, checks))
+    print("two_core_minutes = %.1f at %.0f steps a second (limit %.0f)" % (figures["two_core_minutes"],
+                                                                            args.rate, MINUTES_LIMIT))
+    over = []
+    if figures["total_steps"] > STEP_LIMIT:
+        over.append("step total")
+    if figures["longest"]["weighted"] > LONGEST_LIMIT:
+        over.append("longest run")
+    if figures["two_core_minutes"] > MINUTES_LIMIT:
+        over.append("2-core time")
+    if over:
+        print("over budget: " + ", ".join(over))
+        return 1
+    print("within budget")
     return 0
 
 

@@ -170,3 +170,23 @@ last point.
 Sign-off refused an overlap of 1,294 MHz against a 1 MHz limit as a figure
 that seemed not to be printed in MHz (tune bench, fast_hot). The tune bench
 now states that this figure is printed as it is.
+
+2.10 Reject bench cost
+----------------------
+The reject bench took 36,809 steps a sample over 16 ns, most of it spent on
+the start-up before the first window. EN is now high from the operating point,
+and a 2 mA pulse of 50 ps across the tank starts the oscillation, so the first
+window ends at 4.5 ns and the run stops at 12.5 ns with 27,604 steps. On the
+first four mismatch samples at tt (``signoff sim ... reject --samples 4``,
+schematic, 2026-12-21) the worst rejection moved from 38.32 to 38.55 dBc, the
+other figures of the worst sample by at most 0.3 dB, and 2f0 by at most
+19 MHz. Rejections above 45 dBc moved by up to 2.7 dB, because there the f0
+residue is a few microvolts.
+
+2.11 Startup bench cost
+-----------------------
+The startup bench ran 30 ns at a 1 ps maximum step (42,828 steps at tt). The
+envelope ripple needs only the 8 ns after the settling time, so the record now
+ends at 20 ns (28,405 steps). At tt t90 stayed at 1.550 ns and the ripple went
+from 0.28 to 0.21%, and at slow_cold t90 is 1.715 ns against 1.71 ns in the
+first cut (``signoff sim ... startup``, schematic, 2026-12-21).
