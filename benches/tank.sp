@@ -19,7 +19,8 @@ Vb2      b2       0  0
 Vt       vtune    0  0.1
 XT       dp  dn  gn  gp  vdd  vdd  0  transformer
 Xcore    vdd 0 dp dn gp gn cs vtune iref en b0 b1 b2  vco_core
-Xbuffer  vdd 0 cs en col vfeed rfout  buffer
+Xbase    cs  csb 0  base_coil
+Xbuffer  vdd 0 csb en col vfeed rfout iref  buffer
 Xchoke   col vfeed 0  choke
 Rload    rfout    0  50
 Iprobe   dp       dn  dc 0 ac 1

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
-* choke.spice   buffer collector inductor with leads
+* choke.spice   buffer collector and base coils with leads
 * ------------------------------------------------------------------------------
-* A on the collector (COL), B on the decoupled feed (VFEED).
+* A and B are the coil ends. The choke runs from the collector (COL) to the
+* decoupled feed (VFEED), the base coil from CS to the buffer input.
 
-.subckt choke A B VSS
+.subckt coil A B VSS
 + inductance=0.75n q=12 fq=27.5g llead=10p rlead=5m ccoil=3f
 
 * ------------------------------------------------------------------------------
@@ -25,4 +26,16 @@ Rcoil    a_loss  b_coil  aluminium r={rcoil}
 * coil capacitance, split between the ends
 Ccoil_a  a_coil  VSS     {ccoil}
 Ccoil_b  b_coil  VSS     {ccoil}
+.ends coil
+
+* resonates the collector capacitance at 2f0
+.subckt choke A B VSS
+Xcoil    A  B  VSS  coil inductance=0.75n
 .ends choke
+
+* The base coil cancels most of the input reactance of C1 and the base, so the
+* buffer draws 2f0 power from CS instead of loading it with 35 fF. Full
+* conjugate match drove Q1 past the model's knee at fast and cold.
+.subckt base_coil A B VSS
+Xcoil    A  B  VSS  coil inductance=0.5n
+.ends base_coil

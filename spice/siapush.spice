@@ -24,7 +24,8 @@ XCCS     cts     VSS     cap_cmim w=25u l=25u m=16
 * S1 faces P1 (DP), so the gate of the DP device takes S2 (GP).
 XT       DP  DN  GN  GP  ctp  cts  VSS          transformer
 Xcore    vddi VSS DP DN GP GN CS VTUNE IREF EN CODE0 CODE1 CODE2  vco_core
-Xbuffer  vddi VSS CS EN COL VFEED RFOUT         buffer
+Xbase    CS  CSB VSS                            base_coil
+Xbuffer  vddi VSS CSB EN COL VFEED RFOUT IREF   buffer
 Xchoke   COL VFEED VSS                          choke
 
 * ==============================================================================
@@ -64,6 +65,7 @@ Cw_core_cs        CS     VSS  {6f*wl_core}
 Cw_core_code0     CODE0  VSS  {2f*wl_core}
 Cw_core_code1     CODE1  VSS  {2f*wl_core}
 Cw_core_code2     CODE2  VSS  {2f*wl_core}
+Cw_buffer_csb     CSB    VSS  {3f*wl_buffer}
 Cw_buffer_col     COL    VSS  {4f*wl_buffer}
 Cw_buffer_rfout   RFOUT  VSS  {6f*wl_buffer}
 Cw_detector_vpk   VPK    VSS  {3f*wl_detector}

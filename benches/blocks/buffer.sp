@@ -6,7 +6,7 @@ buffer block bench: 2f0 power, current and collector peak
 .option num_threads=1 method=gear reltol=1e-4
 
 .param f2     = 27.5e9
-.param drive  = 0.15
+.param drive  = 0.08
 .param enable = 1
 
 * supply and enable
@@ -14,12 +14,20 @@ Vdd     vdd     0      {vdd}
 Ven     en_src  0      {enable * vdd}
 Ren     en_src  en     1k
 
-* core common-source node, Thevenin stand-in
-Vcs     cs_src  0      dc 0.5 ac 1 sin(0.5 {drive} {f2})
-Rcs     cs_src  cs     25
+* reference diode of the core with its gate decoupling, fed by IREF. Its
+* 100 uA is taken out of the supply current figures.
+Iref    vdd     iref   100u
+XMR     iref    iref   0  0  sg13_lv_nmos w=2u l=0.26u ng=1 m=1
+XCG     iref    0      cap_cmim w=40u l=40u m=1
 
-* buffer, choke and load
-X1      vdd 0 cs en col vfeed rfout buffer
+* CS as a Thevenin source. The core gives 21 ohm and 60 to 100 mV open-circuit
+* at 2f0 over the corners (ksweep bench, loaded and open runs).
+Vcs     cs_src  0      dc 0.5 ac 1 sin(0.5 {drive} {f2})
+Rcs     cs_src  cs     21
+
+* base coil, buffer, choke and load
+Xbase   cs      csb    0  base_coil
+X1      vdd 0 csb en col vfeed rfout iref buffer
 Xchoke  col choke_b 0 choke
 Vchoke  choke_b vfeed  0
 Rload   rfout   0      50
@@ -33,16 +41,21 @@ set num_threads=1
 * Aggregates live in the const plot, because every run is destroyed before the
 * next. A run counts only if its transient reached the end of the window.
 * The window opens at 2 ns, once the base has re-biased through the ballast
-* resistor, and spans whole periods of 2f0.
-compose freqs  values 25.2e9 26.5e9 27.5e9 28.5e9 29.8e9 27.5e9 27.5e9 27.5e9
-compose drives values 0.15   0.15   0.15   0.15   0.15   0.05   0.10   0.25
+* resistor, and spans whole periods of 2f0. The collector current is the
+* choke current less the load current, which leaves out the small capacitive
+* currents at COL.
+compose freqs  values 25.2e9 26.5e9 27.5e9 28.5e9 30.5e9 27.5e9 27.5e9 27.5e9
+compose drives values 0.08   0.08   0.08   0.08   0.08   0.05   0.12   0.16
 let pout_min     = 1e3
 let vc_max       = -1e3
 let vc_drive_max = -1e3
+let ic_max       = -1e3
+let ic_drive_max = -1e3
 let good         = 0
 let fit_worst    = 0
+let total        = 0
 let k            = 0
-foreach name pout_25g2_dbm pout_26g5_dbm pout_27g5_dbm pout_28g5_dbm pout_29g8_dbm pout_drive_0p05v_dbm pout_drive_0p10v_dbm pout_drive_0p25v_dbm
+foreach name pout_25g2_dbm pout_26g5_dbm pout_27g5_dbm pout_28g5_dbm pout_30g5_dbm pout_drive_0p05v_dbm pout_drive_0p12v_dbm pout_drive_0p16v_dbm
   destroy all
   let freq   = freqs[k]
   let amp    = drives[k]
@@ -53,11 +66,13 @@ foreach name pout_25g2_dbm pout_26g5_dbm pout_27g5_dbm pout_28g5_dbm pout_29g8_d
   let tstart = 2n
   let tstop  = tstart + floor(1n/period)*period
   let step   = period/200
-  save v(rfout) v(col) v(cs) v(cs_src) i(vdd)
+  save v(rfout) v(col) v(cs) v(cs_src) i(vdd) i(vchoke)
   tran $&step $&tstop $&tstart $&step
   let finish = time[length(time)-1]
+  let nsteps = length(time)
+  set count_run = "$&nsteps"
   if finish ge tstop*0.9999
-    linearize v(rfout) v(col) v(cs) v(cs_src) i(vdd)
+    linearize v(rfout) v(col) v(cs) v(cs_src) i(vdd) i(vchoke)
     let count = length(time) - 1
     let t     = time[0,count-1]
     let wave  = v(rfout)[0,count-1]
@@ -65,8 +80,9 @@ foreach name pout_25g2_dbm pout_26g5_dbm pout_27g5_dbm pout_28g5_dbm pout_29g8_d
     let sinw  = 2*sin(2*pi*freq*t)
     let vout  = mean(wave*cosw) - j(mean(wave*sinw))
     let pout  = 10*log10(mag(vout)^2/100/1m)
-    let idd   = -mean(i(vdd))*1e3
+    let idd   = -mean(i(vdd))*1e3 - 0.1
     let vcpk  = maximum(v(col))
+    let icpk  = maximum(-i(vchoke) - v(rfout)/50)*1e3
     echo "$name = $&pout"
 
     * the source EMF has a known amplitude and checks the fit
@@ -78,29 +94,37 @@ foreach name pout_25g2_dbm pout_26g5_dbm pout_27g5_dbm pout_28g5_dbm pout_29g8_d
       echo "idd_ma = $&idd"
       let wave  = v(cs)[0,count-1]
       let vin   = mean(wave*cosw) - j(mean(wave*sinw))
-      let yin   = (vsrc - vin)/25/vin
-      let cin   = imag(yin)/(2*pi*freq)*1e15
-      let gin   = real(yin)*1e3
-      echo "cin_large_ff = $&cin"
-      echo "gin_large_ms = $&gin"
+      let zin   = 21*vin/(vsrc - vin)
+      let zre   = real(zin)
+      let zim   = imag(zin)
+      echo "zin_large_re_ohm = $&zre"
+      echo "zin_large_im_ohm = $&zim"
     end
     set pout_run  = "$&pout"
     set vcpk_run  = "$&vcpk"
+    set icpk_run  = "$&icpk"
     set error_run = "$&error"
     setplot const
-    let good = good + 1
+    let good  = good + 1
+    let total = total + $count_run
     if $error_run gt fit_worst
       let fit_worst = $error_run
     end
     if $vcpk_run gt vc_drive_max
       let vc_drive_max = $vcpk_run
     end
-    if amp eq 0.15
+    if $icpk_run gt ic_drive_max
+      let ic_drive_max = $icpk_run
+    end
+    if amp eq 0.08
       if $pout_run lt pout_min
         let pout_min = $pout_run
       end
       if $vcpk_run gt vc_max
         let vc_max = $vcpk_run
+      end
+      if $icpk_run gt ic_max
+        let ic_max = $icpk_run
       end
     end
   else
@@ -113,22 +137,24 @@ if good eq length(freqs)
   echo "pout_min_dbm = $&pout_min"
   echo "vc_peak_v = $&vc_max"
   echo "vc_peak_any_drive_v = $&vc_drive_max"
+  echo "ic_peak_ma = $&ic_max"
+  echo "ic_peak_any_drive_ma = $&ic_drive_max"
   echo "fit_error_max_pct = $&fit_worst"
 end
 
 * ------------------------------------------------------------------------------
-* input admittance at CS
+* small-signal input impedance at CS
 * ------------------------------------------------------------------------------
 destroy all
 alterparam drive = 0
 reset
 ac lin 1 27.5e9 27.5e9
-let yin = (v(cs_src) - v(cs))/25/v(cs)
-let cin = imag(yin)/(2*pi*27.5e9)*1e15
-let gin = real(yin)*1e3
+let zin = 21*v(cs)/(v(cs_src) - v(cs))
+let zre = real(zin)
+let zim = imag(zin)
 if length(frequency) eq 1
-  echo "cin_ff = $&cin"
-  echo "gin_ms = $&gin"
+  echo "zin_re_ohm = $&zre"
+  echo "zin_im_ohm = $&zim"
 end
 
 * ------------------------------------------------------------------------------
@@ -141,11 +167,16 @@ let tstop = 200p
 save i(vdd)
 tran 1p 200p
 let finish = time[length(time)-1]
+let nsteps = length(time)
+set count_run = "$&nsteps"
 if finish ge tstop*0.9999
-  let idd_off = -mean(i(vdd))*1e6
+  let idd_off = -mean(i(vdd))*1e6 - 100
   echo "idd_off_ua = $&idd_off"
 else
   echo "error: transient with EN low did not finish"
 end
+setplot const
+let total = total + $count_run
+echo "steps = $&total"
 .endc
 .end
