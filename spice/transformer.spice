@@ -4,9 +4,14 @@
 * Primary P1-P2 on the drains, secondary S1-S2 on the gates, S1 facing P1.
 * Each coil is two coupled halves around its centre tap, so the common-mode
 * 2f0 current sees the low half-to-half inductance and the centre-tap strap.
+*
+* k is the differential coupling of primary and secondary. A primary half
+* couples to the secondary half it faces (kface) and to the far half (kcross,
+* kratio times kface), so k = (kface + kcross)/(1 + khalf). The common modes
+* couple with (kface - kcross)/(1 - khalf), 0.47 at k = 0.538.
 
 .subckt transformer P1 P2 S1 S2 CTP CTS VSS
-+ lhalf=97p lsec=185p khalf=0.45 kface=0.52 kcross=0.26 q=12 fq=13.75g
++ lhalf=97p lsec=185p khalf=0.45 k=0.538 kratio=0.5 q=12 fq=13.75g
 + lct=5p llead=20p rlead=0.05 ccoil=6f cwind=4f
 
 * ------------------------------------------------------------------------------
@@ -36,6 +41,8 @@ Rsb s2r sb  {rsec} tc1=3.9e-3
 Lsb sb  cts_coil {lsec}
 
 * coupling, halves entered from their outer ends
+.param kface  = {k*(1+khalf)/(1+kratio)}
+.param kcross = {kratio*kface}
 Kpp Lpa Lpb {-khalf}
 Kss Lsa Lsb {-khalf}
 Kpa Lpa Lsa {kface}
