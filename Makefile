@@ -46,3 +46,32 @@ signoff: netlist cosim
 check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in the design notes
+# ------------------------------------------------------------------------------
+.PHONY: ksweep buffer-crossings selfheat
+
+KVALUES   := 0.40 0.47 0.538 0.61 0.68
+CROSSINGS := tt slow_cold fast_hot ss_bcs ff_wcs slow_hot fast_hot_low fast_cold_high
+
+# 2f0 match, output and drain common mode against the coupling factor, tt,
+# one run at a time and every k run even when one fails
+ksweep: netlist
+	status=0; for k in $(KVALUES); do \
+	  signoff sim benches/buffer.toml ksweep --corner tt --at k=$$k --out $(BUILD)/buffer/ksweep/k$$k || status=1; \
+	done; exit $$status
+
+# buffer block bench at the locked corners and the crossings
+buffer-crossings: netlist
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/buffer.toml buffer --corner $$corner --out $(BUILD)/buffer/crossings/$$corner || status=1; \
+	done; exit $$status
+
+# whole circuit at tt with HBT self-heating on, against the selft=0 tune run
+selfheat: netlist cosim
+	@mkdir -p $(BUILD)/selfheat
+	cp $(BUILD)/netlist/*.spice $(BUILD)/selfheat/
+	sed -i 's/selft=0 dtemp=[0-9.]*/selft=1 dtemp=0/' $(BUILD)/selfheat/buffer.spice
+	@grep -q 'selft=1' $(BUILD)/selfheat/buffer.spice || { echo "no HBT in the buffer netlist"; exit 1; }
+	signoff sim benches/selfheat.toml tune --corner tt --out $(BUILD)/buffer/selfheat
