@@ -170,3 +170,186 @@ last point.
 Sign-off refused an overlap of 1,294 MHz against a 1 MHz limit as a figure
 that seemed not to be printed in MHz (tune bench, fast_hot). The tune bench
 now states that this figure is printed as it is.
+
+5. Buffer and output
+====================
+
+The 2f0 at CS reaches the buffer base through a 0.5 nH base coil (Q of 12 at
+27.5 GHz, outside the leaf like the choke) and the 64 fF input capacitor. Q1
+is an npn13G2 with Nx 8, mirrored 1:8 from Q2, which takes about 0.5 mA from a
+PMOS mirror of a copy of the core's reference diode. The collector is fed
+through the choke from a node held about 40 ohm below VDD, and 600 fF couple
+it into 50 ohm. The transformer keeps k = 0.538.
+
+The tune bench gives the following figures on the schematic (signoff sim,
+2026-12-21, design as committed). The tt run with HBT self-heating on is
+section 5.6.
+
+=========  ============  ===============  ===========  ===============  ==========
+Corner     Pout (dBm)    2f0 (GHz)        Overlap      Collector peak   Power
+                                          (MHz)        (V)              (mW)
+=========  ============  ===============  ===========  ===============  ==========
+tt         -1.10         25.24 to 30.29   912          1.161            17.73
+slow_cold  -0.93         25.11 to 30.39   507          1.039            14.97
+fast_hot   -2.51         25.40 to 30.17   1189         1.275            19.39
+=========  ============  ===============  ===========  ===============  ==========
+
+The lowest Pout lies at code 7 with VTUNE high at tt and slow_cold, and at
+code 2 with VTUNE low at fast_hot. The band keeps 2% beyond both ends at the
+three corners (lowest 2f0 at most 25.40 GHz, highest at least 30.17 GHz).
+The startup bench at slow_cold gives t90 = 1.71 ns (section 5.7).
+
+5.1 Output power lost at the buffer input
+-----------------------------------------
+The first cut gave -9.42 dBm at slow_cold and -7.45 dBm at tt (tune bench,
+code 7, VTUNE high). A core-plus-buffer trial deck (the circuit of the ksweep
+bench with the first-cut buffer, tt, code 7, VTUNE 1.1 V) gave -7.70 dBm.
+From a loaded and an open run, CS is a 2f0 source of 98 mV open-circuit
+behind 20.9 - j4.2 ohm, and the first-cut input network was 21.4 - j170 ohm,
+so the buffer took 12.5 dB less than the available power. Output power was
+set by the coupling, not by the buffer's current.
+
+A series coil cancels most of the input reactance. In the same trial deck
+0.4, 0.55, 0.7, 0.85 and 1.0 nH gave -5.6, -3.2, -1.2, +0.6 and +1.8 dBm
+with the first-cut bias, and from 0.85 nH the collector current peaked at
+12.5 to 16.6 mA on Nx 6. The coil is 0.5 nH, which leaves the match partial
+(section 5.2) and the buffer short of saturation at hot corners.
+
+5.2 Coupling factor
+-------------------
+The ksweep bench (make ksweep, tt, 2026-12-21, all five runs completed) runs
+the analog part of the macro at five values of k. k is the differential
+coupling, (kface + kcross)/(1 + khalf). The sweep scales kface and kcross
+together, with kcross = kface/2 and khalf = 0.45 held, so the common-mode
+coupling follows at 0.88 k. Both coils scale by (1 + 0.538)/(1 + k), which
+held the code 7 low end within 40 MHz. Impedances are large-signal, from the
+2f0 phasors of a loaded and an open run, with the 2f0 current into the input
+network measured. The mismatch is the power delivered against the available
+power. The drains' 2f0 common mode is given against the square of the drain
+fundamental, so 180 degrees means a trough at the differential peak.
+
+The following table gives, for each k, the 2f0 span, the code 0 drain peak
+at VTUNE low, the gate-to-drain ratio at code 7 VTUNE high and at code 0
+VTUNE low, the lowest Pout of the four points, and the weak point (code 7,
+VTUNE high) in detail.
+
+=====  =============  =========  ===========  ========  ==========  =============  ============  ========  =========
+k      2f0 (GHz)      Code 0     Gate to      Pout min  Voc, code   Zcs, code 7    Zin, code 7   Mismatch  Drain CM
+                      drain (V)  drain        (dBm)     7 high      high (ohm)     high (ohm)    (dB)      max (mV)
+                                                        (mV)
+=====  =============  =========  ===========  ========  ==========  =============  ============  ========  =========
+0.40   25.15 - 30.23  0.524      1.28, 2.21   -0.81     138         19.2 - j2.8    15.8 - j44.2  -4.5      89
+0.47   25.12 - 30.34  0.619      1.30, 2.03   -0.76     117         18.9 - j2.8    15.7 - j43.8  -4.5      97
+0.538  25.11 - 30.42  0.701      1.31, 1.89   -1.24     99          18.8 - j3.0    15.7 - j43.0  -4.5      106
+0.61   25.11 - 30.48  0.777      1.32, 1.76   -2.56     83          18.8 - j3.3    15.7 - j42.0  -4.4      114
+0.68   25.12 - 30.59  0.827      1.32, 1.67   -3.75     71          19.0 - j3.6    15.7 - j41.1  -4.3      120
+=====  =============  =========  ===========  ========  ==========  =============  ============  ========  =========
+
+Over all points and k the mismatch lies between -2.2 and -6.1 dB. The
+small-signal runs (AC with the core biased) give the CS side a real part of
+17 to 30 ohm and a reactance within 10 ohm of the large-signal one. CS stays
+at 19 to 21 ohm with -j3 to -j7 at code 7, and at 17 to 19 ohm with -j13 to
+-j18 at code 0, whatever k is, so k does not move the match. It moves
+the open-circuit 2f0 at CS, which falls from 138 to 71 mV at the weak point
+as k rises, against the code 0 drain swing, which falls from 0.83 to 0.52 V
+as k falls. The drains' common mode lies 159 to 180 degrees from the
+differential peak at code 0 and 110 to 162 degrees at code 7, so at every k
+it lowers a higher-drain reading, with up to 120 mV of 2f0.
+
+k stays at 0.538, the transformer as drawn. Below it the worst Pout gains
+0.5 dB, which the output does not need, while the code 0 drain peak at tt
+falls to 0.62 V (0.47) and 0.52 V (0.40). fast_hot already runs 9% below tt
+at code 0 (0.618 V), so the oscillation and detector floor of 0.4 V would
+keep little margin. Above it the weak point loses 1.3 to 2.5 dB and the
+common mode grows. The match at 2f0 is therefore set by the base coil, and
+no bank or varactor size changes.
+
+5.3 Buffer current over corners
+-------------------------------
+With the first-cut bias (a resistor from VDD into the mirror diode) the
+buffer block bench drew 2.88 mA at slow_cold and 4.67 mA at fast_hot_low
+(2026-12-21, first-cut bench, 0.15 V drive). With the 0.55 nH coil a trial
+deck then gave -7.6 and -8.3 dBm at slow_hot and +3.0 dBm with 16.8 mA peaks
+and a 1.44 V collector at fast_cold_high. The 5.3 kohm ballast added to the
+spread: its base-current drop was 20 mV at tt and 43 mV at slow_hot (DC
+trial), which cut Q1 to between a half and a quarter of the mirror ratio.
+
+The mirror is now fed 6 times a copy of the core's reference diode (100 uA
+from IREF) through 0.5 um PMOS devices, which stay saturated with 0.18 V at
+1.08 V and -40 C, and the ballast is 1.3 kohm. In a DC trial Q1 idles at
+3.66 mA at tt and 2.74 to 4.44 mA over the locked corners and the
+crossings, where the resistor bias gave 2.45 to 7.52 mA. With EN low the
+bias branch opens and the buffer draws under 0.1 uA (buffer bench).
+
+5.4 Collector current and peak
+------------------------------
+The matched drive raises the collector current peaks, so Q1 went from Nx 6
+to Nx 8, whose high-injection knee (IKF) is 2.25 mA an emitter, 18 mA in
+all. The feed resistor went from about 33 to about 40 ohm, so the collector
+DC falls with the current and the peak stays at 1.275 V at fast_hot and
+1.31 V in the buffer bench at fast_cold_high, both at 1.32 V. At tt the
+trial deck gives peaks of 9.9 to 14.0 mA over the four sweep points. At the
+fast_cold_high crossing the core drives harder: the trial deck gives 20.1 mA
+(2.5 mA an emitter) at code 0 with VTUNE high and +5.1 dBm, and the buffer
+bench 15.0 mA at 80 mV and 19.8 mA at 160 mV. That crossing runs about 10%
+past the knee. Nx 10 (knee 22.5 mA) peaked at 20.7 mA there but lost 0.5 dB
+at slow_hot and 0.4 dB at tt (trial deck), so it was not taken.
+
+5.5 Buffer block bench at the crossings
+---------------------------------------
+The buffer block bench drives CS from 21 ohm, the large-signal CS impedance of
+section 5.2, with 80 mV at 2f0, below the weakest open-circuit level of the
+sweep at tt (99 mV). It loads the buffer with the base coil, the choke and
+50 ohm, and takes IREF from a copy of the core's reference diode. The
+following table gives its figures (make buffer-crossings, 2026-12-21,
+schematic). Pout is the lowest from 25.2 to 30.5 GHz, the current peak is at
+80 mV drive, and the supply current is at 27.5 GHz.
+
+==============  ==========  ==============  ===============  ============  ==========
+Corner          Pout (dBm)  Pout at 50 mV   Collector peak   Q1 peak (mA)  Supply
+                            drive (dBm)     (V)                            (mA)
+==============  ==========  ==============  ===============  ============  ==========
+tt              -3.34       -5.68           1.149            11.4          5.39
+slow_cold       -3.34       -5.48           1.037            10.9          4.83
+fast_hot        -3.74       -6.30           1.255            11.5          5.91
+ss_bcs          -2.34       -4.60           1.073            13.1          5.65
+ff_wcs          -5.19       -7.70           1.238            8.9           4.69
+slow_hot        -6.23       -8.75           1.011            7.9           3.96
+fast_hot_low    -4.40       -6.97           1.023            10.5          5.33
+fast_cold_high  -1.23       -3.47           1.310            15.0          6.74
+==============  ==========  ==============  ===============  ============  ==========
+
+Every corner holds -7 dBm at 80 mV. The hot crossings are the weakest, at
+-6.2 dBm (slow_hot) and -5.2 dBm (ff_wcs), and at 50 mV slow_hot reaches
+-8.75 dBm, so slow_hot keeps -7.5 dBm only while the core gives it more
+than about 65 mV. A trial deck of the whole analog part at slow_hot gave
+-5.0 dBm at code 7 VTUNE high and -6.0 dBm at code 0 VTUNE low.
+
+5.6 HBT self-heating
+--------------------
+The HBTs run with selft=0. Q1 dissipates 3.9 mW on average while the core
+oscillates at tt (mean of Ic VCE over code 7 and code 0 at both VTUNE ends,
+trial deck), which gives dtemp = 6.8 K at 1.75 K/mW for Nx 8. Q2 dissipates
+0.41 mW, 4.7 K at 11.4 K/mW. The tune bench at tt with selft=1 and dtemp=0
+(make selfheat) gave -1.12 dBm against -1.10 dBm with selft=0, and no point
+moved by more than 0.05 dB.
+
+5.7 Supply current step at start-up
+-----------------------------------
+The startup bench at slow_cold gives t90 = 1.71 ns and 0.24% ripple, as in
+the first cut, but the supply current now reaches 90% of its step 3.42 ns
+after EN, where the first cut gave 1.94 ns. The buffer's bias node is pulled
+down from VDD by the 100 uA copy of IREF, and Q1 reaches 90% of its idle
+current 4.2 ns after EN at slow_cold (trial deck). Tripling the copy gave
+2.4 ns for 0.2 mA more and was not taken, because no row bears on the
+output's turn-on time. The figure no longer shows the tail alone.
+
+5.8 Sweep bench traps
+---------------------
+In the first ksweep runs a transient that followed an AC analysis in the same
+circuit started from a wrong initial solution (drains at 9 V) and ngspice
+stopped with a bus error in three of five runs. Every analysis now follows
+alterparam and reset. A 7 ns transient from the operating point left the code
+7 envelope still drifting by 2% across the window, so each run is 10 ns. signoff sim
+with several --at values ran them at once, so make ksweep runs one k at a
+time.
