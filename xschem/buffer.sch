@@ -98,9 +98,9 @@ C {lab_pin.sym} 1220 290 0 1 {name=l140 lab=COL}
 C {lab_pin.sym} 1180 320 0 0 {name=l141 lab=BASE}
 C {lab_pin.sym} 1220 350 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 1220 320 0 1 {name=l143 lab=VSS}
-T {Nx 8: the matched base drive peaks
-at 16 mA at fast and cold, under the
-model's knee of 2.25 mA an emitter.
+T {Nx 8 for a knee (IKF) of 18 mA. The
+matched drive peaks at 14 mA at tt and
+20 mA fast and cold at 1.32 V.
 dtemp from 3.9 mW at 1.75 K/mW, the
 mean over codes while oscillating at tt} 1290 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=10u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
