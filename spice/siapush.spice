@@ -6,7 +6,7 @@
 
 .subckt siapush VDD VSS RFOUT VTUNE IREF EN TEST CLK RST_N BAND0 BAND1 BAND2
 + VTH AMPP AMPN DONE PASS0 PASS1 PASS2 PASS3 PASS4 PASS5 PASS6 PASS7
-+ wl_core=1 wl_buffer=1 wl_detector=1 wl_strongarm=1
++ wl_core=1 wl_control=1 wl_buffer=1 wl_detector=1 wl_strongarm=1
 
 * ==============================================================================
 * Supply strap and centre-tap decoupling
@@ -23,7 +23,10 @@ XCCS     cts     VSS     cap_cmim w=25u l=25u m=16
 * ==============================================================================
 * S1 faces P1 (DP), so the gate of the DP device takes S2 (GP).
 XT       DP  DN  GN  GP  ctp  cts  VSS          transformer
-Xcore    vddi VSS DP DN GP GN CS VTUNE IREF EN CODE0 CODE1 CODE2  vco_core
+Xcore    vddi VSS DP DN GP GN CS VTUNE IREF VBV NC N0 N1 N2 SBIAS0 SBIAS1 SBIAS2
++        vco_core
+Xctl     vddi VSS VTUNE IREF EN CODE0 CODE1 CODE2 VBV NC N0 N1 N2 SBIAS0 SBIAS1
++        SBIAS2  core_control
 Xbuffer  vddi VSS CS EN COL VFEED RFOUT         buffer
 Xchoke   COL VFEED VSS                          choke
 
@@ -61,9 +64,17 @@ Cw_core_dn        DN     VSS  {8f*wl_core}
 Cw_core_gp        GP     VSS  {5f*wl_core}
 Cw_core_gn        GN     VSS  {5f*wl_core}
 Cw_core_cs        CS     VSS  {6f*wl_core}
-Cw_core_code0     CODE0  VSS  {2f*wl_core}
-Cw_core_code1     CODE1  VSS  {2f*wl_core}
-Cw_core_code2     CODE2  VSS  {2f*wl_core}
+Cw_control_code0  CODE0  VSS  {2f*wl_control}
+Cw_control_code1  CODE1  VSS  {2f*wl_control}
+Cw_control_code2  CODE2  VSS  {2f*wl_control}
+Cw_control_n0     N0     VSS  {2f*wl_control}
+Cw_control_n1     N1     VSS  {2f*wl_control}
+Cw_control_n2     N2     VSS  {2f*wl_control}
+Cw_control_sb0    SBIAS0 VSS  {2f*wl_control}
+Cw_control_sb1    SBIAS1 VSS  {2f*wl_control}
+Cw_control_sb2    SBIAS2 VSS  {2f*wl_control}
+Cw_control_vbv    VBV    VSS  {2f*wl_control}
+Cw_control_nc     NC     VSS  {3f*wl_control}
 Cw_buffer_col     COL    VSS  {4f*wl_buffer}
 Cw_buffer_rfout   RFOUT  VSS  {6f*wl_buffer}
 Cw_detector_vpk   VPK    VSS  {3f*wl_detector}

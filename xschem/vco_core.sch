@@ -17,10 +17,14 @@ C {iopin.sym} -600 200 0 0 {name=p6 lab=GN}
 C {iopin.sym} -600 240 0 0 {name=p7 lab=CS}
 C {ipin.sym} -600 280 0 0 {name=p8 lab=VTUNE}
 C {ipin.sym} -600 320 0 0 {name=p9 lab=IREF}
-C {ipin.sym} -600 360 0 0 {name=p10 lab=EN}
-C {ipin.sym} -600 400 0 0 {name=p11 lab=B0}
-C {ipin.sym} -600 440 0 0 {name=p12 lab=B1}
-C {ipin.sym} -600 480 0 0 {name=p13 lab=B2}
+C {ipin.sym} -600 360 0 0 {name=p10 lab=VBV}
+C {ipin.sym} -600 400 0 0 {name=p11 lab=NC}
+C {ipin.sym} -600 440 0 0 {name=p12 lab=N0}
+C {ipin.sym} -600 480 0 0 {name=p13 lab=N1}
+C {ipin.sym} -600 520 0 0 {name=p14 lab=N2}
+C {ipin.sym} -600 560 0 0 {name=p15 lab=SBIAS0}
+C {ipin.sym} -600 600 0 0 {name=p16 lab=SBIAS1}
+C {ipin.sym} -600 640 0 0 {name=p17 lab=SBIAS2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=96u l=0.13u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
@@ -57,31 +61,6 @@ T {2k gate bias: the varactor node recovers its DC in 2 ns after start-up, Q of 
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RV2 w=1u l=7.5u m=1 b=0 model=rppd spiceprefix=X body=VSS}
 C {lab_pin.sym} 400 570 0 0 {name=l23 lab=VG2}
 C {lab_pin.sym} 400 630 0 0 {name=l24 lab=VBV}
-C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CVT w=52u l=52u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 900 -230 0 0 {name=l25 lab=VTUNE}
-C {lab_pin.sym} 900 -170 0 0 {name=l26 lab=VSS}
-T {4 pF: the varactors return 2f0 current through VTUNE, which would cancel the 2f0 on CS behind the loop filter} 970 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RS1 w=0.5u l=48u m=1 b=0 model=rppd spiceprefix=X body=VSS}
-C {lab_pin.sym} 900 -30 0 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 900 30 0 0 {name=l28 lab=VBV}
-T {4 x 25k string, 12 uA} 970 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RS2 w=0.5u l=48u m=1 b=0 model=rppd spiceprefix=X body=VSS}
-C {lab_pin.sym} 900 170 0 0 {name=l29 lab=VBV}
-C {lab_pin.sym} 900 230 0 0 {name=l30 lab=VMID}
-C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=RS3 w=0.5u l=48u m=1 b=0 model=rppd spiceprefix=X body=VSS}
-C {lab_pin.sym} 900 370 0 0 {name=l31 lab=VMID}
-C {lab_pin.sym} 900 430 0 0 {name=l32 lab=VLOW}
-C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RS4 w=0.5u l=48u m=1 b=0 model=rppd spiceprefix=X body=VSS}
-C {lab_pin.sym} 900 570 0 0 {name=l33 lab=VLOW}
-C {lab_pin.sym} 900 630 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CBV w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l35 lab=VBV}
-C {lab_pin.sym} 1300 30 0 0 {name=l36 lab=VSS}
-T {VBV = 0.75 VDD keeps the varactor oxide under 1.5 V} 1370 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=CBM w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l37 lab=VMID}
-C {lab_pin.sym} 1300 230 0 0 {name=l38 lab=VSS}
-T {mid-supply bias of off bank switches} 1370 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C0a w=6.2u l=6.2u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l39 lab=DP}
 C {lab_pin.sym} 0 930 0 0 {name=l40 lab=SA0}
@@ -113,17 +92,6 @@ C {lab_pin.sym} 820 1070 0 1 {name=l55 lab=SB0}
 C {lab_pin.sym} 780 1100 0 0 {name=l56 lab=G0}
 C {lab_pin.sym} 820 1130 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 820 1100 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=D0p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} -20 1600 0 0 {name=l60 lab=B0}
-C {lab_pin.sym} 20 1630 0 1 {name=l61 lab=N0}
-C {lab_pin.sym} 20 1600 0 1 {name=l62 lab=VDD}
-T {bridge input stage} 70 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=D0n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l63 lab=N0}
-C {lab_pin.sym} -20 1800 0 0 {name=l64 lab=B0}
-C {lab_pin.sym} 20 1830 0 1 {name=l65 lab=VSS}
-C {lab_pin.sym} 20 1800 0 1 {name=l66 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=G0p w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 380 1600 0 0 {name=l68 lab=N0}
@@ -135,17 +103,6 @@ C {lab_pin.sym} 420 1770 0 1 {name=l71 lab=G0}
 C {lab_pin.sym} 380 1800 0 0 {name=l72 lab=N0}
 C {lab_pin.sym} 420 1830 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 420 1800 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=Z0p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1570 0 1 {name=l75 lab=VMID}
-C {lab_pin.sym} 780 1600 0 0 {name=l76 lab=B0}
-C {lab_pin.sym} 820 1630 0 1 {name=l77 lab=SBIAS0}
-C {lab_pin.sym} 820 1600 0 1 {name=l78 lab=VDD}
-T {bias inverter fed from VMID} 870 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=Z0n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1770 0 1 {name=l79 lab=SBIAS0}
-C {lab_pin.sym} 780 1800 0 0 {name=l80 lab=B0}
-C {lab_pin.sym} 820 1830 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 820 1800 0 1 {name=l82 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=C1a w=6.2u l=6.2u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1100 870 0 0 {name=l83 lab=DP}
 C {lab_pin.sym} 1100 930 0 0 {name=l84 lab=SA1}
@@ -173,16 +130,6 @@ C {lab_pin.sym} 1920 1070 0 1 {name=l99 lab=SB1}
 C {lab_pin.sym} 1880 1100 0 0 {name=l100 lab=G1}
 C {lab_pin.sym} 1920 1130 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 1920 1100 0 1 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1600 0 0 {name=D1p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1570 0 1 {name=l103 lab=VDD}
-C {lab_pin.sym} 1080 1600 0 0 {name=l104 lab=B1}
-C {lab_pin.sym} 1120 1630 0 1 {name=l105 lab=N1}
-C {lab_pin.sym} 1120 1600 0 1 {name=l106 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1800 0 0 {name=D1n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1770 0 1 {name=l107 lab=N1}
-C {lab_pin.sym} 1080 1800 0 0 {name=l108 lab=B1}
-C {lab_pin.sym} 1120 1830 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 1120 1800 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=G1p w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 1480 1600 0 0 {name=l112 lab=N1}
@@ -193,16 +140,6 @@ C {lab_pin.sym} 1520 1770 0 1 {name=l115 lab=G1}
 C {lab_pin.sym} 1480 1800 0 0 {name=l116 lab=N1}
 C {lab_pin.sym} 1520 1830 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 1520 1800 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1600 0 0 {name=Z1p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 1570 0 1 {name=l119 lab=VMID}
-C {lab_pin.sym} 1880 1600 0 0 {name=l120 lab=B1}
-C {lab_pin.sym} 1920 1630 0 1 {name=l121 lab=SBIAS1}
-C {lab_pin.sym} 1920 1600 0 1 {name=l122 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1800 0 0 {name=Z1n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 1770 0 1 {name=l123 lab=SBIAS1}
-C {lab_pin.sym} 1880 1800 0 0 {name=l124 lab=B1}
-C {lab_pin.sym} 1920 1830 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 1920 1800 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2200 900 0 0 {name=C2a w=6.2u l=6.2u m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2200 870 0 0 {name=l127 lab=DP}
 C {lab_pin.sym} 2200 930 0 0 {name=l128 lab=SA2}
@@ -230,16 +167,6 @@ C {lab_pin.sym} 3020 1070 0 1 {name=l143 lab=SB2}
 C {lab_pin.sym} 2980 1100 0 0 {name=l144 lab=G2}
 C {lab_pin.sym} 3020 1130 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 3020 1100 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1600 0 0 {name=D2p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1570 0 1 {name=l147 lab=VDD}
-C {lab_pin.sym} 2180 1600 0 0 {name=l148 lab=B2}
-C {lab_pin.sym} 2220 1630 0 1 {name=l149 lab=N2}
-C {lab_pin.sym} 2220 1600 0 1 {name=l150 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1800 0 0 {name=D2n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1770 0 1 {name=l151 lab=N2}
-C {lab_pin.sym} 2180 1800 0 0 {name=l152 lab=B2}
-C {lab_pin.sym} 2220 1830 0 1 {name=l153 lab=VSS}
-C {lab_pin.sym} 2220 1800 0 1 {name=l154 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1600 0 0 {name=G2p w=16u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1570 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 2580 1600 0 0 {name=l156 lab=N2}
@@ -250,16 +177,6 @@ C {lab_pin.sym} 2620 1770 0 1 {name=l159 lab=G2}
 C {lab_pin.sym} 2580 1800 0 0 {name=l160 lab=N2}
 C {lab_pin.sym} 2620 1830 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 2620 1800 0 1 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1600 0 0 {name=Z2p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1570 0 1 {name=l163 lab=VMID}
-C {lab_pin.sym} 2980 1600 0 0 {name=l164 lab=B2}
-C {lab_pin.sym} 3020 1630 0 1 {name=l165 lab=SBIAS2}
-C {lab_pin.sym} 3020 1600 0 1 {name=l166 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1800 0 0 {name=Z2n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1770 0 1 {name=l167 lab=SBIAS2}
-C {lab_pin.sym} 2980 1800 0 0 {name=l168 lab=B2}
-C {lab_pin.sym} 3020 1830 0 1 {name=l169 lab=VSS}
-C {lab_pin.sym} 3020 1800 0 1 {name=l170 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MR w=2u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 1 {name=l171 lab=IREF}
 C {lab_pin.sym} -20 2500 0 0 {name=l172 lab=IREF}
@@ -341,63 +258,6 @@ C {lab_pin.sym} 380 2200 0 0 {name=l228 lab=NC}
 C {lab_pin.sym} 420 2230 0 1 {name=l229 lab=TX}
 C {lab_pin.sym} 420 2200 0 1 {name=l230 lab=VSS}
 T {cascode, minimum length for headroom at slow_cold} 470 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MBN w=8u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1870 0 1 {name=l231 lab=PB}
-C {lab_pin.sym} 780 1900 0 0 {name=l232 lab=IREF}
-C {lab_pin.sym} 820 1930 0 1 {name=l233 lab=VSS}
-C {lab_pin.sym} 820 1900 0 1 {name=l234 lab=VSS}
-T {4 x the reference, 400 uA} 870 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MBP w=10u l=0.26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1870 0 1 {name=l235 lab=VDD}
-C {lab_pin.sym} 1180 1900 0 0 {name=l236 lab=PB}
-C {lab_pin.sym} 1220 1930 0 1 {name=l237 lab=PB}
-C {lab_pin.sym} 1220 1900 0 1 {name=l238 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1900 0 0 {name=MBP2 w=10u l=0.26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1870 0 1 {name=l239 lab=VDD}
-C {lab_pin.sym} 1580 1900 0 0 {name=l240 lab=PB}
-C {lab_pin.sym} 1620 1930 0 1 {name=l241 lab=VCB}
-C {lab_pin.sym} 1620 1900 0 1 {name=l242 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MCD w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1870 0 1 {name=l243 lab=VCB}
-C {lab_pin.sym} 1980 1900 0 0 {name=l244 lab=VCB}
-C {lab_pin.sym} 2020 1930 0 1 {name=l245 lab=VSS}
-C {lab_pin.sym} 2020 1900 0 1 {name=l246 lab=VSS}
-T {cascode bias 0.33 V above the mirror gate, from a node of about 700 ohm (1/gm at 400 uA)} 2070 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CB w=52u l=52u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 3470 0 0 {name=l247 lab=VCB}
-C {lab_pin.sym} 0 3530 0 0 {name=l248 lab=VSS}
-T {4 pF, 16x the cascode gate, so EN turns the tail on in under 1 ns} 70 3480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 3500 0 0 {name=CG w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 400 3470 0 0 {name=l249 lab=IREF}
-C {lab_pin.sym} 400 3530 0 0 {name=l250 lab=VSS}
-T {2.4 pF holds the mirror gate within 2 percent while segments switch} 470 3480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=Ep w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 1 {name=l251 lab=VDD}
-C {lab_pin.sym} -20 3900 0 0 {name=l252 lab=EN}
-C {lab_pin.sym} 20 3930 0 1 {name=l253 lab=ENB}
-C {lab_pin.sym} 20 3900 0 1 {name=l254 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4100 0 0 {name=En w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4070 0 1 {name=l255 lab=ENB}
-C {lab_pin.sym} -20 4100 0 0 {name=l256 lab=EN}
-C {lab_pin.sym} 20 4130 0 1 {name=l257 lab=VSS}
-C {lab_pin.sym} 20 4100 0 1 {name=l258 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=Tn w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3870 0 1 {name=l259 lab=VCB}
-C {lab_pin.sym} 380 3900 0 0 {name=l260 lab=EN}
-C {lab_pin.sym} 420 3930 0 1 {name=l261 lab=NC}
-C {lab_pin.sym} 420 3900 0 1 {name=l262 lab=VSS}
-T {EN passes the cascode bias. Reference and mirror gate stay biased while EN is low} 470 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 4100 0 0 {name=Tp w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 4070 0 1 {name=l263 lab=VCB}
-C {lab_pin.sym} 380 4100 0 0 {name=l264 lab=ENB}
-C {lab_pin.sym} 420 4130 0 1 {name=l265 lab=NC}
-C {lab_pin.sym} 420 4100 0 1 {name=l266 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3900 0 0 {name=Pd w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3870 0 1 {name=l267 lab=NC}
-C {lab_pin.sym} 780 3900 0 0 {name=l268 lab=ENB}
-C {lab_pin.sym} 820 3930 0 1 {name=l269 lab=VSS}
-C {lab_pin.sym} 820 3900 0 1 {name=l270 lab=VSS}
-T {cascode gate to VSS when disabled} 870 3880 0 0 0.2 0.2 {}
 T {Pair and varactors} 0 -150 0 0 0.3 0.3 {}
 T {Band switches and drivers} 0 750 0 0 0.3 0.3 {}
-T {Tail mirror, segments and enable} 0 2050 0 0 0.3 0.3 {}
+T {Tail mirror, segments and cascode} 0 2050 0 0 0.3 0.3 {}
