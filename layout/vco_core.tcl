@@ -1,0 +1,499 @@
+# ------------------------------------------------------------------------------
+# vco_core.tcl   drawn VCO core: pair, varactors, bank and tail
+# ------------------------------------------------------------------------------
+# Run from the output folder with the kit's magicrc:
+#   magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc vco_core.tcl
+# Every P-side item sits above the core's axis (y = 0) and its N-side twin is
+# drawn by the same code with the sign of y turned over.
+
+# ==============================================================================
+# Sizes
+# ==============================================================================
+set pair_units  12        ;# 4-finger units of 2 um, 96 um for each device
+set pair_order  {P N N P P N N P P N N P}
+set var_units   8         ;# 16-finger units of 2 um, 256 um for each varactor
+set cv_side     24        ;# coupling cmim, um
+set bank_units  {1 2 4}   ;# 6.2 um cmim units and 18-finger switch units per bit
+set bank_cap    6.2
+set pull_fingers {1 2 4}
+set res_segments {4 9.5}  ;# bank bias rppd, 0.5 um wide, 38 um in all
+set drive_n     {1 2 4}   ;# driver NMOS fingers of 2 um, the PMOS has twice as many
+set tail_order  {T T T T 2 T T T T T R 1 T T T T T 2 T T T T}
+set tail_order2 {T T T T 2 T T T T T 1 0 T T T T T 2 T T T T}
+set casc_units  8         ;# 8-finger cascode units, 128 um
+
+# ==============================================================================
+# Drawing helpers
+# ==============================================================================
+proc on_grid {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# via stack from metal $from to metal $to centred on (x, y)
+proc stack {x y from to {half 0.15}} {
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        if {$n < 6} {
+            rect m$n [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
+        }
+    }
+    for {set n $from} {$n < $to} {incr n} {
+        if {$n < 5} {
+            rect via$n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        } else {
+            rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+            rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+        }
+    }
+}
+
+# wire of width $width on $layer between two points on one axis
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $name c $layer
+    port make
+}
+
+# p-tap strip: substrate diffusion with its contact row and Metal1
+proc tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
+             [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {min($x1, $x2) + 0.12}] [expr {min($y1, $y2) + 0.12}] \
+             [expr {max($x1, $x2) - 0.12}] [expr {max($y1, $y2) - 0.12}]
+}
+
+# ==============================================================================
+# Device cells
+# ==============================================================================
+# One cell for each set of parameters. Gate contacts face away from the axis:
+# top on the P side (sign 1), bottom on the N side (sign -1).
+array set cells {}
+
+proc cell {device args} {
+    global cells
+    set key "$device $args"
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    return $cells($key)
+}
+
+proc mos_cell {device w l nf sign {both 0}} {
+    set top [expr {$sign > 0 || $both}]
+    set bottom [expr {$sign < 0 || $both}]
+    return [cell $device w $w l $l nf $nf conn_gates 1 topc $top botc $bottom \
+                viasrc 0 viadrn 0 viagate 0 guard 0]
+}
+
+# place a cell with its lower-left corner at (x, y); returns the offset that
+# takes the cell's own coordinates to the parent's
+proc place {name x y} {
+    global top
+    load $name
+    units microns
+    select top cell
+    set bbox [box values]
+    set llx [expr {[lindex $bbox 0] * 1.0}]
+    set lly [expr {[lindex $bbox 1] * 1.0}]
+    load $top
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $name
+    return [list [expr {$x - $llx}] [expr {$y - $lly}] [expr {[lindex $bbox 2] - $llx}] [expr {[lindex $bbox 3] - $lly}]]
+}
+
+proc label_at {name text} {
+    load $name
+    units microns
+    select top cell
+    if {[catch {findlabel $text}]} { return {} }
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# MOS unit at lower-left (x, y). Returns a dict with the strip centres, the
+# strip span in y, the gate strap's centre y and x span, and the cell size.
+proc mos {device w l nf sign x y {both 0}} {
+    global top
+    set name [mos_cell $device $w $l $nf $sign $both]
+    if {$nf == 1} {
+        set first [label_at $name D]
+        set second [label_at $name S]
+    } else {
+        set first [label_at $name D0]
+        set second [label_at $name S1]
+    }
+    set gate [label_at $name G]
+    load $top
+    lassign [place $name $x $y] dx dy width height
+    set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+    set x0 [expr {[lindex $first 0] + $dx}]
+    set yc [expr {[lindex $first 1] + $dy}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$x0 + $i * $pitch}] }
+    set half [expr {$w / 2.0 - 0.07}]
+    if {$nf == 1} {
+        set gx1 [expr {[lindex $gate 0] + $dx - 0.13}]
+        set gx2 [expr {[lindex $gate 0] + $dx + 0.13}]
+    } else {
+        set gx1 $x0
+        set gx2 [lindex $strips end]
+    }
+    return [dict create strips $strips y1 [expr {$yc - $half}] y2 [expr {$yc + $half}] \
+                gy [expr {[lindex $gate 1] + $dy}] gx1 $gx1 gx2 $gx2 \
+                x $x y $y width $width height $height]
+}
+
+proc size_of {name} {
+    global top
+    load $name
+    units microns
+    select top cell
+    set b [box values]
+    load $top
+    return [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+}
+
+# MOS unit on one side of the axis, its near edge $near from the axis
+proc mos_side {device w l nf sign x near} {
+    set height [lindex [size_of [mos_cell $device $w $l $nf $sign]] 1]
+    if {$sign > 0} {
+        return [mos $device $w $l $nf $sign $x $near]
+    }
+    return [mos $device $w $l $nf $sign $x [expr {-$near - $height}]]
+}
+
+# Metal1 to Metal2 contacts on the listed strips, under an M2 bar from ya to yb
+proc strap {unit indices ya yb} {
+    set strips [dict get $unit strips]
+    set xs {}
+    foreach i $indices {
+        set sx [lindex $strips $i]
+        rect via1 [expr {$sx - 0.15}] $ya [expr {$sx + 0.15}] $yb
+        lappend xs $sx
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ya [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $yb
+}
+
+# via pad on the gate strap at x, reaching metal $to, on the side away from
+# the diffusion; returns the pad's centre y
+proc gate_pad {unit x sign to} {
+    set gy [dict get $unit gy]
+    set yc [expr {$gy + $sign * 0.14}]
+    for {set n 1} {$n < $to} {incr n} {
+        rect via$n [expr {$x - 0.15}] [expr {$yc - 0.15}] [expr {$x + 0.15}] [expr {$yc + 0.15}]
+    }
+    # the pad alone is under the minimum Metal2 area
+    rect m2 [expr {$x - 0.15}] [expr {$yc - 0.15}] [expr {$x + 0.15}] [expr {$yc + $sign * 0.4}]
+    return $yc
+}
+
+# rppd folded from straight segments joined end to end in Metal1, both ends
+# facing the axis; returns the first end's x, the last end's x and their y
+proc folded {x near sign segments pitch} {
+    global top
+    lassign $segments count length
+    set res [cell rppd w 0.5 l $length bar 0 guard 0 vias 0]
+    set upper [label_at $res R1]
+    set lower [label_at $res R2]
+    load $top
+    lassign [size_of $res] width height
+    set y [expr {$sign > 0 ? $near : -$near - $height}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [place $res [expr {$x + $i * $pitch}] $y] dx dy
+        set far_y [expr {[lindex $upper 1] + $dy}]
+        set near_y [expr {[lindex $lower 1] + $dy}]
+        if {$sign < 0} {
+            upsidedown
+            set far_y [expr {2.0 * $y + $height - $far_y}]
+            set near_y [expr {2.0 * $y + $height - $near_y}]
+        }
+        set px [expr {[lindex $upper 0] + $dx}]
+        if {$i > 0} {
+            set join_y [expr {$i % 2 ? $far_y : $near_y}]
+            rect m1 [expr {$px - $pitch - 0.23}] [expr {$join_y - 0.145}] [expr {$px + 0.23}] [expr {$join_y + 0.145}]
+        }
+        lappend ends $px
+    }
+    return [list [lindex $ends 0] [lindex $ends end] $near_y]
+}
+
+# ==============================================================================
+# Start
+# ==============================================================================
+set top vco_core
+load $top -force
+snap internal
+
+# ==============================================================================
+# Cross-coupled pair
+# ==============================================================================
+# Two rows of 4-finger units straddle the axis, the N row the mirror image of
+# the P row with P and N exchanged, so both devices share one centroid. Each
+# unit has CS on its outer strips and its drain on the two inner ones. Drains
+# and gates reach their Metal4 tracks by Metal3 stubs, each net in a slot of
+# its own, so the stubs that cross the axis never meet.
+set pair_x0    1.6
+set pair_pitch 2.94
+set pair_near  0.5
+set pair_cell  [lindex [size_of [mos_cell sg13_lv_nmos 2 0.13 4 1]] 0]
+set pair_x1    [expr {$pair_x0 + ($pair_units + 2) * $pair_pitch - $pair_pitch + $pair_cell}]
+set slot       [dict create GP 0.39 DP 0.91 DN 1.43 GN 1.95]
+set track      [dict create DP {5.0 6.0} GP {6.6 7.6} DN {-5.0 -6.0} GN {-6.6 -7.6}]
+set cs_bar     {0.75 1.35}
+
+proc mid {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
+
+foreach sign {1 -1} {
+    for {set c -1} {$c <= $pair_units} {incr c} {
+        set x [expr {$pair_x0 + ($c + 1) * $pair_pitch}]
+        set unit [mos_side sg13_lv_nmos 2 0.13 4 $sign $x $pair_near]
+        set y0 [dict get $unit y]
+
+        # dummies: every terminal on the ring
+        if {$c < 0 || $c == $pair_units} {
+            set y1 [expr {$y0 + [dict get $unit height]}]
+            if {$c < 0} {
+                rect m1 0.12 $y0 [expr {$x + $pair_cell}] $y1
+            } else {
+                rect m1 $x $y0 [expr {$pair_x1 + 1.5}] $y1
+            }
+            continue
+        }
+
+        set kind [lindex $pair_order $c]
+        if {$sign < 0} { set kind [expr {$kind eq "P" ? "N" : "P"}] }
+        set drain D$kind
+        set gate G$kind
+
+        # CS bar near the axis, drain bar further out
+        set near [expr {$sign > 0 ? [dict get $unit y1] : -[dict get $unit y2]}]
+        strap $unit {0 2 4} [expr {$sign * $near}] [expr {$sign * ($near + 0.6)}]
+        strap $unit {1 3} [expr {$sign * ($near + 1.1)}] [expr {$sign * ($near + 1.7)}]
+
+        # stubs to the tracks
+        set dx [expr {$x + [dict get $slot $drain]}]
+        set dy [expr {$sign * ($near + 1.4)}]
+        stack $dx $dy 2 3
+        set ty [mid [dict get $track $drain]]
+        wire m3 0.3 $dx $dy $dx $ty
+        stack $dx $ty 3 4
+
+        set gx [expr {$x + [dict get $slot $gate]}]
+        set gy [gate_pad $unit $gx $sign 3]
+        set ty [mid [dict get $track $gate]]
+        wire m3 0.3 $gx $gy $gx $ty
+        stack $gx $ty 3 4
+    }
+
+    # CS bar along the row, joined to the other row in every gap
+    set cy [expr {$sign * [lindex $cs_bar 0]}]
+    rect m2 -2.0 $cy $pair_x1 [expr {$sign * [lindex $cs_bar 1]}]
+}
+for {set c -1} {$c < $pair_units} {incr c} {
+    set gx [expr {$pair_x0 + ($c + 1) * $pair_pitch + $pair_cell + 0.15}]
+    rect m2 $gx -[lindex $cs_bar 1] [expr {$gx + 0.3}] [lindex $cs_bar 1]
+}
+
+# substrate ring
+set ring_x2 [expr {$pair_x1 + 1.62}]
+tap 0 -4.22 0.62 4.22
+tap [expr {$ring_x2 - 0.62}] -4.22 $ring_x2 4.22
+tap 0 3.6 $ring_x2 4.22
+tap 0 -4.22 $ring_x2 -3.6
+
+# tracks
+foreach net {DP GP DN GN} {
+    lassign [dict get $track $net] ya yb
+    rect m4 $pair_x0 $ya $pair_x1 $yb
+}
+
+# ==============================================================================
+# Varactors, coupling capacitors and their bias
+# ==============================================================================
+# The coupling cmim's bottom plate (VG) runs on as a Metal5 sheet over its
+# varactor, whose gates come up to it. VTUNE and VBV cross the axis on Metal3
+# beside the pair.
+set cv_y       9.5
+set var_x      26.5
+set var_pitch  9.06
+set var_rows   {10.0 13.6 17.2 20.8}
+set vtune_x    44.75
+set vbv_x      46.5
+
+foreach sign {1 -1} {
+    set side [expr {$sign > 0 ? 1 : 2}]
+
+    # coupling capacitor, top plate to the gate track through TopMetal1
+    set cap [cell cap_cmim w $cv_side l $cv_side]
+    set cv_size [lindex [size_of $cap] 1]
+    place $cap 0 [expr {$sign > 0 ? $cv_y : -$cv_y - $cv_size}]
+    set gy [mid [dict get $track G[expr {$sign > 0 ? "P" : "N"}]]]
+    foreach x {4 7 10} { stack $x $gy 4 6 }
+    rect m6 2.6 [expr {$gy - $sign * 0.95}] 11.4 [expr {$sign * ($cv_y + 1.4)}]
+
+    # varactor units, VTUNE on every strip, gates up to the VG sheet
+    set row 0
+    foreach near $var_rows {
+        for {set col 0} {$col < 2} {incr col} {
+            set x [expr {$var_x + $col * $var_pitch}]
+            set unit [mos_side sg13_lv_nmos 2 0.13 16 $sign $x $near]
+            set y1 [expr {$sign * ($near + 0.4)}]
+            set y2 [expr {$sign * ($near + 1.0)}]
+            set all {}
+            for {set i 0} {$i <= 16} {incr i} { lappend all $i }
+            strap $unit $all $y1 $y2
+            foreach offset {1.0 4.2 7.4} {
+                set gx [expr {$x + $offset}]
+                set gy [gate_pad $unit $gx $sign 3]
+                stack $gx $gy 2 5
+            }
+        }
+        rect m2 $var_x $y1 [expr {$vtune_x + 0.15}] $y2
+        stack $vtune_x [expr {($y1 + $y2) / 2.0}] 2 3
+        incr row
+    }
+    rect m5 $cv_size [expr {$sign * $cv_y}] [expr {$vbv_x + 0.6}] [expr {$sign * 24.3}]
+
+    # bias resistor from the VG sheet to VBV
+    set res [cell rppd w 1 l 7.5 bar 0 guard 0 vias 0]
+    set res_y1 [expr {$sign > 0 ? 10.0 : -10.0 - [lindex [size_of $res] 1]}]
+    lassign [place $res [expr {$vbv_x - 0.5}] $res_y1] dx dy width height
+    set far [expr {$sign > 0 ? $res_y1 + $height - 0.2 : $res_y1 + 0.2}]
+    set near [expr {$sign > 0 ? $res_y1 + 0.2 : $res_y1 + $height - 0.2}]
+    stack $vbv_x $far 1 5
+    stack $vbv_x $near 1 3
+}
+wire m3 0.6 $vtune_x [expr {[lindex $var_rows end] + 1.0}] $vtune_x -[expr {[lindex $var_rows end] + 1.0}]
+wire m3 0.6 $vbv_x 10.2 $vbv_x -10.2
+
+# ==============================================================================
+# Switched-capacitor bank
+# ==============================================================================
+# Each bit is one row of 18-finger switch units on the axis, SA strips up and
+# SB strips down, with its pull-downs mirrored beside it. Its cmim units sit
+# over the drain track, their bottom plates on SA (SB), their top plates
+# joined to DP (DN) through TopMetal1. The bias resistor is folded above the
+# capacitors, and SBIAS crosses the axis in the gap before the pull-downs.
+set bank_x     {49.0 93.5 117.0}
+set sw_pitch   10.08
+set gate_line  {-0.6 0.0 0.6}      ;# G0, G1, G2 along the axis on Metal4
+set cap_y      9.5
+set res_y      17.5
+set ring_y     {3.6 4.22}
+set bank_end   [expr {[lindex $bank_x end] + $sw_pitch + 2.5}]
+
+foreach bit {2 1 0} xb $bank_x {
+    set units [lindex $bank_units $bit]
+    set gline [lindex $gate_line $bit]
+    set row_end [expr {$xb + $units * $sw_pitch}]
+    set cap_end [expr {$xb + $units * 7.4}]
+
+    # switch units
+    for {set u 0} {$u < $units} {incr u} {
+        set x [expr {$xb + $u * $sw_pitch}]
+        set name [mos_cell sg13_lv_nmos 2 0.13 18 1 1]
+        set height [lindex [size_of $name] 1]
+        set unit [mos sg13_lv_nmos 2 0.13 18 1 $x [expr {-$height / 2.0}] 1]
+        strap $unit {0 2 4 6 8 10 12 14 16 18} 0.15 0.85
+        strap $unit {1 3 5 7 9 11 13 15 17} -0.85 -0.15
+        set gx [expr {$x + 4.74}]
+        set top_y [gate_pad $unit $gx 1 3]
+        set gy [dict get $unit gy]
+        dict set unit gy [expr {-$gy}]
+        set bottom_y [gate_pad $unit $gx -1 3]
+        wire m3 0.3 $gx $top_y $gx $bottom_y
+        stack $gx $gline 3 4
+    }
+    rect m2 $xb 0.15 [expr {$row_end + 0.6}] 0.85
+    rect m2 $xb -0.85 [expr {$row_end + 0.6}] -0.15
+
+    foreach sign {1 -1} {
+        # pull-down beside the row, drain on the switch node, source to the tap
+        set px [expr {$row_end + 0.6}]
+        set fingers [lindex $pull_fingers $bit]
+        set pd [mos_side sg13_lv_nmos 2 0.13 $fingers $sign $px 0.5]
+        set pw [dict get $pd width]
+        set odd {}
+        set even {}
+        for {set i 0} {$i <= $fingers} {incr i} {
+            if {$i % 2} { lappend odd $i } else { lappend even $i }
+        }
+        strap $pd $odd [expr {$sign * 0.75}] [expr {$sign * 1.35}]
+        strap $pd $even [expr {$sign * 1.85}] [expr {$sign * 2.45}]
+        rect m2 $px [expr {$sign * 0.15}] [expr {$px + $pw}] [expr {$sign * 1.35}]
+        set vx [expr {$px + $pw + 0.5}]
+        rect m2 [expr {[lindex [dict get $pd strips] 0] - 0.15}] [expr {$sign * 1.85}] [expr {$vx + 0.15}] [expr {$sign * 2.45}]
+        rect m2 [expr {$vx - 0.15}] [expr {$sign * 1.85}] [expr {$vx + 0.15}] [expr {$sign * [mid $ring_y]}]
+        stack $vx [expr {$sign * [mid $ring_y]}] 1 2
+        set gx [expr {[dict get $pd gx1] / 2.0 + [dict get $pd gx2] / 2.0}]
+        set gy [gate_pad $pd $gx $sign 3]
+        wire m3 0.3 $gx $gy $gx $gline
+        stack $gx $gline 3 4
+
+        # capacitor units, bottom plates on the switch node
+        set cap [cell cap_cmim w $bank_cap l $bank_cap]
+        set cap_size [lindex [size_of $cap] 0]
+        for {set u 0} {$u < $units} {incr u} {
+            place $cap [expr {$xb + $u * $cap_size}] [expr {$sign > 0 ? $cap_y : -$cap_y - $cap_size}]
+        }
+        rect m6 [expr {$xb + 0.8}] [expr {$sign * ($cap_y + 0.8)}] \
+                [expr {$cap_end - 0.8}] [expr {$sign * ($cap_y + $cap_size - 0.8)}]
+        rect m5 $xb [expr {$sign * 8.6}] $cap_end [expr {$sign * $cap_y}]
+        for {set u 0} {$u < $units && $u < 3} {incr u} {
+            foreach offset {2.0 7.0} {
+                set rx [expr {$xb + $u * $sw_pitch + $offset}]
+                if {$rx > $cap_end - 0.5} { continue }
+                stack $rx [expr {$sign * 0.5}] 2 3
+                wire m3 0.3 $rx [expr {$sign * 0.5}] $rx [expr {$sign * 8.9}]
+                stack $rx [expr {$sign * 8.9}] 3 5
+            }
+        }
+
+        # top plates to the drain track
+        set ty [mid [dict get $track D[expr {$sign > 0 ? "P" : "N"}]]]
+        rect m6 [expr {$xb + 0.8}] [expr {$ty - $sign * 0.95}] [expr {$cap_end - 0.8}] [expr {$sign * ($cap_y + 1.4)}]
+        for {set x [expr {$xb + 1.8}]} {$x < $cap_end - 1.7} {set x [expr {$x + 2.5}]} {
+            stack $x $ty 4 6
+        }
+
+        # folded bias resistor, SA end to the plates, SBIAS end down to the axis
+        set seg_pitch 1.5
+        set rx [expr {$row_end - 3 * $seg_pitch - 0.6}]
+        lassign [folded $rx $res_y $sign $res_segments $seg_pitch] sa_x sb_x end_y
+        stack $sa_x $end_y 1 5
+        rect m5 [expr {min($cap_end - 0.6, $sa_x - 0.3)}] [expr {$sign * ($cap_y + $cap_size - 1.0)}] \
+                [expr {$sa_x + 0.3}] [expr {$end_y + $sign * 0.3}]
+        stack $sb_x $end_y 1 3
+        set sbias_x($bit) $sb_x
+        set sbias_y($bit,$sign) $end_y
+    }
+    wire m3 0.3 $sbias_x($bit) $sbias_y($bit,1) $sbias_x($bit) $sbias_y($bit,-1)
+}
+
+# drain tracks and substrate strips run on through the bank
+foreach net {DP DN} {
+    lassign [dict get $track $net] ya yb
+    rect m4 $pair_x1 $ya $bank_end $yb
+}
+tap $ring_x2 [lindex $ring_y 0] $bank_end [lindex $ring_y 1]
+tap $ring_x2 -[lindex $ring_y 0] $bank_end -[lindex $ring_y 1]
