@@ -260,6 +260,9 @@ set pair_x1    [expr {$pair_x0 + ($pair_units + 2) * $pair_pitch - $pair_pitch +
 set slot       [dict create GP 0.39 DP 0.91 DN 1.43 GN 1.95]
 set track      [dict create DP {5.0 6.0} GP {6.6 7.6} DN {-5.0 -6.0} GN {-6.6 -7.6}]
 set cs_bar     {0.75 1.35}
+set far_bar    {1.85 2.45}
+set casc_pitch 4.98
+set casc_x0    [expr {-1.6 - $casc_units / 2 * $casc_pitch + 0.6}]
 
 proc mid {pair} { return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}] }
 
@@ -307,7 +310,7 @@ foreach sign {1 -1} {
 
     # CS bar along the row, joined to the other row in every gap
     set cy [expr {$sign * [lindex $cs_bar 0]}]
-    rect m2 -2.0 $cy $pair_x1 [expr {$sign * [lindex $cs_bar 1]}]
+    rect m2 $casc_x0 $cy $pair_x1 [expr {$sign * [lindex $cs_bar 1]}]
 }
 for {set c -1} {$c < $pair_units} {incr c} {
     set gx [expr {$pair_x0 + ($c + 1) * $pair_pitch + $pair_cell + 0.15}]
@@ -497,3 +500,114 @@ foreach net {DP DN} {
 }
 tap $ring_x2 [lindex $ring_y 0] $bank_end [lindex $ring_y 1]
 tap $ring_x2 -[lindex $ring_y 0] $bank_end -[lindex $ring_y 1]
+
+# ==============================================================================
+# Tail: cascode and mirror
+# ==============================================================================
+# The cascode rows continue the pair's CS bars. The mirror rows carry the
+# reference device, the main mirror and its three segments interleaved, with
+# a dummy at each end; every gate net has a track on each side of the axis,
+# and the two are joined beyond the left end.
+set tail_pitch 2.2
+set tail_x0    -22.5
+set tail_count [expr {[llength $tail_order] + 2}]
+set tail_x1    [expr {$tail_x0 - $tail_count * $tail_pitch}]
+set tail_tap   [expr {$tail_x1 - 1.3}]
+set tail_track [dict create NC {5.0 5.6} IREF {5.0 5.6} GS0 {6.0 6.6} GS1 {7.0 7.6} GS2 {8.0 8.6}]
+set join_x     [dict create NC -1.0 IREF [expr {$tail_tap - 0.6}] GS0 [expr {$tail_tap - 1.2}] \
+                    GS1 [expr {$tail_tap - 1.8}] GS2 [expr {$tail_tap - 2.4}]]
+set gate_net   [dict create T IREF R IREF 0 GS0 1 GS1 2 GS2]
+
+proc to_track {x y net sign} {
+    global tail_track
+    set ty [expr {$sign * [mid [dict get $tail_track $net]]}]
+    wire m3 0.3 $x $y $x $ty
+    stack $x $ty 3 4
+}
+
+foreach sign {1 -1} {
+    # cascode
+    for {set j 0} {$j < $casc_units / 2} {incr j} {
+        set x [expr {-1.6 - ($j + 1) * $casc_pitch + 0.6}]
+        set unit [mos_side sg13_lv_nmos 2 0.13 8 $sign $x $pair_near]
+        strap $unit {1 3 5 7} [expr {$sign * [lindex $cs_bar 0]}] [expr {$sign * [lindex $cs_bar 1]}]
+        strap $unit {0 2 4 6 8} [expr {$sign * [lindex $far_bar 0]}] [expr {$sign * [lindex $far_bar 1]}]
+        foreach offset {1.0 3.4} {
+            set gx [expr {$x + $offset}]
+            to_track $gx [gate_pad $unit $gx $sign 3] NC $sign
+        }
+    }
+
+    # mirror
+    set order [expr {$sign > 0 ? $tail_order : $tail_order2}]
+    for {set i 0} {$i < $tail_count} {incr i} {
+        set x [expr {$tail_x0 - ($i + 1) * $tail_pitch}]
+        if {$i == 0 || $i == $tail_count - 1} {
+            set unit [mos_side sg13_lv_nmos 2 0.26 2 $sign $x $pair_near]
+            set y0 [dict get $unit y]
+            set y1 [expr {$y0 + [dict get $unit height]}]
+            if {$i == 0} {
+                rect m1 $x [expr {$sign > 0 ? $y0 : $y1}] [expr {$x + [dict get $unit width]}] [expr {$sign * 3.8}]
+            } else {
+                rect m1 [expr {$tail_tap + 0.2}] $y0 [expr {$x + [dict get $unit width]}] $y1
+            }
+            continue
+        }
+        set kind [lindex $order [expr {$i - 1}]]
+        if {$kind eq "R"} {
+            # reference device, diode-connected in Metal1
+            set unit [mos_side sg13_lv_nmos 2 0.26 1 $sign $x $pair_near]
+            set drain [lindex [dict get $unit strips] 0]
+            set gy [dict get $unit gy]
+            rect m1 [expr {$drain - 0.13}] [dict get $unit y2] [expr {$drain + 0.13}] [expr {$gy + 0.08}]
+            rect m1 [expr {$drain - 0.13}] [expr {$gy - 0.08}] [dict get $unit gx2] [expr {$gy + 0.08}]
+            strap $unit {1} [expr {$sign * [lindex $cs_bar 0]}] [expr {$sign * [lindex $cs_bar 1]}]
+        } else {
+            set unit [mos_side sg13_lv_nmos 2 0.26 2 $sign $x $pair_near]
+            strap $unit {0 2} [expr {$sign * [lindex $cs_bar 0]}] [expr {$sign * [lindex $cs_bar 1]}]
+            strap $unit {1} [expr {$sign * [lindex $far_bar 0]}] [expr {$sign * [lindex $far_bar 1]}]
+        }
+        set gx [expr {([dict get $unit gx1] + [dict get $unit gx2]) / 2.0}]
+        to_track $gx [gate_pad $unit $gx $sign 3] [dict get $gate_net $kind] $sign
+    }
+
+    # VSS bars to the left tap, TX from the cascode to the mirror
+    rect m2 [expr {$tail_tap + 0.15}] [expr {$sign * [lindex $cs_bar 0]}] \
+            [expr {$tail_x0 - $tail_pitch + 1.58}] [expr {$sign * [lindex $cs_bar 1]}]
+    stack [expr {$tail_tap + 0.31}] [expr {$sign * [mid $cs_bar]}] 1 2
+    rect m2 [expr {$tail_x1 + $tail_pitch}] [expr {$sign * [lindex $far_bar 0]}] \
+            -1.6 [expr {$sign * [lindex $far_bar 1]}]
+
+    # gate tracks
+    foreach net {IREF GS0 GS1 GS2} {
+        lassign [dict get $tail_track $net] ya yb
+        rect m4 [expr {[dict get $join_x $net] - 0.3}] [expr {$sign * $ya}] $tail_x0 [expr {$sign * $yb}]
+    }
+    lassign [dict get $tail_track NC] ya yb
+    rect m4 $casc_x0 [expr {$sign * $ya}] -0.7 [expr {$sign * $yb}]
+}
+# TX of the two rows joined over the axis in Metal3
+for {set i 1} {$i < $tail_count} {incr i 4} {
+    set x [expr {$tail_x0 - $i * $tail_pitch - 0.31}]
+    stack $x [mid $far_bar] 2 3
+    stack $x -[mid $far_bar] 2 3
+    wire m3 0.3 $x [mid $far_bar] $x -[mid $far_bar]
+}
+for {set j 1} {$j < $casc_units / 2} {incr j} {
+    set x [expr {-1.6 - $j * $casc_pitch + 0.3}]
+    stack $x [mid $far_bar] 2 3
+    stack $x -[mid $far_bar] 2 3
+    wire m3 0.3 $x [mid $far_bar] $x -[mid $far_bar]
+}
+foreach net {NC IREF GS0 GS1 GS2} {
+    set x [dict get $join_x $net]
+    set y [mid [dict get $tail_track $net]]
+    stack $x $y 3 4
+    stack $x -$y 3 4
+    wire m3 0.3 $x $y $x -$y
+}
+
+# substrate strips along the tail, closed by a strip at its left end
+tap $tail_tap [lindex $ring_y 0] 0 [lindex $ring_y 1]
+tap $tail_tap -[lindex $ring_y 0] 0 -[lindex $ring_y 1]
+tap $tail_tap -[lindex $ring_y 1] [expr {$tail_tap + 0.62}] [lindex $ring_y 1]
