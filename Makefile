@@ -6,9 +6,9 @@ BUILD  := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlist cosim
+.PHONY: all netlist cosim layout layout-png
 
-all: netlist cosim
+all: netlist cosim layout
 
 # leaf netlists
 netlist: $(LEAVES:%=$(BUILD)/netlist/%.spice)
@@ -26,6 +26,23 @@ $(BUILD)/cosim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer -o $@ $<
 
+# drawn core, with the kit layers that Magic leaves out added to its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/vco_core.gds
+
+$(BUILD)/layout/vco_core.gds: layout/vco_core.tcl layout/fix_gds.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/vco_core_magic.gds $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $(@D)/vco_core_magic.gds || { tail -20 $(@D)/magic.log; exit 1; }
+	klayout -b -r layout/fix_gds.py -rd input=$(@D)/vco_core_magic.gds -rd output=$@
+
+# picture of the drawn core for the design notes
+layout-png: $(BUILD)/layout/vco_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/vco_core_layout.png
+
 # ------------------------------------------------------------------------------
 # Simulation and checks
 # ------------------------------------------------------------------------------
@@ -39,7 +56,8 @@ sim: netlist cosim
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist cosim
+signoff: netlist cosim layout
+	signoff run signoff/vco_core.toml
 	signoff run signoff/siapush.toml
 	python3 benches/run_times.py build/signoff/siapush
 

@@ -191,7 +191,11 @@ proc strap {unit indices ya yb} {
         rect via1 [expr {$sx - 0.15}] $ya [expr {$sx + 0.15}] $yb
         lappend xs $sx
     }
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ya [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $yb
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    # a bar on one narrow strip is widened to the minimum Metal2 area
+    set grow [expr {max(0.0, 0.15 / abs($yb - $ya) - ($x2 - $x1)) / 2.0}]
+    rect m2 [expr {$x1 - $grow}] $ya [expr {$x2 + $grow}] $yb
 }
 
 # via pad on the gate strap at x, reaching metal $to, on the side away from
@@ -611,3 +615,130 @@ foreach net {NC IREF GS0 GS1 GS2} {
 tap $tail_tap [lindex $ring_y 0] 0 [lindex $ring_y 1]
 tap $tail_tap -[lindex $ring_y 0] 0 -[lindex $ring_y 1]
 tap $tail_tap -[lindex $ring_y 1] [expr {$tail_tap + 0.62}] [lindex $ring_y 1]
+
+# ==============================================================================
+# Switch drivers and segment switches
+# ==============================================================================
+# One row left of the tail, the PMOS in a well under the VDD strip and the
+# NMOS under a VSS strip. Terminals on other nets drop by Metal3 to a channel
+# of Metal4 tracks under the row; the G tracks run on along the axis to the
+# bank.
+set drive_x1 [expr {$tail_tap - 3.5}]
+set drive_y  5.5
+set rail_y   {9.0 9.62}
+set channel  [dict create G0 -0.6 G1 0.0 G2 0.6 N0 1.4 N1 2.2 N2 3.0 \
+                  GS0 -1.4 GS1 -2.2 GS2 -3.0 IREF 3.8]
+set drivers {
+    {sg13_lv_pmos 2 8 VDD G2 N2}   {sg13_lv_pmos 2 4 VDD G1 N1}   {sg13_lv_pmos 2 2 VDD G0 N0}
+    {sg13_lv_pmos 1 1 IREF GS2 N2} {sg13_lv_pmos 1 1 IREF GS1 N1} {sg13_lv_pmos 1 1 IREF GS0 N0}
+    {gap}
+    {sg13_lv_nmos 2 4 VSS G2 N2}   {sg13_lv_nmos 2 2 VSS G1 N1}   {sg13_lv_nmos 2 1 G0 VSS N0}
+    {sg13_lv_nmos 1 1 IREF GS2 G2} {sg13_lv_nmos 1 1 IREF GS1 G1} {sg13_lv_nmos 1 1 IREF GS0 G0}
+    {sg13_lv_nmos 1 1 GS2 VSS N2}  {sg13_lv_nmos 1 1 GS1 VSS N1}  {sg13_lv_nmos 1 1 GS0 VSS N0}
+}
+
+proc terminal {x y net} {
+    global channel rail_y
+    stack $x $y 2 3
+    if {$net eq "VDD" || $net eq "VSS"} {
+        wire m3 0.3 $x $y $x [mid $rail_y]
+        stack $x [mid $rail_y] 1 3
+    } else {
+        wire m3 0.3 $x $y $x [dict get $channel $net]
+        stack $x [dict get $channel $net] 3 4
+    }
+}
+
+set width 2.5
+foreach device $drivers {
+    if {$device ne "gap"} {
+        lassign $device type w nf
+        set width [expr {$width + [lindex [size_of [mos_cell $type $w 0.13 $nf 1]] 0] + 0.9}]
+    }
+}
+set x [expr {$drive_x1 - $width}]
+set drive_x0 $x
+foreach device $drivers {
+    if {$device eq "gap"} {
+        set pmos_x1 $x
+        set x [expr {$x + 2.5}]
+        set nmos_x0 $x
+        continue
+    }
+    lassign $device type w nf even_net odd_net gate_net
+    set unit [mos $type $w 0.13 $nf 1 $x $drive_y]
+    set strips [dict get $unit strips]
+    set y1 [dict get $unit y1]
+    set y2 [dict get $unit y2]
+    set h [expr {min(0.6, ($y2 - $y1 - 0.25) / 2.0)}]
+    set even {}
+    set odd {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2} { lappend odd $i } else { lappend even $i }
+    }
+    strap $unit $even $y1 [expr {$y1 + $h}]
+    strap $unit $odd [expr {$y2 - $h}] $y2
+    terminal [lindex $strips 0] [expr {$y1 + $h / 2.0}] $even_net
+    terminal [lindex $strips 1] [expr {$y2 - $h / 2.0}] $odd_net
+
+    set right [expr {$x + [dict get $unit width]}]
+    set gx [expr {([dict get $unit gx1] + [dict get $unit gx2]) / 2.0}]
+    set gy [gate_pad $unit $gx 1 2]
+    set jog [expr {$right + 0.45}]
+    rect m2 [expr {$gx - 0.15}] [expr {$gy - 0.15}] [expr {$jog + 0.15}] [expr {$gy + 0.15}]
+    terminal $jog $gy $gate_net
+    set x [expr {$right + 0.9}]
+}
+set drive_x1 $x
+
+# wells, strips and channel
+rect nwell [expr {$drive_x0 - 0.4}] [expr {$drive_y - 0.4}] [expr {$pmos_x1 - 0.4}] [expr {[lindex $rail_y 1] + 0.5}]
+ntap $drive_x0 [lindex $rail_y 0] [expr {$pmos_x1 - 0.8}] [lindex $rail_y 1]
+tap $nmos_x0 [lindex $rail_y 0] $drive_x1 [lindex $rail_y 1]
+
+# the VSS strip joins the tail's strips in metal, not only through the substrate
+set vx [expr {$tail_tap + 0.31}]
+stack [expr {$drive_x1 - 0.5}] [mid $rail_y] 1 2
+rect m2 [expr {$drive_x1 - 0.65}] [expr {[mid $rail_y] - 0.15}] [expr {$vx + 0.15}] [expr {[mid $rail_y] + 0.15}]
+rect m2 [expr {$vx - 0.15}] [mid $ring_y] [expr {$vx + 0.15}] [mid $rail_y]
+stack $vx [mid $ring_y] 1 2
+dict for {net y} $channel {
+    switch -glob $net {
+        G?      { set end $bank_end }
+        N?      { set end $drive_x1 }
+        default { set end [dict get $join_x $net] }
+    }
+    wire m4 0.3 [expr {$drive_x0 - 0.5}] $y [expr {$end + 0.15}] $y
+    if {[string match GS? $net] || $net eq "IREF"} { stack $end $y 3 4 }
+}
+
+# ==============================================================================
+# Ports
+# ==============================================================================
+foreach net {DP GP DN GN} {
+    lassign [dict get $track $net] ya yb
+    pin $net m4 [expr {$pair_x0 + 1.0}] $ya [expr {$pair_x0 + 2.0}] $yb
+}
+pin CS m2 [expr {$pair_x1 - 0.5}] [lindex $cs_bar 0] [expr {$pair_x1 - 0.2}] [lindex $cs_bar 1]
+pin VTUNE m3 [expr {$vtune_x - 0.3}] -0.3 [expr {$vtune_x + 0.3}] 0.3
+pin VBV m3 [expr {$vbv_x - 0.3}] -0.3 [expr {$vbv_x + 0.3}] 0.3
+foreach bit {0 1 2} {
+    pin SBIAS$bit m3 [expr {$sbias_x($bit) - 0.15}] -2.0 [expr {$sbias_x($bit) + 0.15}] -1.5
+}
+foreach net {NC IREF} {
+    set x [dict get $join_x $net]
+    pin $net m3 [expr {$x - 0.15}] -4.5 [expr {$x + 0.15}] -4.0
+}
+foreach net {N0 N1 N2} {
+    set y [dict get $channel $net]
+    pin $net m4 [expr {$drive_x0 - 0.5}] [expr {$y - 0.15}] $drive_x0 [expr {$y + 0.15}]
+}
+pin VDD m1 [expr {$drive_x0 + 0.3}] [expr {[lindex $rail_y 0] + 0.15}] [expr {$drive_x0 + 1.0}] [expr {[lindex $rail_y 1] - 0.15}]
+pin VSS m1 0.12 -1.0 0.5 1.0
+
+# ==============================================================================
+# Output
+# ==============================================================================
+select top cell
+gds write vco_core_magic.gds
+quit -noprompt

@@ -6,7 +6,7 @@
 
 .subckt siapush VDD VSS RFOUT VTUNE IREF EN TEST CLK RST_N BAND0 BAND1 BAND2
 + VTH AMPP AMPN DONE PASS0 PASS1 PASS2 PASS3 PASS4 PASS5 PASS6 PASS7
-+ wl_core=1 wl_control=1 wl_buffer=1 wl_detector=1 wl_strongarm=1
++ wl_core=0 wl_control=1 wl_buffer=1 wl_detector=1 wl_strongarm=1
 
 * ==============================================================================
 * Supply strap and centre-tap decoupling
