@@ -63,10 +63,10 @@ proc wire {layer width x1 y1 x2 y2} {
     }
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+proc pin {name layer x1 y1 x2 y2 index} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name c $layer
-    port make
+    port make $index
 }
 
 # p-tap strip: substrate diffusion with its contact row and Metal1
@@ -715,26 +715,36 @@ dict for {net y} $channel {
 # ==============================================================================
 # Ports
 # ==============================================================================
-foreach net {DP GP DN GN} {
+# in the schematic's order
+set pins {}
+lappend pins [list VDD m1 [expr {$drive_x0 + 0.3}] [expr {[lindex $rail_y 0] + 0.15}] \
+                          [expr {$drive_x0 + 1.0}] [expr {[lindex $rail_y 1] - 0.15}]]
+lappend pins [list VSS m1 0.12 -1.0 0.5 1.0]
+foreach net {DP DN GP GN} {
     lassign [dict get $track $net] ya yb
-    pin $net m4 [expr {$pair_x0 + 1.0}] $ya [expr {$pair_x0 + 2.0}] $yb
+    lappend pins [list $net m4 [expr {$pair_x0 + 1.0}] $ya [expr {$pair_x0 + 2.0}] $yb]
 }
-pin CS m2 [expr {$pair_x1 - 0.5}] [lindex $cs_bar 0] [expr {$pair_x1 - 0.2}] [lindex $cs_bar 1]
-pin VTUNE m3 [expr {$vtune_x - 0.3}] -0.3 [expr {$vtune_x + 0.3}] 0.3
-pin VBV m3 [expr {$vbv_x - 0.3}] -0.3 [expr {$vbv_x + 0.3}] 0.3
-foreach bit {0 1 2} {
-    pin SBIAS$bit m3 [expr {$sbias_x($bit) - 0.15}] -2.0 [expr {$sbias_x($bit) + 0.15}] -1.5
-}
-foreach net {NC IREF} {
+lappend pins [list CS m2 [expr {$pair_x1 - 0.5}] [lindex $cs_bar 0] [expr {$pair_x1 - 0.2}] [lindex $cs_bar 1]]
+lappend pins [list VTUNE m3 [expr {$vtune_x - 0.3}] -0.3 [expr {$vtune_x + 0.3}] 0.3]
+foreach net {IREF} {
     set x [dict get $join_x $net]
-    pin $net m3 [expr {$x - 0.15}] -4.5 [expr {$x + 0.15}] -4.0
+    lappend pins [list $net m3 [expr {$x - 0.15}] -4.5 [expr {$x + 0.15}] -4.0]
 }
+lappend pins [list VBV m3 [expr {$vbv_x - 0.3}] -0.3 [expr {$vbv_x + 0.3}] 0.3]
+set x [dict get $join_x NC]
+lappend pins [list NC m3 [expr {$x - 0.15}] -4.5 [expr {$x + 0.15}] -4.0]
 foreach net {N0 N1 N2} {
     set y [dict get $channel $net]
-    pin $net m4 [expr {$drive_x0 - 0.5}] [expr {$y - 0.15}] $drive_x0 [expr {$y + 0.15}]
+    lappend pins [list $net m4 [expr {$drive_x0 - 0.5}] [expr {$y - 0.15}] $drive_x0 [expr {$y + 0.15}]]
 }
-pin VDD m1 [expr {$drive_x0 + 0.3}] [expr {[lindex $rail_y 0] + 0.15}] [expr {$drive_x0 + 1.0}] [expr {[lindex $rail_y 1] - 0.15}]
-pin VSS m1 0.12 -1.0 0.5 1.0
+foreach bit {0 1 2} {
+    lappend pins [list SBIAS$bit m3 [expr {$sbias_x($bit) - 0.15}] -2.0 [expr {$sbias_x($bit) + 0.15}] -1.5]
+}
+set index 1
+foreach item $pins {
+    pin {*}$item $index
+    incr index
+}
 
 # ==============================================================================
 # Output
