@@ -49,7 +49,7 @@ layout-png: $(BUILD)/layout/vco_core.gds
 .PHONY: sim check test signoff
 
 # whole VCO at typical: 2f0, output power and current at each code
-sim: netlist cosim
+sim: netlist cosim layout
 	signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/signoff/sim
 	python3 benches/tune_post.py $(BUILD)/signoff/sim/spec/tune/tt/tune.dat
 
