@@ -255,14 +255,17 @@ snap internal
 # the P row with P and N exchanged, so both devices share one centroid. Each
 # unit has CS on its outer strips and its drain on the two inner ones. Drains
 # and gates reach their Metal4 tracks by Metal3 stubs, each net in a slot of
-# its own, so the stubs that cross the axis never meet.
+# its own, so the stubs that cross the axis never meet. Each drain stub runs
+# beside the gate stub that swings with it (DP with GN), and the gate track
+# keeps 1.6 um from the drain track, because drain-to-opposite-gate wiring
+# counts about 2.7 times over in the tank.
 set pair_x0    1.6
 set pair_pitch 2.94
 set pair_near  0.5
 set pair_cell  [lindex [size_of [mos_cell sg13_lv_nmos 2 0.13 4 1]] 0]
 set pair_x1    [expr {$pair_x0 + ($pair_units + 2) * $pair_pitch - $pair_pitch + $pair_cell}]
-set slot       [dict create GP 0.39 DP 0.91 DN 1.43 GN 1.95]
-set track      [dict create DP {5.0 6.0} GP {6.6 7.6} DN {-5.0 -6.0} GN {-6.6 -7.6}]
+set slot       [dict create GN 0.25 DP 0.77 DN 1.57 GP 2.09]
+set track      [dict create DP {5.0 6.0} GP {7.6 8.6} DN {-5.0 -6.0} GN {-7.6 -8.6}]
 set cs_bar     {0.75 1.35}
 set far_bar    {1.85 2.45}
 set casc_pitch 4.98
