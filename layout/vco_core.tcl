@@ -11,13 +11,12 @@
 # ==============================================================================
 set pair_units  12        ;# 4-finger units of 2 um, 96 um for each device
 set pair_order  {P N N P P N N P P N N P}
-set var_units   8         ;# 16-finger units of 2 um, 256 um for each varactor
+set var_units   8         ;# 16-finger units of 2 um in two columns, 256 um for each varactor
 set cv_side     24        ;# coupling cmim, um
 set bank_units  {1 2 4}   ;# 6.2 um cmim units and 18-finger switch units per bit
 set bank_cap    6.2
 set pull_fingers {1 2 4}
 set res_segments {4 9.5}  ;# bank bias rppd, 0.5 um wide, 38 um in all
-set drive_n     {1 2 4}   ;# driver NMOS fingers of 2 um, the PMOS has twice as many
 set tail_order  {T T T T 2 T T T T T R 1 T T T T T 2 T T T T}
 set tail_order2 {T T T T 2 T T T T T 1 0 T T T T T 2 T T T T}
 set casc_units  8         ;# 8-finger cascode units, 128 um
@@ -346,12 +345,13 @@ foreach net {DP GP DN GN} {
 set cv_y       9.5
 set var_x      26.5
 set var_pitch  9.06
-set var_rows   {10.0 13.6 17.2 20.8}
+set var_rows   {}
+for {set row 0} {$row < $var_units / 2} {incr row} { lappend var_rows [expr {10.0 + 3.6 * $row}] }
+set var_top    [expr {[lindex $var_rows end] + 3.5}]
 set vtune_x    44.75
 set vbv_x      46.5
 
 foreach sign {1 -1} {
-    set side [expr {$sign > 0 ? 1 : 2}]
 
     # coupling capacitor, top plate to the gate track through TopMetal1
     set cap [cell cap_cmim w $cv_side l $cv_side]
@@ -362,7 +362,6 @@ foreach sign {1 -1} {
     rect m6 2.6 [expr {$gy - $sign * 0.95}] 11.4 [expr {$sign * ($cv_y + 1.4)}]
 
     # varactor units, VTUNE on every strip, gates up to the VG sheet
-    set row 0
     foreach near $var_rows {
         for {set col 0} {$col < 2} {incr col} {
             set x [expr {$var_x + $col * $var_pitch}]
@@ -380,9 +379,8 @@ foreach sign {1 -1} {
         }
         rect m2 $var_x $y1 [expr {$vtune_x + 0.15}] $y2
         stack $vtune_x [expr {($y1 + $y2) / 2.0}] 2 3
-        incr row
     }
-    rect m5 $cv_size [expr {$sign * $cv_y}] [expr {$vbv_x + 0.6}] [expr {$sign * 24.3}]
+    rect m5 $cv_size [expr {$sign * $cv_y}] [expr {$vbv_x + 0.6}] [expr {$sign * $var_top}]
 
     # bias resistor from the VG sheet to VBV
     set res [cell rppd w 1 l 7.5 bar 0 guard 0 vias 0]
