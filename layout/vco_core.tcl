@@ -352,7 +352,6 @@ set vtune_x    44.75
 set vbv_x      46.5
 
 foreach sign {1 -1} {
-
     # coupling capacitor, top plate to the gate track through TopMetal1
     set cap [cell cap_cmim w $cv_side l $cv_side]
     set cv_size [lindex [size_of $cap] 1]
