@@ -6,9 +6,9 @@ BUILD  := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlist cosim
+.PHONY: all netlist cosim layout extracted layout-png
 
-all: netlist cosim
+all: netlist cosim layout extracted
 
 # leaf netlists
 netlist: $(LEAVES:%=$(BUILD)/netlist/%.spice)
@@ -26,6 +26,32 @@ $(BUILD)/cosim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer -o $@ $<
 
+# drawn core, with the kit layers that Magic leaves out added to its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/vco_core.gds
+
+$(BUILD)/layout/vco_core.gds: layout/vco_core.tcl layout/fix_gds.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/vco_core_magic.gds $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $(@D)/vco_core_magic.gds || { tail -20 $(@D)/magic.log; exit 1; }
+	klayout -b -r layout/fix_gds.py -rd input=$(@D)/vco_core_magic.gds -rd output=$@
+
+# Magic's extraction of the core, matched to the schematic, with the fingers of
+# each device merged so that the benches run at the schematic's pace
+extracted: $(BUILD)/extracted/vco_core_merged.spice
+
+$(BUILD)/extracted/vco_core_merged.spice: $(BUILD)/layout/vco_core.gds $(BUILD)/netlist/vco_core.spice layout/extract.toml \
+                                          layout/merge_fingers.py
+	signoff extract layout/extract.toml vco_core
+	python3 layout/merge_fingers.py $(BUILD)/extracted/vco_core.spice $@
+
+# picture of the drawn core for the design notes
+layout-png: $(BUILD)/layout/vco_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/vco_core_layout.png
+
 # ------------------------------------------------------------------------------
 # Simulation and checks
 # ------------------------------------------------------------------------------
@@ -33,10 +59,10 @@ $(BUILD)/cosim/sequencer.vvp: rtl/sequencer.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-build: netlist cosim
+build: netlist cosim extracted
 
 # whole VCO at typical: 2f0, output power and current at each code
-sim: netlist cosim
+sim: netlist cosim extracted
 	signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/signoff/sim
 	python3 benches/tune_post.py $(BUILD)/signoff/sim/spec/tune/tt/tune.dat
 
