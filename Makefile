@@ -88,7 +88,7 @@ check: test
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
 # ------------------------------------------------------------------------------
-.PHONY: ksweep buffer-crossings selfheat
+.PHONY: crossings ksweep buffer-crossings selfheat
 
 KVALUES   := 0.40 0.47 0.538 0.61 0.68
 CROSSINGS := tt slow_cold fast_hot ss_bcs ff_wcs slow_hot fast_hot_low fast_cold_high
@@ -100,10 +100,23 @@ ksweep: netlist
 	  signoff sim benches/buffer.toml ksweep --corner tt --at k=$$k --out $(BUILD)/buffer/ksweep/k$$k || status=1; \
 	done; exit $$status
 
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, failures too, tabled in doc/crossings.rst.
+CROSSING_CORNERS := ss_bcs,ff_wcs,slow_hot,fast_hot_low,fast_cold_high
+CROSSING_BENCHES := tune startup buffer
+
+crossings: build
+	@status=0; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
+	    --out $(BUILD)/crossings || status=1; \
+	  python3 benches/crossings_report.py $(BUILD)/crossings --corners $(CROSSING_CORNERS) \
+	    > doc/crossings.rst || status=1; \
+	  exit $$status
+
 # buffer block bench at the locked corners and the crossings
 buffer-crossings: netlist
 	status=0; for corner in $(CROSSINGS); do \
-	  signoff sim benches/buffer.toml buffer --corner $$corner --out $(BUILD)/buffer/crossings/$$corner || status=1; \
+	  signoff sim benches/crossings.toml buffer --corner $$corner --out $(BUILD)/buffer/crossings/$$corner || status=1; \
 	done; exit $$status
 
 # whole circuit at tt with HBT self-heating on, against the selft=0 tune run
