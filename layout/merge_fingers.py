@@ -2,18 +2,23 @@
 # ------------------------------------------------------------------------------
 # merge_fingers.py   parallel MOS fingers of an extracted netlist into one
 # ------------------------------------------------------------------------------
-"""Merges the parallel MOS fingers of a flat extracted netlist into one device.
+"""Merges the parallel MOS fingers of a flat extracted netlist into m-devices.
 
 Magic extracts every gate stripe of a multi-finger device as a transistor of
 its own, which multiplies the device evaluations of a transient by about
-eight in the core. Fingers of one model with the same gate, bulk, length,
-finger width and source/drain pair become one instance with the summed width
-and ng set to their count, as the schematic draws them. Source and drain may
-be swapped between fingers. The kit's subcircuit takes given junction areas
-and perimeters as the whole device's, so they are summed per terminal and the
-totals of the extraction are kept exactly. A count in m is not used, because
-copies made with m share one mismatch draw of the width. Every other element
-(resistors, capacitors, wiring capacitance) passes unchanged.
+eight in the core. Fingers of one model with the same gate, bulk, size and
+source/drain pair become one instance with m set to their count, which the
+simulator evaluates once and scales. Source and drain may be swapped between
+fingers. Junction areas and perimeters are summed per terminal and divided by
+m, so the totals of the extraction are kept exactly.
+
+The fingers stay single-finger devices. Written as one device of summed width
+with ng fingers, the kit's model scales the outer fringe capacitance by 1/ng
+and gave a 48-finger pair device 38% less gate capacitance than its 48
+extracted fingers, which would move the tank far from the netlist that the
+extraction describes. Copies made with m share one mismatch draw, as the
+schematic's multi-finger devices do, and the threshold spread still scales
+with the total area. Every other element passes unchanged.
 """
 
 import argparse
@@ -72,6 +77,7 @@ def parse_mos(line):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"MOS instance without {key}: {line}")
+        spice_number(params[key])
     return tokens[0], positional[:4], positional[4], params
 
 
@@ -88,16 +94,14 @@ def merge(text):
             continue
         before += 1
         name, (drain, gate, source, bulk), model, params = mos
-        copies = spice_number(params.get("m", "1")) * spice_number(params.get("ng", "1"))
-        width = spice_number(params["w"]) * spice_number(params.get("m", "1"))
-        finger = "%.6g" % (width / copies)
+        copies = spice_number(params.get("m", "1"))
         rest = tuple(sorted((key, value) for key, value in params.items()
-                            if key not in JUNCTION and key not in ("m", "ng", "w")))
-        key = (model.lower(), gate, bulk, frozenset((drain, source)), finger, rest)
+                            if key not in JUNCTION and key != "m"))
+        key = (model.lower(), gate, bulk, frozenset((drain, source)), rest)
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "gate": gate, "source": source,
-                           "bulk": bulk, "model": model, "rest": rest, "width": 0.0,
-                           "fingers": 0.0, "sums": dict.fromkeys(JUNCTION, 0.0), "slot": len(out)}
+                           "bulk": bulk, "model": model, "rest": rest, "count": 0.0,
+                           "sums": dict.fromkeys(JUNCTION, 0.0), "slot": len(out)}
             order.append(key)
             out.append(None)
         group = groups[key]
@@ -108,16 +112,17 @@ def merge(text):
                 if swapped:
                     target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[junction]
                 # the figure of an instance stands for each of its m copies
-                group["sums"][target] += spice_number(params.get("m", "1")) * spice_number(params[junction])
-        group["width"] += width
-        group["fingers"] += copies
+                group["sums"][target] += copies * spice_number(params[junction])
+        group["count"] += copies
 
     for key in order:
         group = groups[key]
+        count = group["count"]
         fields = [group["name"], group["drain"], group["gate"], group["source"], group["bulk"],
-                  group["model"], "w=%.6g" % group["width"], "ng=%d" % round(group["fingers"])]
+                  group["model"]]
         fields += ["%s=%s" % item for item in group["rest"]]
-        fields += ["%s=%.6g" % (junction, group["sums"][junction]) for junction in JUNCTION]
+        fields += ["%s=%.9g" % (junction, group["sums"][junction] / count) for junction in JUNCTION]
+        fields.append("m=%.9g" % count)
         out[group["slot"]] = " ".join(fields)
     return "\n".join(out) + "\n", before, len(order)
 

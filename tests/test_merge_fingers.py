@@ -37,13 +37,13 @@ def test_swapped_fingers_merge_with_junction_totals():
     (device,) = devices(merged)
     assert device[1:5] == ["DP", "GP", "CS", "VSS"]
     values = params(device)
-    assert float(values["w"]) == pytest.approx(6e-6)
-    assert values["ng"] == "3"
-    # drain of X0 and X2 is DP, X1 has DP as its source: ad takes 0.38 + 0.38 + 0.38
-    assert float(values["ad"]) == pytest.approx(3 * 0.38e-12)
-    assert float(values["as"]) == pytest.approx((0.68 + 0.38 + 0.38) * 1e-12)
-    assert float(values["ps"]) == pytest.approx((4.68 + 2.38 + 2.38) * 1e-6)
-    assert "m" not in values
+    assert values["w"] == "2u"
+    assert values["m"] == "3"
+    # drain of X0 and X2 is DP, X1 has DP as its source; m multiplies each copy again
+    assert 3 * float(values["ad"]) == pytest.approx(3 * 0.38e-12)
+    assert 3 * float(values["as"]) == pytest.approx((0.68 + 0.38 + 0.38) * 1e-12)
+    assert 3 * float(values["ps"]) == pytest.approx((4.68 + 2.38 + 2.38) * 1e-6)
+    assert "ng" not in values
 
 
 def test_other_elements_pass_unchanged():
@@ -61,21 +61,23 @@ def test_unequal_fingers_stay_apart_in_either_order(order):
     text = "\n".join([lines[order[0]], lines[order[1]], lines[2]]) + "\n"
     merged, before, after = merge_fingers.merge(text)
     assert (before, after) == (3, 2)
-    widths = {round(float(params(d)["w"]) * 1e6, 3): params(d) for d in devices(merged)}
-    assert set(widths) == {4.0, 1.0}
-    assert float(widths[4.0]["as"]) == pytest.approx(4e-12)
-    assert float(widths[1.0]["as"]) == pytest.approx(2e-12)
+    widths = {params(d)["w"]: params(d) for d in devices(merged)}
+    assert set(widths) == {"2u", "1u"}
+    assert widths["2u"]["m"] == "2"
+    assert float(widths["2u"]["as"]) == pytest.approx(2e-12)
+    assert widths["1u"]["m"] == "1"
+    assert float(widths["1u"]["as"]) == pytest.approx(2e-12)
 
 
-def test_multi_finger_and_m_instances_count_every_copy():
-    text = ("X0 D G S B sg13_lv_pmos w=4u ng=2 m=2 l=0.13u as=1p ad=1p ps=1u pd=1u\n"
-            "X1 D G S B sg13_lv_pmos w=2u l=0.13u as=1p ad=1p ps=1u pd=1u\n")
+def test_m_instances_count_every_copy():
+    text = ("X0 D G S B sg13_lv_pmos w=2u m=2 l=0.13u as=1p ad=1p ps=1u pd=1u\n"
+            "X1 D G S B sg13_lv_pmos w=2u l=0.13u as=4p ad=1p ps=1u pd=1u\n")
     merged, _, after = merge_fingers.merge(text)
     assert after == 1
     values = params(devices(merged)[0])
-    assert float(values["w"]) == pytest.approx(10e-6)
-    assert values["ng"] == "5"
-    assert float(values["as"]) == pytest.approx(3e-12)
+    assert values["m"] == "3"
+    # totals: 2 x 1p + 4p over three copies
+    assert 3 * float(values["as"]) == pytest.approx(6e-12)
 
 
 def test_different_gates_do_not_merge():
