@@ -6,9 +6,9 @@ BUILD  := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlist cosim
+.PHONY: all netlist cosim layout extracted layout-png
 
-all: netlist cosim
+all: netlist cosim layout extracted
 
 # leaf netlists
 netlist: $(LEAVES:%=$(BUILD)/netlist/%.spice)
@@ -26,23 +26,103 @@ $(BUILD)/cosim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer -o $@ $<
 
+# drawn core, with the kit layers that Magic leaves out added to its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/vco_core.gds
+
+$(BUILD)/layout/vco_core.gds: layout/vco_core.tcl layout/fix_gds.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/vco_core_magic.gds $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/vco_core.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $(@D)/vco_core_magic.gds || { tail -20 $(@D)/magic.log; exit 1; }
+	klayout -b -r layout/fix_gds.py -rd input=$(@D)/vco_core_magic.gds -rd output=$@
+
+# Magic's extraction of the core, matched to the schematic, with the fingers of
+# each device merged so that the benches run at the schematic's pace
+extracted: $(BUILD)/extracted/vco_core_merged.spice
+
+$(BUILD)/extracted/vco_core_merged.spice: $(BUILD)/layout/vco_core.gds $(BUILD)/netlist/vco_core.spice layout/extract.toml \
+                                          layout/merge_fingers.py
+	signoff extract layout/extract.toml vco_core
+	python3 layout/merge_fingers.py $(BUILD)/extracted/vco_core.spice $@
+
+# picture of the drawn core for the design notes
+layout-png: $(BUILD)/layout/vco_core.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/vco_core_layout.png
+
 # ------------------------------------------------------------------------------
 # Simulation and checks
 # ------------------------------------------------------------------------------
-.PHONY: sim check test signoff
+.PHONY: build sim check test signoff
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+build: netlist cosim extracted
 
 # whole VCO at typical: 2f0, output power and current at each code
-sim: netlist cosim
+sim: netlist cosim extracted
 	signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/signoff/sim
 	python3 benches/tune_post.py $(BUILD)/signoff/sim/spec/tune/tt/tune.dat
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist cosim
-	signoff run signoff/siapush.toml
-	python3 benches/run_times.py build/signoff/siapush
+# Every configuration in signoff/ runs whole, then the steps and time of every
+# run, their sum and the 2-core estimate are printed against the step budget.
+signoff:
+	@mkdir -p $(BUILD)
+	@start=$$(date +%s); $(MAKE) --no-print-directory build || exit 1; \
+	  echo $$(( $$(date +%s) - start )) > $(BUILD)/build_seconds
+	@status=0; \
+	  for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  python3 benches/run_times.py $(patsubst signoff/%.toml,$(BUILD)/signoff/%,$(CONFIGS)) \
+	    --builds $$(cat $(BUILD)/build_seconds) || status=1; \
+	  exit $$status
 
-check: test signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in the design notes
+# ------------------------------------------------------------------------------
+.PHONY: crossings ksweep buffer-crossings selfheat
+
+KVALUES   := 0.40 0.47 0.538 0.61 0.68
+CROSSINGS := tt slow_cold fast_hot ss_bcs ff_wcs slow_hot fast_hot_low fast_cold_high
+
+# 2f0 match, output and drain common mode against the coupling factor, tt,
+# one run at a time and every k run even when one fails
+ksweep: netlist
+	status=0; for k in $(KVALUES); do \
+	  signoff sim benches/buffer.toml ksweep --corner tt --at k=$$k --out $(BUILD)/buffer/ksweep/k$$k || status=1; \
+	done; exit $$status
+
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, failures too, tabled in doc/crossings.rst.
+CROSSING_CORNERS := ss_bcs,ff_wcs,slow_hot,fast_hot_low,fast_cold_high
+CROSSING_BENCHES := tune startup buffer
+
+crossings: build
+	@status=0; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
+	    --out $(BUILD)/crossings || status=1; \
+	  python3 benches/crossings_report.py $(BUILD)/crossings --corners $(CROSSING_CORNERS) \
+	    > doc/crossings.rst || status=1; \
+	  exit $$status
+
+# buffer block bench at the locked corners and the crossings
+buffer-crossings: netlist
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml buffer --corner $$corner --out $(BUILD)/buffer/crossings/$$corner || status=1; \
+	done; exit $$status
+
+# whole circuit at tt with HBT self-heating on, against the selft=0 tune run
+selfheat: netlist cosim
+	@mkdir -p $(BUILD)/selfheat
+	cp $(BUILD)/netlist/*.spice $(BUILD)/selfheat/
+	sed -i 's/selft=0 dtemp=[0-9.]*/selft=1 dtemp=0/' $(BUILD)/selfheat/buffer.spice
+	@grep -q 'selft=1' $(BUILD)/selfheat/buffer.spice || { echo "no HBT in the buffer netlist"; exit 1; }
+	signoff sim benches/selfheat.toml tune --corner tt --out $(BUILD)/buffer/selfheat

@@ -170,3 +170,385 @@ last point.
 Sign-off refused an overlap of 1,294 MHz against a 1 MHz limit as a figure
 that seemed not to be printed in MHz (tune bench, fast_hot). The tune bench
 now states that this figure is printed as it is.
+
+2.10 Reject bench cost
+----------------------
+The reject bench took 36,809 steps a sample over 16 ns, most of it spent on
+the start-up before the first window. EN is now high from the operating point,
+and a 2 mA pulse of 50 ps across the tank starts the oscillation, so the first
+window ends at 4.5 ns and the run stops at 12.5 ns with 27,604 steps. On the
+first four mismatch samples at tt (``signoff sim ... reject --samples 4``,
+schematic, 2026-12-21) the worst rejection moved from 38.32 to 38.55 dBc, the
+other figures of the worst sample by at most 0.3 dB, and 2f0 by at most
+19 MHz. Rejections above 45 dBc moved by up to 2.7 dB, because there the f0
+residue is a few microvolts.
+
+2.11 Startup bench cost
+-----------------------
+The startup bench ran 30 ns at a 1 ps maximum step (42,828 steps at tt). The
+envelope ripple needs only the 8 ns after the settling time, so the record now
+ends at 20 ns (28,405 steps). At tt t90 stayed at 1.550 ns and the ripple went
+from 0.28 to 0.21%, and at slow_cold t90 is 1.715 ns against 1.71 ns in the
+first cut (``signoff sim ... startup``, schematic, 2026-12-21).
+
+3. Layout
+=========
+
+The core is drawn by ``layout/vco_core.tcl`` with the kit's Magic device
+generators, and ``make layout`` writes ``build/layout/vco_core.gds``. It holds
+the pair, the varactors with their coupling capacitors and rppd bias, the
+3-bit bank with its switches, pull-downs and switch drivers, and the cascoded
+tail mirror with its segments and their switches. The bias dividers, the VTUNE
+and bias decoupling, the cascode bias, the EN gates and the first inverter of
+each bank bit form the schematic leaf ``core_control``, which is not drawn.
+The nets that the benches probe (``vg1``, ``vg2``, ``sa2``, ``sb2``, ``g2``)
+stay inside the drawn core.
+
+Every P-side item lies above the core's axis, and its N-side twin is drawn by
+the same code with y turned over. The pair is two rows of 4-finger units in a
+common-centroid order (P N N P repeated, the N row the mirror image of the P
+row with P and N exchanged), with a dummy unit at each row end and a substrate
+ring around both rows. Drains and gates reach Metal4 tracks by Metal3 stubs,
+each net in a slot of its own, so the stubs that cross the axis never meet and
+DP, DN, GP and GN are equal in length. The varactors, the coupling capacitors
+and the two halves of each bank bit are mirrored about the axis, with each
+bit's switch on the axis. The tail mirror is one row of 2-finger units on each
+side of the axis, with the reference device, the main mirror and its three
+segments interleaved between two dummies. The drivers and segment switches sit
+at the left end, and their G lines run along the axis to the bank. The core
+measures 17,340 um2 (figure ``vco_core.area_um2``). Its picture is
+``doc/vco_core_layout.png``, drawn by ``make layout-png``.
+
+The extracted wiring capacitance of the tank and output nets is given in the
+following table, from Magic's C extraction in ``signoff run
+signoff/vco_core.toml``. The schematic's estimated wire loads (core group and
+top-level wires) are given beside it.
+
+====  ==========  ===========================================  =============
+Net   Total (fF)  Largest parts (fF)                           Estimate (fF)
+====  ==========  ===========================================  =============
+DP    62.8        CS 17.3, VSS 13.6, GP 7.3, GN 7.2, SA2 6.2   8 + 4
+DN    62.8        CS 17.3, VSS 13.6, GN 7.3, GP 7.2, SB2 6.2   8 + 4
+GP    37.5        VSS 12.8, DP 7.3, DN 7.2, VG1 3.9, CS 3.4    5
+GN    37.5        VSS 12.8, DN 7.3, DP 7.2, VG2 3.9, CS 3.4    5
+CS    77.6        TX 24.6, DP 17.3, DN 17.3, VSS 6.8           6 + 3
+====  ==========  ===========================================  =============
+
+The core bench (``benches/core.sp``) runs the core alone with its
+transformer, centre-tap decoupling, control leaf and buffer, at code 7 and
+VTUNE = 0.1 V, with the EN edge at 1 ns and 13 ns in all. Its start-up times
+are given in the following table. The schematic column has no wire loads on
+the core.
+
+==========  =============  =============  ====================  ===========
+Corner      t90 schematic  t90 extracted  Final peak extracted  Steps
+==========  =============  =============  ====================  ===========
+tt          1.41 ns        1.74 ns        0.92 V                18,003
+slow_cold   1.57 ns        2.00 ns        0.94 V                17,995
+fast_hot    1.48 ns        1.73 ns        0.83 V                17,615
+==========  =============  =============  ====================  ===========
+
+The tune bench at tt gives the following figures on the schematic and with the
+core extracted (2026-12-21, one run each). The extracted figures come from the
+run described in 3.7, whose netlist holds Magic's capacitance and fingers
+merged into one instance per device.
+
+====  =========  ===========  ===========  ===========  ===========  ==========  ==========
+Code  VTUNE (V)  2f0 sch      2f0 ext      Pout sch     Pout ext     Rej. sch    Rej. ext
+                 (GHz)        (GHz)        (dBm)        (dBm)        (dB)        (dB)
+====  =========  ===========  ===========  ===========  ===========  ==========  ==========
+0     0.10       28.133       25.733       -6.86        -7.19        55.2        50.1
+0     1.10       30.406       26.735       -6.05        -7.49        49.5        45.3
+1     0.10       27.816       25.513       -6.46        -7.02        56.7        50.3
+1     1.10       29.901       26.445       -5.53        -7.36        52.8        48.3
+2     0.10       27.423       25.276       -5.89        -7.08        55.9        51.3
+2     1.10       29.300       26.143       -4.79        -7.40        52.4        50.8
+3     0.10       27.058       24.997       -5.00        -6.10        66.2        55.6
+3     1.10       28.727       25.817       -4.16        -7.05        60.7        60.1
+4     0.10       26.542       24.735       -4.60        -6.46        55.2        62.5
+4     1.10       28.060       25.505       -4.54        -7.55        56.1        55.4
+5     0.10       26.136       24.454       -3.60        -5.72        63.2        59.3
+5     1.10       27.534       25.197       -5.03        -7.67        62.7        61.5
+6     0.10       25.709       24.210       -3.46        -5.84        67.7        68.1
+6     1.10       27.057       24.924       -6.18        -8.28        67.3        81.7
+7     0.10       25.311       23.937       -3.47        -5.76        83.8        72.7
+7     1.10       26.614       24.634       -7.43        -8.83        74.5        73.0
+====  =========  ===========  ===========  ===========  ===========  ==========  ==========
+
+The two runs are compared in the following table.
+
+==========  ============  ==========  =======  ========  ===========
+Run         2f0 (GHz)     Pout (dBm)  Steps    Time (s)  Steps a s
+==========  ============  ==========  =======  ========  ===========
+schematic   25.31-30.41   -7.43       155,264  684       227
+extracted   23.94-26.73   -8.83       155,264  878       177
+==========  ============  ==========  =======  ========  ===========
+
+3.1 Folded resistor from Magic's generator failed DRC
+-----------------------------------------------------
+The bank bias resistors (rppd, 0.5 um by 38 um) were first drawn by Magic's
+generator as a 4-segment snake. The kit's deck found Rppd.a, Rppd.b, Rppd.e,
+pSD.n and Sal.e at the second end of every snake, with 3 segments as with 4
+(``signoff run --only drc`` on the resistor alone). Each resistor is now four
+straight 9.5 um segments from the generator, joined end to end in Metal1, and
+LVS merges them into one device.
+
+3.2 Resistors missing from the extraction
+-----------------------------------------
+LVS found no rppd in the layout. Magic writes rppd without the EXTBlock layer,
+and without it the extraction takes no resistor. ``layout/fix_gds.py`` adds
+EXTBlock over the pSD of every rppd cell when ``make layout`` writes the GDS,
+as the kit's own PCell draws it.
+
+3.3 Label positions read in the wrong cell
+------------------------------------------
+The bank resistor ends were wired 70 to 170 um away from the resistors. After
+``load`` of a generated cell, ``findlabel`` leaves the box where it was when
+the box still belongs to the previous cell, and the script read that old
+position. The script now selects the loaded cell before each label search.
+
+3.4 Driver ground joined only through the substrate
+---------------------------------------------------
+LVS refused the driver NMOS, because their VSS strip reached the rest of VSS
+only through the substrate. The strip is now joined in Metal2 to the tail's
+substrate strips.
+
+3.5 Drain-to-gate wiring in the tank
+------------------------------------
+The first extraction gave 21.2 fF between DP and GP (and DN and GN), mostly
+from the DP stub running 0.22 um beside the GP stub in every pair unit and
+from the adjacent DP and GP tracks. GP swings against DP, so this capacitance
+loads the tank about 2.7 times over. In small-signal runs of the tank (AC,
+tt, codes 0 and 7 at both VTUNE ends, fingers merged as in 3.7) removing it
+alone raised the lower root by 3.8 to 4.5%. Each drain stub now runs beside
+the gate stub that swings with it (DP beside GN), and the gate track keeps
+1.6 um from the drain track. DP to GP fell to 7.3 fF, and the lower root rose
+by 2.5% at code 7 and 2.9% at code 0 with VTUNE high.
+
+3.6 Band coverage lost with the core extracted
+----------------------------------------------
+With the core extracted the tune bench at tt covers 23.94 to 26.73 GHz
+(table above), where the schematic covered 25.31 to 30.41 GHz, so the
+specification's 28.5 GHz upper band edge is missed by 1.8 GHz at the typical
+corner alone. The bank's span fell from 2.8 to 1.8 GHz and each code's VTUNE
+span from 1.3 to 2.3 GHz to 0.7 to 1.0 GHz. All 16 points oscillate, adjacent codes still overlap
+(424 MHz) and the worst output power is -8.83 dBm.
+
+Small-signal runs of the tank (AC, tt, fingers merged as in 3.7, before the
+change of 3.5) place the loss in the drawn wiring. Removing every extracted
+wiring capacitor raised the lower root at code 0 with VTUNE high by 12.5%,
+while the extracted devices without wiring sat only 3.3% below the
+schematic's devices. The wiring on every tank net is five to nine times the
+schematic's estimate (table above), and the switch nodes add 30 fF between SA2
+and SB2 from the switch's own strips, which sits in series with an off bit's
+capacitors. The drawn core is already compact around the tank nets, so the
+tank itself must be retuned against the extracted core (less inductance, or
+smaller fixed capacitance in the pair, bank and varactors). It needs 7% more
+frequency to reach 28.5 GHz at tt and 14% to restore the schematic's coverage.
+This is not done here, and band_high stands unmet with the core extracted.
+
+3.7 Extracted core simulates ten times slower
+---------------------------------------------
+The extracted core holds 697 MOS instances, one for each finger, where the
+schematic has 50 devices. At tt the core bench took 535 s for 17,948 steps
+extracted (34 steps a second) and 51 s for 18,753 steps on the schematic (368 a
+second). In the siapush configuration the tune and startup benches ran past
+their time-outs of 60 and 20 minutes (``signoff sim``, tt). The tune deck that
+signoff wrote, run to its end outside the time-out, took 4,841 s for 155,264
+steps (32 steps a second against 227 on the schematic), so every whole-circuit
+bench of CI would take about seven times as long.
+
+A trial outside the project merged the extracted fingers of each device into
+one instance with ``m`` (same terminals, w and l, junction areas averaged,
+``pre_layout=0`` kept). On the core bench it gave the same t90 (1.8617 ns),
+final peak (0.928 V against 0.9275 V) and supply current (11.914 mA against
+11.915 mA), taking 17,961 steps in 59 s instead of 535 s. On the tune bench it
+gave 25.907 GHz against 25.908 GHz at the top of the band and -9.61 dBm against
+-9.59 dBm of worst output power, in 737 s instead of 4,841 s. Without
+``pre_layout=0`` the merged netlist read 0.80 V of final peak, because the
+kit's model then adds its own estimate of the layout's capacitance. The core
+bench's figures in this section come from signoff's own netlist, and the
+extracted tune figures from the merged one.
+
+5. Buffer and output
+====================
+
+The 2f0 at CS reaches the buffer base through a 0.5 nH base coil (Q of 12 at
+27.5 GHz, outside the leaf like the choke) and the 64 fF input capacitor. Q1
+is an npn13G2 with Nx 8, mirrored 1:8 from Q2, which takes about 0.5 mA from a
+PMOS mirror of a copy of the core's reference diode. The collector is fed
+through the choke from a node held about 40 ohm below VDD, and 600 fF couple
+it into 50 ohm. The transformer keeps k = 0.538.
+
+The tune bench gives the following figures on the schematic (signoff sim,
+2026-12-21, design as committed). The tt run with HBT self-heating on is
+section 5.6.
+
+=========  ============  ===============  ===========  ===============  ==========
+Corner     Pout (dBm)    2f0 (GHz)        Overlap      Collector peak   Power
+                                          (MHz)        (V)              (mW)
+=========  ============  ===============  ===========  ===============  ==========
+tt         -1.10         25.24 to 30.29   912          1.161            17.73
+slow_cold  -0.93         25.11 to 30.39   507          1.039            14.97
+fast_hot   -2.51         25.40 to 30.17   1189         1.275            19.39
+=========  ============  ===============  ===========  ===============  ==========
+
+The lowest Pout lies at code 7 with VTUNE high at tt and slow_cold, and at
+code 2 with VTUNE low at fast_hot. The band keeps 2% beyond both ends at the
+three corners (lowest 2f0 at most 25.40 GHz, highest at least 30.17 GHz).
+The startup bench at slow_cold gives t90 = 1.71 ns (section 5.7).
+
+5.1 Output power lost at the buffer input
+-----------------------------------------
+The first cut gave -9.42 dBm at slow_cold and -7.45 dBm at tt (tune bench,
+code 7, VTUNE high). A core-plus-buffer trial deck (the circuit of the ksweep
+bench with the first-cut buffer, tt, code 7, VTUNE 1.1 V) gave -7.70 dBm.
+From a loaded and an open run, CS is a 2f0 source of 98 mV open-circuit
+behind 20.9 - j4.2 ohm, and the first-cut input network was 21.4 - j170 ohm,
+so the buffer took 12.5 dB less than the available power. Output power was
+set by the coupling, not by the buffer's current.
+
+A series coil cancels most of the input reactance. In the same trial deck
+0.4, 0.55, 0.7, 0.85 and 1.0 nH gave -5.6, -3.2, -1.2, +0.6 and +1.8 dBm
+with the first-cut bias, and from 0.85 nH the collector current peaked at
+12.5 to 16.6 mA on Nx 6. The coil is 0.5 nH, which leaves the match partial
+(section 5.2) and the buffer short of saturation at hot corners.
+
+5.2 Coupling factor
+-------------------
+The ksweep bench (make ksweep, tt, 2026-12-21, all five runs completed) runs
+the analog part of the macro at five values of k. k is the differential
+coupling, (kface + kcross)/(1 + khalf). The sweep scales kface and kcross
+together, with kcross = kface/2 and khalf = 0.45 held, so the common-mode
+coupling follows at 0.88 k. Both coils scale by (1 + 0.538)/(1 + k), which
+held the code 7 low end within 40 MHz. Impedances are large-signal, from the
+2f0 phasors of a loaded and an open run, with the 2f0 current into the input
+network measured. The mismatch is the power delivered against the available
+power. The drains' 2f0 common mode is given against the square of the drain
+fundamental, so 180 degrees means a trough at the differential peak.
+
+The following table gives, for each k, the 2f0 span, the code 0 drain peak
+at VTUNE low, the gate-to-drain ratio at code 7 VTUNE high and at code 0
+VTUNE low, the lowest Pout of the four points, and the weak point (code 7,
+VTUNE high) in detail.
+
+=====  =============  =========  ===========  ========  ==========  =============  ============  ========  =========
+k      2f0 (GHz)      Code 0     Gate to      Pout min  Voc, code   Zcs, code 7    Zin, code 7   Mismatch  Drain CM
+                      drain (V)  drain        (dBm)     7 high      high (ohm)     high (ohm)    (dB)      max (mV)
+                                                        (mV)
+=====  =============  =========  ===========  ========  ==========  =============  ============  ========  =========
+0.40   25.15 - 30.23  0.524      1.28, 2.21   -0.81     138         19.2 - j2.8    15.8 - j44.2  -4.5      89
+0.47   25.12 - 30.34  0.619      1.30, 2.03   -0.76     117         18.9 - j2.8    15.7 - j43.8  -4.5      97
+0.538  25.11 - 30.42  0.701      1.31, 1.89   -1.24     99          18.8 - j3.0    15.7 - j43.0  -4.5      106
+0.61   25.11 - 30.48  0.777      1.32, 1.76   -2.56     83          18.8 - j3.3    15.7 - j42.0  -4.4      114
+0.68   25.12 - 30.59  0.827      1.32, 1.67   -3.75     71          19.0 - j3.6    15.7 - j41.1  -4.3      120
+=====  =============  =========  ===========  ========  ==========  =============  ============  ========  =========
+
+Over all points and k the mismatch lies between -2.2 and -6.1 dB. The
+small-signal runs (AC with the core biased) give the CS side a real part of
+17 to 30 ohm and a reactance within 10 ohm of the large-signal one. CS stays
+at 19 to 21 ohm with -j3 to -j7 at code 7, and at 17 to 19 ohm with -j13 to
+-j18 at code 0, whatever k is, so k does not move the match. It moves
+the open-circuit 2f0 at CS, which falls from 138 to 71 mV at the weak point
+as k rises, against the code 0 drain swing, which falls from 0.83 to 0.52 V
+as k falls. The drains' common mode lies 159 to 180 degrees from the
+differential peak at code 0 and 110 to 162 degrees at code 7, so at every k
+it lowers a higher-drain reading, with up to 120 mV of 2f0.
+
+k stays at 0.538, the transformer as drawn. Below it the worst Pout gains
+0.5 dB, which the output does not need, while the code 0 drain peak at tt
+falls to 0.62 V (0.47) and 0.52 V (0.40). fast_hot already runs 9% below tt
+at code 0 (0.618 V), so the oscillation and detector floor of 0.4 V would
+keep little margin. Above it the weak point loses 1.3 to 2.5 dB and the
+common mode grows. The match at 2f0 is therefore set by the base coil, and
+no bank or varactor size changes.
+
+5.3 Buffer current over corners
+-------------------------------
+With the first-cut bias (a resistor from VDD into the mirror diode) the
+buffer block bench drew 2.88 mA at slow_cold and 4.67 mA at fast_hot_low
+(2026-12-21, first-cut bench, 0.15 V drive). With the 0.55 nH coil a trial
+deck then gave -7.6 and -8.3 dBm at slow_hot and +3.0 dBm with 16.8 mA peaks
+and a 1.44 V collector at fast_cold_high. The 5.3 kohm ballast added to the
+spread: its base-current drop was 20 mV at tt and 43 mV at slow_hot (DC
+trial), which cut Q1 to between a half and a quarter of the mirror ratio.
+
+The mirror is now fed 6 times a copy of the core's reference diode (100 uA
+from IREF) through 0.5 um PMOS devices, which stay saturated with 0.18 V at
+1.08 V and -40 C, and the ballast is 1.3 kohm. In a DC trial Q1 idles at
+3.66 mA at tt and 2.74 to 4.44 mA over the locked corners and the
+crossings, where the resistor bias gave 2.45 to 7.52 mA. With EN low the
+bias branch opens and the buffer draws under 0.1 uA (buffer bench).
+
+5.4 Collector current and peak
+------------------------------
+The matched drive raises the collector current peaks, so Q1 went from Nx 6
+to Nx 8, whose high-injection knee (IKF) is 2.25 mA an emitter, 18 mA in
+all. The feed resistor went from about 33 to about 40 ohm, so the collector
+DC falls with the current and the peak stays at 1.275 V at fast_hot and
+1.31 V in the buffer bench at fast_cold_high, both at 1.32 V. At tt the
+trial deck gives peaks of 9.9 to 14.0 mA over the four sweep points. At the
+fast_cold_high crossing the core drives harder: the trial deck gives 20.1 mA
+(2.5 mA an emitter) at code 0 with VTUNE high and +5.1 dBm, and the buffer
+bench 15.0 mA at 80 mV and 19.8 mA at 160 mV. That crossing runs about 10%
+past the knee. Nx 10 (knee 22.5 mA) peaked at 20.7 mA there but lost 0.5 dB
+at slow_hot and 0.4 dB at tt (trial deck), so it was not taken.
+
+5.5 Buffer block bench at the crossings
+---------------------------------------
+The buffer block bench drives CS from 21 ohm, the large-signal CS impedance of
+section 5.2, with 80 mV at 2f0, below the weakest open-circuit level of the
+sweep at tt (99 mV). It loads the buffer with the base coil, the choke and
+50 ohm, and takes IREF from a copy of the core's reference diode. The
+following table gives its figures (make buffer-crossings, 2026-12-21,
+schematic). Pout is the lowest from 25.2 to 30.5 GHz, the current peak is at
+80 mV drive, and the supply current is at 27.5 GHz.
+
+==============  ==========  ==============  ===============  ============  ==========
+Corner          Pout (dBm)  Pout at 50 mV   Collector peak   Q1 peak (mA)  Supply
+                            drive (dBm)     (V)                            (mA)
+==============  ==========  ==============  ===============  ============  ==========
+tt              -3.34       -5.68           1.149            11.4          5.39
+slow_cold       -3.34       -5.48           1.037            10.9          4.83
+fast_hot        -3.74       -6.30           1.255            11.5          5.91
+ss_bcs          -2.34       -4.60           1.073            13.1          5.65
+ff_wcs          -5.19       -7.70           1.238            8.9           4.69
+slow_hot        -6.23       -8.75           1.011            7.9           3.96
+fast_hot_low    -4.40       -6.97           1.023            10.5          5.33
+fast_cold_high  -1.23       -3.47           1.310            15.0          6.74
+==============  ==========  ==============  ===============  ============  ==========
+
+Every corner holds -7 dBm at 80 mV. The hot crossings are the weakest, at
+-6.2 dBm (slow_hot) and -5.2 dBm (ff_wcs), and at 50 mV slow_hot reaches
+-8.75 dBm, so slow_hot keeps -7.5 dBm only while the core gives it more
+than about 65 mV. A trial deck of the whole analog part at slow_hot gave
+-5.0 dBm at code 7 VTUNE high and -6.0 dBm at code 0 VTUNE low.
+
+5.6 HBT self-heating
+--------------------
+The HBTs run with selft=0. Q1 dissipates 3.9 mW on average while the core
+oscillates at tt (mean of Ic VCE over code 7 and code 0 at both VTUNE ends,
+trial deck), which gives dtemp = 6.8 K at 1.75 K/mW for Nx 8. Q2 dissipates
+0.41 mW, 4.7 K at 11.4 K/mW. The tune bench at tt with selft=1 and dtemp=0
+(make selfheat) gave -1.12 dBm against -1.10 dBm with selft=0, and no point
+moved by more than 0.05 dB.
+
+5.7 Supply current step at start-up
+-----------------------------------
+The startup bench at slow_cold gives t90 = 1.71 ns and 0.24% ripple, as in
+the first cut, but the supply current now reaches 90% of its step 3.42 ns
+after EN, where the first cut gave 1.94 ns. The buffer's bias node is pulled
+down from VDD by the 100 uA copy of IREF, and Q1 reaches 90% of its idle
+current 4.2 ns after EN at slow_cold (trial deck). Tripling the copy gave
+2.4 ns for 0.2 mA more and was not taken, because no row bears on the
+output's turn-on time. The figure no longer shows the tail alone.
+
+5.8 Sweep bench traps
+---------------------
+In the first ksweep runs a transient that followed an AC analysis in the same
+circuit started from a wrong initial solution (drains at 9 V) and ngspice
+stopped with a bus error in three of five runs. Every analysis now follows
+alterparam and reset. A 7 ns transient from the operating point left the code
+7 envelope still drifting by 2% across the window, so each run is 10 ns. signoff sim
+with several --at values ran them at once, so make ksweep runs one k at a
+time.
