@@ -51,15 +51,14 @@ save v(dp) v(dn) v(vpk) v(vrep) v(out) i(vdd) v(vddc)
 * own kickback moves VPK within each clock period, so every reading is the
 * mean over the last nanosecond before an edge. The first amplitude settles
 * from the test-mode operating point for 25 ns, every later one rises on the
-* edge before its reading and settles for 20 ns. The 2.5 ps step moves the
-* readings by under 0.2 mV from those at 2 ps. Source amplitudes sit 4.7%
+* edge before its reading and settles for 20 ns. Source amplitudes sit 4.7%
 * above the targets to cover the drop across 50 ohm into the detector.
 set sources = ( 0.419 0.628 0.837 1.047 1.256 )
 stop when time = 24.9n
 stop when time = 44.9n
 stop when time = 64.9n
 stop when time = 84.9n
-tran 2.5p 104.9n 0 2.5p
+tran 3p 104.9n 0 3p
 
 set errors = ( )
 foreach point 1 2 3 4 5
@@ -156,10 +155,8 @@ foreach at $decisions
   end
 end
 let offset_mv = 1e3 * offset
-let offset_abs_mv = abs(offset_mv)
 echo quiescent_vpk_v = $&quiet
 echo comparator_offset_mv = $&offset_mv
-echo comparator_offset_abs_mv = $&offset_abs_mv
 
 let steps = $steps_first + length(time)
 echo steps = $&steps

@@ -11,23 +11,26 @@ selftest  test-mode sweep with the tester flow
 * ==============================================================================
 * Tester drive
 * ==============================================================================
-* CLK rises at 10 ns + k * 20 ns. TEST and EN rise at once with RST_N low, the
-* tester reads AMPN at 59 ns, once the detector bias has settled, forces the
-* first VTH and releases RST_N on the falling edge at 60 ns. Code 0 is decided
-* on the rising edge at 110 ns, code k starts on the rising edge at
-* 50 ns + 120 ns * k and is decided 60 ns later, and VTH changes on every edge
-* that starts a code. DONE rises at 1010 ns.
+* TEST is high from the operating point, which stands for a tester that raised
+* it long before the sweep, so AMPN is read settled. The replica level takes
+* about 50 ns to settle after a TEST edge, far longer than the tester's wait
+* costs on silicon but 5% of this run's steps.
+* CLK rises at 10 ns + k * 20 ns. EN rises at 0.2 ns with RST_N low, the tester
+* reads AMPN at 19 ns, forces code 0's VTH and releases RST_N on the falling
+* edge at 20 ns. Code k starts on the rising edge at 10 ns + 120 ns * k and is
+* decided 60 ns later, VTH changes on every edge that starts a code, and DONE
+* rises at 970 ns.
 * VTUNE is parked at 0.6 V by the host, as the datasheet states for test mode.
 Vdd      vdd      0  {vdd}
 Iref     vdd      iref  100u
 Riref    vdd      iref  1meg
 Ven_s    en_s     0  pwl(0 0 0.2n 0 0.25n {vdd})
 Ren      en_s     en    100
-Vtest_s  test_s   0  pwl(0 0 0.2n 0 0.25n {vdd})
+Vtest_s  test_s   0  {vdd}
 Rtest    test_s   test  100
 Vclk_s   clk_s    0  pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 Rclk     clk_s    clk   50
-Vrst_s   rst_s    0  pwl(0 0 60n 0 60.05n {vdd})
+Vrst_s   rst_s    0  pwl(0 0 20n 0 20.05n {vdd})
 Rrst     rst_s    rst_n 100
 Vvth_s   vth_s    0  dc 0.6
 Rvth     vth_s    vth   1k
@@ -62,14 +65,16 @@ if compiled eq 0
   quit 1
 end
 
-* ------------------------------------------------------------------------------
-* published constants of the test decision
-* ------------------------------------------------------------------------------
-* In-circuit offset E of each code at VTUNE = 0.6 V, in mV.
+* ==============================================================================
+* Published constants of the test decision
+* ==============================================================================
+* In-circuit offset E of each code at VTUNE = 0.6 V, in mV of reading.
 compose e_code values 0 0 0 0 0 0 0 0
-* Amplitude threshold of each code, V of differential drain peak.
+
+* Amplitude threshold of each code, in V of differential drain peak.
 compose ath values 0.66 0.88 0.71 0.93 0.75 0.96 0.79 1.01
-* Decision budget terms in mV of reading.
+
+* Decision budget terms, in mV of reading
 let budget_50ohm_mv      = 0
 let budget_e_process_mv  = 0
 let budget_comparator_mv = 0
@@ -78,18 +83,18 @@ let budget_drift_mv      = 0
 save xtop.dp xtop.dn xtop.vpk ampn vth i(vdd) xtop.code0 xtop.code1 xtop.code2
 +    pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 done vdd
 
-* ------------------------------------------------------------------------------
-* read AMPN, then force each code's VTH on the edge that starts the code
-* ------------------------------------------------------------------------------
+* ==============================================================================
+* Sweep: read AMPN, then force each code's VTH on the edge that starts it
+* ==============================================================================
 * VTH = V(AMPN) + (Ath + E - A0) / G for the code about to be judged.
-stop when time = 59n
+stop when time = 19n
 let k = 1
 while k lt 8
-  let t_start = 50e-9 + 120e-9 * k
+  let t_start = 10e-9 + 120e-9 * k
   stop when time = $&t_start
   let k = k + 1
 end
-tran 10p 1012n
+tran 10p 972n
 let ampn_read = v(ampn)[length(time) - 1]
 echo "ampn_read_v = $&ampn_read"
 let k = 0
@@ -104,41 +109,42 @@ end
 let steps = length(time)
 echo "steps = $&steps"
 
-* ------------------------------------------------------------------------------
-* per-code amplitude, reading, margin at the comparator and pass bit
-* ------------------------------------------------------------------------------
+* ==============================================================================
+* Amplitude, offset, margin and pass bit of each code
+* ==============================================================================
 * The amplitude is the largest differential drain peak over the 30 ns before
-* the decision. The reading and the margin are taken over the last nanosecond
-* before the deciding edge, as the comparator sees VPK and VTH. The margin is
-* G * (V(VPK) - V(VTH)), signed so that it is positive when the code is judged
-* the right way.
+* the decision. The reading and the margin are averaged over the last
+* nanosecond before the deciding edge, where the comparator sees VPK and VTH.
+* The reading is the tester's, taken against the AMPN it read, and E is that
+* reading less the amplitude. The margin is G * (V(VPK) - V(VTH)), signed to be
+* positive when the code is judged the right way.
 let level = -1
-meas tran level find v(vdd) at=20n > /dev/null
+meas tran level find v(vdd) at=15n > /dev/null
 if level lt 0.5
   echo "error: supply not measured"
   quit 1
 end
 let half = level / 2
 let drain = v(xtop.dp) - v(xtop.dn)
-let held = v(xtop.vpk) - v(ampn)
 let gap = v(xtop.vpk) - v(vth)
 let bits_correct = 0
 let failed = 0
 let margin_min = 1e3
+let residual_max = 0
 let k = 0
 while k lt 8
-  let t_decide = 110e-9 + 120e-9 * k
+  let t_decide = 70e-9 + 120e-9 * k
   let t_from = t_decide - 30e-9
   let t_read = t_decide - 1.1e-9
   let t_edge = t_decide - 0.1e-9
   let amplitude = -1
-  let read_k = -99
+  let vpk_k = -1
   let gap_k = -99
   let bit = -1
   meas tran amplitude max drain from=$&t_from to=$&t_decide > /dev/null
-  meas tran read_k avg held from=$&t_read to=$&t_edge > /dev/null
+  meas tran vpk_k avg v(xtop.vpk) from=$&t_read to=$&t_edge > /dev/null
   meas tran gap_k avg gap from=$&t_read to=$&t_edge > /dev/null
-  meas tran bit find v(pass$&k) at=1011n > /dev/null
+  meas tran bit find v(pass$&k) at=971n > /dev/null
   let c0 = -1
   let c1 = -1
   let c2 = -1
@@ -149,16 +155,18 @@ while k lt 8
   if c0 lt -0.5 | c1 lt -0.5 | c2 lt -0.5
     let code_bits = -1
   end
-  if amplitude lt 0 | read_k lt -98 | gap_k lt -98 | bit lt -0.5 | code_bits ne k
+  if amplitude lt 0 | vpk_k lt 0 | gap_k lt -98 | bit lt -0.5 | code_bits ne k
     echo "error: code $&k not measured"
     let failed = failed + 1
   else
     let threshold = ath[$&k]
-    let reading = det_gain * read_k + det_offset
+    let reading = det_gain * (vpk_k - ampn_read) + det_offset
     let offset_k = 1e3 * (reading - amplitude)
+    let residual = abs(offset_k - e_code[$&k])
     let expected = amplitude gt threshold
     let latched = bit gt half
     let sense = 2 * expected - 1
+    let distance = 1e3 * abs(amplitude - threshold)
     let margin = 1e3 * det_gain * gap_k * sense
     if expected eq latched
       let bits_correct = bits_correct + 1
@@ -166,7 +174,11 @@ while k lt 8
     if margin lt margin_min
       let margin_min = margin
     end
-    echo "code $&k amplitude_v $&amplitude reading_v $&reading threshold_v $&threshold pass $&latched margin_mv $&margin"
+    if residual gt residual_max
+      let residual_max = residual
+    end
+    echo "code $&k amplitude_v $&amplitude reading_v $&reading threshold_v $&threshold pass $&latched distance_mv $&distance margin_mv $&margin"
+    echo "amplitude_v_code$&k = $&amplitude"
     echo "e_mv_code$&k = $&offset_k"
     echo "margin_mv_code$&k = $&margin"
   end
@@ -176,17 +188,25 @@ if failed gt 0
   quit 1
 end
 
-* ------------------------------------------------------------------------------
-* decision budget in reading units at the comparator
-* ------------------------------------------------------------------------------
-let budget = budget_50ohm_mv + budget_e_process_mv + budget_comparator_mv + budget_drift_mv
+let ampn_end = -1
+meas tran ampn_end avg v(ampn) from=960n to=970n > /dev/null
+let ampn_drift_mv = 1e3 * (ampn_end - ampn_read)
+echo "ampn_drift_mv = $&ampn_drift_mv"
+
+* ==============================================================================
+* Decision budget in reading units at the comparator
+* ==============================================================================
+* The residual of E is this run's largest miss of the published E. The other
+* terms are typed in from the runs named beside them.
+let budget = budget_50ohm_mv + residual_max + budget_e_process_mv + budget_comparator_mv + budget_drift_mv
 let excess = margin_min - budget
+echo "e_residual_mv = $&residual_max"
 echo "decision_budget_mv = $&budget"
 echo "margin_min_mv = $&margin_min"
 echo "margin_over_budget_mv = $&excess"
 
 let supply = -1
-meas tran supply avg i(vdd) from=60n to=1010n > /dev/null
+meas tran supply avg i(vdd) from=20n to=970n > /dev/null
 let power_mw = -1e3 * supply * level
 echo "bits_correct = $&bits_correct"
 echo "power_mw = $&power_mw"

@@ -52,6 +52,8 @@ let current_ua = -1e6 * idd
 echo delay_ns = $&delay_ns
 echo kickback_mv = $&kickback_mv
 echo current_ua = $&current_ua
+let steps = length(time)
+set steps_so_far = $&steps
 
 * ------------------------------------------------------------------------------
 * offset at the ends and middle of the VPK range, by successive approximation
@@ -69,6 +71,8 @@ foreach level 0.55 0.7 0.85
     stop when time = $at
   end
   tran 20p 175n 0 50p
+  let steps = $steps_so_far + length(time)
+  set steps_so_far = $&steps
   let offset = 0
   let stride = 0.016
   let count = 0
@@ -97,5 +101,6 @@ foreach value $offsets
   end
 end
 echo offset_mv = $&worst
+echo steps = $steps_so_far
 .endc
 .end
