@@ -44,8 +44,9 @@ echo "kick_sigma_ua = $&sigma_ua"
 setplot const
 
 * ------------------------------------------------------------------------------
-* roots: impedance peaks across the drains with the pair biased
+* roots: impedance peaks across the drains with the pair biased, both VTUNE ends
 * ------------------------------------------------------------------------------
+let tune_high = supply - 0.1
 let k = 0
 while k lt 8
   let bit0 = k - 2 * floor(k / 2)
@@ -57,16 +58,22 @@ while k lt 8
   alter vb0 dc = $&v0
   alter vb1 dc = $&v1
   alter vb2 dc = $&v2
-  ac lin 600 8g 40g
-  let z = mag(v(dp) - v(dn))
-  let lower = -1
-  let upper = -1
-  meas ac lower max_at z from=10g to=18g > /dev/null
-  meas ac upper max_at z from=18g to=40g > /dev/null
-  let lower_ghz = 2e-9 * lower
-  let upper_ghz = 2e-9 * upper
-  echo "code $&k root_lower_2f0_ghz $&lower_ghz root_upper_2f0_ghz $&upper_ghz"
-  setplot const
+  let end = 0
+  while end lt 2
+    let vt = 0.1 + end * (tune_high - 0.1)
+    alter vt dc = $&vt
+    ac lin 1600 9g 41g
+    let z = mag(v(dp) - v(dn))
+    let lower = -1
+    let upper = -1
+    meas ac lower max_at z from=9g to=17g > /dev/null
+    meas ac upper max_at z from=17g to=40g > /dev/null
+    let lower_ghz = 2e-9 * lower
+    let upper_ghz = 2e-9 * upper
+    echo "code $&k vtune $&vt root_lower_2f0_ghz $&lower_ghz root_upper_2f0_ghz $&upper_ghz"
+    setplot const
+    let end = end + 1
+  end
   let k = k + 1
 end
 .endc

@@ -215,43 +215,46 @@ and the two halves of each bank bit are mirrored about the axis, with each
 bit's switch on the axis. The tail mirror is one row of 2-finger units on each
 side of the axis, with the reference device, the main mirror and its three
 segments interleaved between two dummies. The drivers and segment switches sit
-at the left end, and their G lines run along the axis to the bank. The core
-measures 17,340 um2 (figure ``vco_core.area_um2``). Its picture is
-``doc/vco_core_layout.png``, drawn by ``make layout-png``.
+at the left end, and their G lines run along the axis to the bank. After the
+retune of section 6 the core measures 17,173 um2 (figure
+``vco_core.area_um2``). Its picture is ``doc/vco_core_layout.png``, drawn by
+``make layout-png``.
 
-The extracted wiring capacitance of the tank and output nets is given in the
-following table, from Magic's C extraction in ``signoff run
-signoff/vco_core.toml``. The schematic's estimated wire loads (core group and
-top-level wires) are given beside it.
+The extracted wiring capacitance of the tank and output nets of the retuned
+core is given in the following table, from Magic's C extraction in ``make
+extracted``. The schematic's estimated wire loads (core group and top-level
+wires) are given beside it, and the core as first drawn is given in 3.6.
 
 ====  ==========  ===========================================  =============
 Net   Total (fF)  Largest parts (fF)                           Estimate (fF)
 ====  ==========  ===========================================  =============
-DP    62.8        CS 17.3, VSS 13.6, GP 7.3, GN 7.2, SA2 6.2   8 + 4
-DN    62.8        CS 17.3, VSS 13.6, GN 7.3, GP 7.2, SB2 6.2   8 + 4
-GP    37.5        VSS 12.8, DP 7.3, DN 7.2, VG1 3.9, CS 3.4    5
-GN    37.5        VSS 12.8, DN 7.3, DP 7.2, VG2 3.9, CS 3.4    5
-CS    77.6        TX 24.6, DP 17.3, DN 17.3, VSS 6.8           6 + 3
+DP    53.1        VSS 13.9, CS 11.5, SA2 7.1, GP 5.0, GN 4.8   8 + 4
+DN    53.1        VSS 13.9, CS 11.5, SB2 7.1, GN 5.0, GP 4.8   8 + 4
+GP    27.3        VSS 10.0, DP 5.0, DN 4.8, VG1 3.5, CS 2.3    5
+GN    27.3        VSS 10.0, DN 5.0, DP 4.8, VG2 3.5, CS 2.3    5
+CS    62.2        TX 24.6, DP 11.5, DN 11.5, VSS 5.5, NC 3.0   6 + 3
 ====  ==========  ===========================================  =============
 
 The core bench (``benches/core.sp``) runs the core alone with its
 transformer, centre-tap decoupling, control leaf and buffer, at code 7 and
 VTUNE = 0.1 V, with the EN edge at 1 ns and 13 ns in all. Its start-up times
-are given in the following table. The schematic column has no wire loads on
-the core.
+with the core extracted by signoff are given in the following table, for the
+core as first drawn and as retuned (``signoff run signoff/vco_core.toml``,
+2026-12-21). The retuned pair is a third narrower, so it starts later.
 
-==========  =============  =============  ====================  ===========
-Corner      t90 schematic  t90 extracted  Final peak extracted  Steps
-==========  =============  =============  ====================  ===========
-tt          1.41 ns        1.74 ns        0.92 V                18,003
-slow_cold   1.57 ns        2.00 ns        0.94 V                17,995
-fast_hot    1.48 ns        1.73 ns        0.83 V                17,615
-==========  =============  =============  ====================  ===========
+==========  ===============  ===========  ==================  ===========
+Corner      t90 first drawn  t90 retuned  Final peak retuned  Steps
+==========  ===============  ===========  ==================  ===========
+tt          1.74 ns          2.12 ns      0.93 V              17,937
+slow_cold   2.00 ns          2.48 ns      0.90 V              17,218
+fast_hot    1.73 ns          2.01 ns      0.84 V              17,442
+==========  ===============  ===========  ==================  ===========
 
-The tune bench at tt gives the following figures on the schematic and with the
-core extracted (2026-12-21, one run each). The extracted figures come from the
-run described in 3.7, whose netlist holds Magic's capacitance and fingers
-merged into one instance per device.
+Before the retune of section 6, the tune bench at tt gave the following
+figures on the schematic and with the core extracted (2026-12-21, one run
+each). The extracted figures come from the run described in 3.7, whose
+netlist holds Magic's capacitance and fingers merged into one instance per
+device.
 
 ====  =========  ===========  ===========  ===========  ===========  ==========  ==========
 Code  VTUNE (V)  2f0 sch      2f0 ext      Pout sch     Pout ext     Rej. sch    Rej. ext
@@ -338,14 +341,23 @@ Small-signal runs of the tank (AC, tt, fingers merged as in 3.7, before the
 change of 3.5) place the loss in the drawn wiring. Removing every extracted
 wiring capacitor raised the lower root at code 0 with VTUNE high by 12.5%,
 while the extracted devices without wiring sat only 3.3% below the
-schematic's devices. The wiring on every tank net is five to nine times the
-schematic's estimate (table above), and the switch nodes add 30 fF between SA2
-and SB2 from the switch's own strips, which sits in series with an off bit's
-capacitors. The drawn core is already compact around the tank nets, so the
-tank itself must be retuned against the extracted core (less inductance, or
-smaller fixed capacitance in the pair, bank and varactors). It needs 7% more
-frequency to reach 28.5 GHz at tt and 14% to restore the schematic's coverage.
-This is not done here, and band_high stands unmet with the core extracted.
+schematic's devices. The wiring on every tank net was five to nine times the
+schematic's estimate, as the following table of the core as first drawn shows,
+and the switch nodes added 30 fF between SA2 and SB2 from the switch's own
+strips, which sits in series with an off bit's capacitors.
+
+====  ==========  ===========================================  =============
+Net   Total (fF)  Largest parts (fF)                           Estimate (fF)
+====  ==========  ===========================================  =============
+DP    62.8        CS 17.3, VSS 13.6, GP 7.3, GN 7.2, SA2 6.2   8 + 4
+GP    37.5        VSS 12.8, DP 7.3, DN 7.2, VG1 3.9, CS 3.4    5
+CS    77.6        TX 24.6, DP 17.3, DN 17.3, VSS 6.8           6 + 3
+====  ==========  ===========================================  =============
+
+The drawn core was already compact around the tank nets, so the tank itself
+had to be retuned against the extracted core. It needed 7% more frequency to
+reach 28.5 GHz at tt and 14% to restore the schematic's coverage. Section 6
+gives the retune.
 
 3.7 Extracted core simulates ten times slower
 ---------------------------------------------
@@ -369,6 +381,17 @@ gave 25.907 GHz against 25.908 GHz at the top of the band and -9.61 dBm against
 kit's model then adds its own estimate of the layout's capacitance. The core
 bench's figures in this section come from signoff's own netlist, and the
 extracted tune figures from the merged one.
+
+``make extracted`` first wrote each merged device as one instance of summed
+width with ng set. The kit's model then scales the outer fringe capacitance by
+1/ng, which gave a 48-finger pair device 38% less gate capacitance than its 48
+extracted fingers. The fingers are now merged into m copies of one finger.
+With the core as first drawn, the tank bench's circuit at both VTUNE ends
+(tt) placed the lower root at 24.98 to 29.26 GHz with the ng form and at 22.96
+to 25.75 GHz with the m form, while the tune bench at tt gave 23.90 to
+26.69 GHz with the m form, within 0.2% of the extracted column above. The
+small-signal roots moved by 8 to 12% and the large-signal band hardly at all,
+so the retune of section 6 uses the roots for direction only.
 
 5. Buffer and output
 ====================
@@ -552,3 +575,63 @@ alterparam and reset. A 7 ns transient from the operating point left the code
 7 envelope still drifting by 2% across the window, so each run is 10 ns. signoff sim
 with several --at values ran them at once, so make ksweep runs one k at a
 time.
+
+6. Retune against the extracted core
+====================================
+
+With the core as first drawn, the extracted tune bench reached only 26.69 GHz
+at tt (section 3.6). The tank was retuned against the extracted core in the
+following steps, each checked with the tank bench's roots and then with the
+extracted tune bench at tt.
+
+* The pair went from 96 um to 64 um. Its gate and drain capacitance is fixed
+  load on both tanks, and the base coil of section 5.1 keeps the 2f0 output
+  that the wide pair had given.
+* The varactors went from 256 um at 0.13 um to 192 um at 0.2 um. The fringe
+  capacitance of each finger is a smaller part of the total at the longer
+  gate, so the tuning ratio rises.
+* The bank unit went from 6.2 um to 7.4 um (58 to 82 fF), so the eight codes
+  span the wider varactor range with overlap.
+* The transformer went from 97 pH to 90 pH a primary half and from 185 pH to
+  172 pH a secondary half, with k unchanged.
+* The switch bars SA and SB were moved apart, because the capacitance between
+  them loads an off bit's capacitors.
+
+The drawn core passes DRC and LVS, and measures 17,173 um2. The extracted
+tune bench gives the following figures at the locked corners and the
+crossings (signoff sim, 2026-12-21, one run each). The stress column is the
+largest thin-oxide voltage of the pair, varactors and bank switches.
+
+==============  ===============  ===========  ==========  ===============  ==========  ==========
+Corner          2f0 (GHz)        Overlap      Pout min    Collector peak   Stress      Power max
+                                 (MHz)        (dBm)       (V)              (V)         (mW)
+==============  ===============  ===========  ==========  ===============  ==========  ==========
+tt              24.40 to 30.40   1141         -5.27       1.159            1.32        15.65
+slow_cold       24.10 to 30.34   953          -3.39       1.069            1.44        13.27
+fast_hot        24.79 to 30.43   1331         -7.17       1.254            1.35        17.89
+ss_bcs          25.31 to 30.76   1059         -2.86       1.103            1.45        15.41
+ff_wcs          23.61 to 30.03   1189         -8.56       1.236            1.35        16.39
+slow_hot        24.03 to 30.65   981          -10.41      1.007            1.16        10.34
+fast_hot_low    24.93 to 30.46   1248         -7.25       1.011            1.11        12.96
+fast_cold_high  24.64 to 30.21   1204         -6.07       1.336            1.64        22.33
+==============  ===============  ===========  ==========  ===============  ==========  ==========
+
+The band covers 26.5 to 28.5 GHz with at least 4.5% to spare at both ends at
+every corner and crossing. The startup bench at slow_cold gives t90 =
+2.71 ns and 0.47% ripple, where the first-drawn core gave 1.71 ns on the
+schematic, because the narrower pair has less gain.
+
+6.1 Amplitude spread at the crossings
+-------------------------------------
+Two crossings miss. At slow_hot the output falls to -10.41 dBm at code 7 with
+VTUNE high, below the specification's -10 dBm, with a differential drain peak
+of 0.60 V. At fast_cold_high the pair sees 1.64 V gate to source and 1.58 V
+drain to gate at code 5 with VTUNE high, above the 1.5 V thin-oxide rating,
+with a drain peak of 1.29 V. ff_wcs reaches -8.56 dBm.
+
+The tail follows IREF through a cascoded mirror, but its headroom moves with
+the supply. At code 0 without oscillation (operating point of the tune
+circuit) the tail carries 5.80 mA at tt, 4.85 mA at slow_hot and 6.24 mA at
+fast_cold_high, with the tail node at 0.47, 0.36 and 0.59 V. At 1.32 V and
+-40 C the tank's metal loss is lowest and the amplitude grows to the current
+limit, while at 1.08 V and 105 C it is highest and the tail is squeezed.

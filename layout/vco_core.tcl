@@ -9,12 +9,14 @@
 # ==============================================================================
 # Sizes
 # ==============================================================================
-set pair_units  12        ;# 4-finger units of 2 um, 96 um for each device
-set pair_order  {P N N P P N N P P N N P}
-set var_units   8         ;# 16-finger units of 2 um in two columns, 256 um for each varactor
+set pair_units  8         ;# 4-finger units of 2 um, 64 um for each device
+set pair_order  {P N N P P N N P}
+set var_units   8         ;# 12-finger units of 2 um in two columns, 192 um for each varactor
+set var_fingers 12
+set var_l       0.2
 set cv_side     24        ;# coupling cmim, um
-set bank_units  {1 2 4}   ;# 6.2 um cmim units and 18-finger switch units per bit
-set bank_cap    6.2
+set bank_units  {1 2 4}   ;# 7.4 um cmim units and 18-finger switch units per bit
+set bank_cap    7.4
 set pull_fingers {1 2 4}
 set res_segments {4 9.5}  ;# bank bias rppd, 0.5 um wide, 38 um in all
 set tail_order  {T T T T 2 T T T T T R 1 T T T T T 2 T T T T}
@@ -344,12 +346,13 @@ foreach net {DP GP DN GN} {
 # beside the pair.
 set cv_y       9.5
 set var_x      26.5
-set var_pitch  9.06
+set var_cell   [lindex [size_of [mos_cell sg13_lv_nmos 2 $var_l $var_fingers 1]] 0]
+set var_pitch  [expr {$var_cell + 0.6}]
 set var_rows   {}
 for {set row 0} {$row < $var_units / 2} {incr row} { lappend var_rows [expr {10.0 + 3.6 * $row}] }
 set var_top    [expr {[lindex $var_rows end] + 3.5}]
-set vtune_x    44.75
-set vbv_x      46.5
+set vtune_x    [expr {$var_x + $var_pitch + $var_cell + 0.73}]
+set vbv_x      [expr {$vtune_x + 1.75}]
 
 foreach sign {1 -1} {
     # coupling capacitor, top plate to the gate track through TopMetal1
@@ -364,13 +367,13 @@ foreach sign {1 -1} {
     foreach near $var_rows {
         for {set col 0} {$col < 2} {incr col} {
             set x [expr {$var_x + $col * $var_pitch}]
-            set unit [mos_side sg13_lv_nmos 2 0.13 16 $sign $x $near]
+            set unit [mos_side sg13_lv_nmos 2 $var_l $var_fingers $sign $x $near]
             set y1 [expr {$sign * ($near + 0.4)}]
             set y2 [expr {$sign * ($near + 1.0)}]
             set all {}
-            for {set i 0} {$i <= 16} {incr i} { lappend all $i }
+            for {set i 0} {$i <= $var_fingers} {incr i} { lappend all $i }
             strap $unit $all $y1 $y2
-            foreach offset {1.0 4.2 7.4} {
+            foreach offset [list 1.0 [expr {$var_cell / 2.0}] [expr {$var_cell - 1.0}]] {
                 set gx [expr {$x + $offset}]
                 set gy [gate_pad $unit $gx $sign 3]
                 stack $gx $gy 2 5
@@ -401,11 +404,11 @@ wire m3 0.6 $vbv_x 10.2 $vbv_x -10.2
 # over the drain track, their bottom plates on SA (SB), their top plates
 # joined to DP (DN) through TopMetal1. The bias resistor is folded above the
 # capacitors, and SBIAS crosses the axis in the gap before the pull-downs.
-set bank_x     {49.0 93.5 117.0}
+set bank_x     [list [expr {$vbv_x + 2.5}] [expr {$vbv_x + 47.0}] [expr {$vbv_x + 70.5}]]
 set sw_pitch   10.08
+set sw_bar     {0.3 0.85}       ;# SA bar, SB mirrored, kept apart because SA-SB loads an off bit
 set gate_line  {-0.6 0.0 0.6}      ;# G0, G1, G2 along the axis on Metal4
 set cap_y      9.5
-set res_y      17.5
 set ring_y     {3.6 4.22}
 set bank_end   [expr {[lindex $bank_x end] + $sw_pitch + 2.5}]
 
@@ -413,7 +416,9 @@ foreach bit {2 1 0} xb $bank_x {
     set units [lindex $bank_units $bit]
     set gline [lindex $gate_line $bit]
     set row_end [expr {$xb + $units * $sw_pitch}]
-    set cap_end [expr {$xb + $units * 7.4}]
+    set cap_cell [lindex [size_of [cell cap_cmim w $bank_cap l $bank_cap]] 0]
+    set cap_end [expr {$xb + $units * $cap_cell}]
+    set res_y [expr {$cap_y + $cap_cell + 0.6}]
 
     # switch units
     for {set u 0} {$u < $units} {incr u} {
@@ -421,8 +426,8 @@ foreach bit {2 1 0} xb $bank_x {
         set name [mos_cell sg13_lv_nmos 2 0.13 18 1 1]
         set height [lindex [size_of $name] 1]
         set unit [mos sg13_lv_nmos 2 0.13 18 1 $x [expr {-$height / 2.0}] 1]
-        strap $unit {0 2 4 6 8 10 12 14 16 18} 0.15 0.85
-        strap $unit {1 3 5 7 9 11 13 15 17} -0.85 -0.15
+        strap $unit {0 2 4 6 8 10 12 14 16 18} [lindex $sw_bar 0] [lindex $sw_bar 1]
+        strap $unit {1 3 5 7 9 11 13 15 17} -[lindex $sw_bar 1] -[lindex $sw_bar 0]
         set gx [expr {$x + 4.74}]
         set top_y [gate_pad $unit $gx 1 3]
         set gy [dict get $unit gy]
@@ -431,8 +436,8 @@ foreach bit {2 1 0} xb $bank_x {
         wire m3 0.3 $gx $top_y $gx $bottom_y
         stack $gx $gline 3 4
     }
-    rect m2 $xb 0.15 [expr {$row_end + 0.6}] 0.85
-    rect m2 $xb -0.85 [expr {$row_end + 0.6}] -0.15
+    rect m2 $xb [lindex $sw_bar 0] [expr {$row_end + 0.6}] [lindex $sw_bar 1]
+    rect m2 $xb -[lindex $sw_bar 1] [expr {$row_end + 0.6}] -[lindex $sw_bar 0]
 
     foreach sign {1 -1} {
         # pull-down beside the row, drain on the switch node, source to the tap
@@ -447,7 +452,7 @@ foreach bit {2 1 0} xb $bank_x {
         }
         strap $pd $odd [expr {$sign * 0.75}] [expr {$sign * 1.35}]
         strap $pd $even [expr {$sign * 1.85}] [expr {$sign * 2.45}]
-        rect m2 $px [expr {$sign * 0.15}] [expr {$px + $pw}] [expr {$sign * 1.35}]
+        rect m2 $px [expr {$sign * [lindex $sw_bar 0]}] [expr {$px + $pw}] [expr {$sign * 1.35}]
         set vx [expr {$px + $pw + 0.5}]
         rect m2 [expr {[lindex [dict get $pd strips] 0] - 0.15}] [expr {$sign * 1.85}] [expr {$vx + 0.15}] [expr {$sign * 2.45}]
         rect m2 [expr {$vx - 0.15}] [expr {$sign * 1.85}] [expr {$vx + 0.15}] [expr {$sign * [mid $ring_y]}]
@@ -470,8 +475,8 @@ foreach bit {2 1 0} xb $bank_x {
             foreach offset {2.0 7.0} {
                 set rx [expr {$xb + $u * $sw_pitch + $offset}]
                 if {$rx > $cap_end - 0.5} { continue }
-                stack $rx [expr {$sign * 0.5}] 2 3
-                wire m3 0.3 $rx [expr {$sign * 0.5}] $rx [expr {$sign * 8.9}]
+                stack $rx [expr {$sign * [mid $sw_bar]}] 2 3
+                wire m3 0.3 $rx [expr {$sign * [mid $sw_bar]}] $rx [expr {$sign * 8.9}]
                 stack $rx [expr {$sign * 8.9}] 3 5
             }
         }

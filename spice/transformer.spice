@@ -11,7 +11,7 @@
 * couple with (kface - kcross)/(1 - khalf), 0.47 at k = 0.538.
 
 .subckt transformer P1 P2 S1 S2 CTP CTS VSS
-+ lhalf=97p lsec=185p khalf=0.45 k=0.538 kratio=0.5 q=12 fq=13.75g
++ lhalf=90p lsec=172p khalf=0.45 k=0.538 kratio=0.5 q=12 fq=13.75g
 + lct=5p llead=20p rlead=0.05 ccoil=6f cwind=4f
 
 * ------------------------------------------------------------------------------

@@ -25,13 +25,13 @@ C {ipin.sym} -600 520 0 0 {name=p14 lab=N2}
 C {ipin.sym} -600 560 0 0 {name=p15 lab=SBIAS0}
 C {ipin.sym} -600 600 0 0 {name=p16 lab=SBIAS1}
 C {ipin.sym} -600 640 0 0 {name=p17 lab=SBIAS2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=96u l=0.13u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=64u l=0.13u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {wide pair: CS follows the higher gate, which sets the 2f0 drive of the buffer} 70 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 w=96u l=0.13u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {64u pair: its gate and drain capacitance is fixed load on both tanks, and the base coil keeps the 2f0 output} 70 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 w=64u l=0.13u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=DN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=GN}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=CS}
@@ -43,13 +43,13 @@ T {0.86 pF coupling} 70 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CV2 w=24u l=24u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l11 lab=GN}
 C {lab_pin.sym} 400 230 0 0 {name=l12 lab=VG2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=V1 w=256u l=0.13u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=V1 w=192u l=0.2u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l13 lab=VTUNE}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=VG1}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=VTUNE}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=VSS}
-T {thin-oxide varactor: Q near 100 at f0, where hv devices gave 6 to 13} 70 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=V2 w=256u l=0.13u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {thin-oxide varactor at 0.2u: the per-finger fringe is a smaller part of its capacitance than at 0.13u} 70 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=V2 w=192u l=0.2u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l17 lab=VTUNE}
 C {lab_pin.sym} 380 400 0 0 {name=l18 lab=VG2}
 C {lab_pin.sym} 420 430 0 1 {name=l19 lab=VTUNE}
@@ -61,11 +61,11 @@ T {2k gate bias: the varactor node recovers its DC in 2 ns after start-up, Q of 
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RV2 w=1u l=7.5u m=1 b=0 model=rppd spiceprefix=X body=VSS}
 C {lab_pin.sym} 400 570 0 0 {name=l23 lab=VG2}
 C {lab_pin.sym} 400 630 0 0 {name=l24 lab=VBV}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C0a w=6.2u l=6.2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C0a w=7.4u l=7.4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l39 lab=DP}
 C {lab_pin.sym} 0 930 0 0 {name=l40 lab=SA0}
-T {58 fF unit, one step of about 2 percent} 70 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=C0b w=6.2u l=6.2u m=1 model=cap_cmim spiceprefix=X}
+T {82 fF unit} 70 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=C0b w=7.4u l=7.4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 870 0 0 {name=l41 lab=DN}
 C {lab_pin.sym} 400 930 0 0 {name=l42 lab=SB0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=S0 w=36u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -103,10 +103,10 @@ C {lab_pin.sym} 420 1770 0 1 {name=l71 lab=G0}
 C {lab_pin.sym} 380 1800 0 0 {name=l72 lab=N0}
 C {lab_pin.sym} 420 1830 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 420 1800 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=C1a w=6.2u l=6.2u m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=C1a w=7.4u l=7.4u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1100 870 0 0 {name=l83 lab=DP}
 C {lab_pin.sym} 1100 930 0 0 {name=l84 lab=SA1}
-C {sg13g2_pr/cap_cmim.sym} 1500 900 0 0 {name=C1b w=6.2u l=6.2u m=2 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 900 0 0 {name=C1b w=7.4u l=7.4u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1500 870 0 0 {name=l85 lab=DN}
 C {lab_pin.sym} 1500 930 0 0 {name=l86 lab=SB1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=S1 w=72u l=0.13u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -140,10 +140,10 @@ C {lab_pin.sym} 1520 1770 0 1 {name=l115 lab=G1}
 C {lab_pin.sym} 1480 1800 0 0 {name=l116 lab=N1}
 C {lab_pin.sym} 1520 1830 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 1520 1800 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2200 900 0 0 {name=C2a w=6.2u l=6.2u m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 900 0 0 {name=C2a w=7.4u l=7.4u m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2200 870 0 0 {name=l127 lab=DP}
 C {lab_pin.sym} 2200 930 0 0 {name=l128 lab=SA2}
-C {sg13g2_pr/cap_cmim.sym} 2600 900 0 0 {name=C2b w=6.2u l=6.2u m=4 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 900 0 0 {name=C2b w=7.4u l=7.4u m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2600 870 0 0 {name=l129 lab=DN}
 C {lab_pin.sym} 2600 930 0 0 {name=l130 lab=SB2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1100 0 0 {name=S2 w=144u l=0.13u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
