@@ -49,9 +49,11 @@ Xtop     vdd 0 rfout vtune iref en test clk rst_n band0 band1 band2 vth ampp amp
 +        pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7  siapush
 Rload    rfout    0  50
 
-* seeded start-up kick across the tank, sized as in tune.sp
-.param kick_sigma = 4.9u
-Ikick    xtop.dp  xtop.dn  dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+* Seeded start-up kick across the tank, at the noise density of tune.sp but in
+* 20 ps samples. Every sample is a breakpoint, and 10 ps samples cost this run
+* 45% more steps.
+.param kick_sigma = 3.46u
+Ikick    xtop.dp  xtop.dn  dc 0 trrandom(2 20p 0 {kick_sigma} 0)
 
 .control
 set num_threads=1
@@ -68,17 +70,25 @@ end
 * ==============================================================================
 * Published constants of the test decision
 * ==============================================================================
-* In-circuit offset E of each code at VTUNE = 0.6 V, in mV of reading.
-compose e_code values 0 0 0 0 0 0 0 0
+* In-circuit offset E of each code at VTUNE = 0.6 V, in mV of reading, from
+* this bench at tt with 10 ps kick samples (signoff sim, 2026-12-21). Code 5
+* read -152.7 mV there, once, and its value is taken from a whole-circuit run
+* with the code held by sources, decided 60 ns after the step from code 4.
+compose e_code values -4.8 -0.6 2.8 -2.6 1.8 -5.5 -9.9 -8.1
 
-* Amplitude threshold of each code, in V of differential drain peak.
-compose ath values 0.66 0.88 0.71 0.93 0.75 0.96 0.79 1.01
+* Amplitude threshold of each code, in V of differential drain peak, 170 mV
+* below the amplitude of that fit at even codes and 170 mV above it at odd ones
+compose ath values 0.649 1.003 0.671 1.011 0.683 1.040 0.724 1.073
 
 * Decision budget terms, in mV of reading
-let budget_50ohm_mv      = 0
-let budget_e_process_mv  = 0
-let budget_comparator_mv = 0
-let budget_drift_mv      = 0
+* 50 ohm error      worst of 20 samples, detector bench at tt
+* E process spread  largest move of E from tt to ss_27 or ff_27, typical constants
+* comparator        G times the 9 mV of the comparator_offset row (3 sigma)
+* drift             follower drift over the tester's 27 +- 5 C, detector bench
+let budget_50ohm_mv      = 19.8
+let budget_e_process_mv  = 45
+let budget_comparator_mv = 28.6
+let budget_drift_mv      = 3
 
 save xtop.dp xtop.dn xtop.vpk ampn vth i(vdd) xtop.code0 xtop.code1 xtop.code2
 +    pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 done vdd
@@ -137,11 +147,16 @@ while k lt 8
   let t_from = t_decide - 30e-9
   let t_read = t_decide - 1.1e-9
   let t_edge = t_decide - 0.1e-9
+  let t_last = t_decide - 2e-9
   let amplitude = -1
+  let amplitude_end = -1
+  let vpk_low = -1
   let vpk_k = -1
   let gap_k = -99
   let bit = -1
   meas tran amplitude max drain from=$&t_from to=$&t_decide > /dev/null
+  meas tran amplitude_end max drain from=$&t_last to=$&t_decide > /dev/null
+  meas tran vpk_low min v(xtop.vpk) from=$&t_from to=$&t_decide > /dev/null
   meas tran vpk_k avg v(xtop.vpk) from=$&t_read to=$&t_edge > /dev/null
   meas tran gap_k avg gap from=$&t_read to=$&t_edge > /dev/null
   meas tran bit find v(pass$&k) at=971n > /dev/null
@@ -155,7 +170,7 @@ while k lt 8
   if c0 lt -0.5 | c1 lt -0.5 | c2 lt -0.5
     let code_bits = -1
   end
-  if amplitude lt 0 | vpk_k lt 0 | gap_k lt -98 | bit lt -0.5 | code_bits ne k
+  if amplitude lt 0 | amplitude_end lt 0 | vpk_low lt 0 | vpk_k lt 0 | gap_k lt -98 | bit lt -0.5 | code_bits ne k
     echo "error: code $&k not measured"
     let failed = failed + 1
   else
@@ -177,7 +192,7 @@ while k lt 8
     if residual gt residual_max
       let residual_max = residual
     end
-    echo "code $&k amplitude_v $&amplitude reading_v $&reading threshold_v $&threshold pass $&latched distance_mv $&distance margin_mv $&margin"
+    echo "code $&k amplitude_v $&amplitude at_edge_v $&amplitude_end reading_v $&reading vpk_min_v $&vpk_low threshold_v $&threshold pass $&latched distance_mv $&distance margin_mv $&margin"
     echo "amplitude_v_code$&k = $&amplitude"
     echo "e_mv_code$&k = $&offset_k"
     echo "margin_mv_code$&k = $&margin"
