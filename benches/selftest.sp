@@ -12,9 +12,9 @@ selftest  test-mode sweep with the tester flow
 * Tester drive
 * ==============================================================================
 * TEST is high from the operating point, which stands for a tester that raised
-* it long before the sweep, so AMPN is read settled. The replica level takes
-* about 50 ns to settle after a TEST edge, far longer than the tester's wait
-* costs on silicon but 5% of this run's steps.
+* it long before the sweep, so AMPN is read settled. After a TEST edge the
+* replica level is still 5 mV short 59 ns later, a wait that costs a tester
+* nothing but this run 40 ns of steps.
 * CLK rises at 10 ns + k * 20 ns. EN rises at 0.2 ns with RST_N low, the tester
 * reads AMPN at 19 ns, forces code 0's VTH and releases RST_N on the falling
 * edge at 20 ns. Code k starts on the rising edge at 10 ns + 120 ns * k and is
@@ -71,24 +71,32 @@ end
 * Published constants of the test decision
 * ==============================================================================
 * In-circuit offset E of each code at VTUNE = 0.6 V, in mV of reading, from
-* this bench at tt with 10 ps kick samples (signoff sim, 2026-12-21). Code 5
-* read -152.7 mV there, once, and its value is taken from a whole-circuit run
-* with the code held by sources, decided 60 ns after the step from code 4.
-compose e_code values -4.8 -0.6 2.8 -2.6 1.8 -5.5 -9.9 -8.1
+* this bench at tt (signoff sim, 2026-12-21). The values are set one by one,
+* because compose reads "-4.8 -0.6" as one difference.
+let e_code = vector(8)
+let e_code[0] = -12.9
+let e_code[1] = -10.5
+let e_code[2] = -1.6
+let e_code[3] = -5.0
+let e_code[4] = -6.3
+let e_code[5] = -15.2
+let e_code[6] = -19.9
+let e_code[7] = -7.8
 
 * Amplitude threshold of each code, in V of differential drain peak, 170 mV
-* below the amplitude of that fit at even codes and 170 mV above it at odd ones
-compose ath values 0.649 1.003 0.671 1.011 0.683 1.040 0.724 1.073
+* below the amplitude of that run at even codes and 170 mV above it at odd ones
+compose ath values 0.616 0.977 0.650 1.001 0.676 1.025 0.683 1.014
 
-* Decision budget terms, in mV of reading
+* Decision budget terms, in mV of reading (signoff sim, 2026-12-21)
 * 50 ohm error      worst of 20 samples, detector bench at tt
-* E process spread  largest move of E from tt to ss_27 or ff_27, typical constants
+* E process spread  largest move of E from tt to ss_27 or ff_27 with the typical
+*                   constants, tune bench replays at both VTUNE ends
 * comparator        G times the 9 mV of the comparator_offset row (3 sigma)
 * drift             follower drift over the tester's 27 +- 5 C, detector bench
 let budget_50ohm_mv      = 19.8
-let budget_e_process_mv  = 45
+let budget_e_process_mv  = 45.2
 let budget_comparator_mv = 28.6
-let budget_drift_mv      = 3
+let budget_drift_mv      = 3.8
 
 save xtop.dp xtop.dn xtop.vpk ampn vth i(vdd) xtop.code0 xtop.code1 xtop.code2
 +    pass0 pass1 pass2 pass3 pass4 pass5 pass6 pass7 done vdd
