@@ -69,7 +69,7 @@ end
 
 * transient
 save xtop.dp xtop.dn rfout xtop.code0 xtop.code1 xtop.code2 vdd
-tran 0.5p 12.5n 0 0.5p
+tran 1p 12.5n 0 1p
 let steps = length(time)
 echo "steps = $&steps"
 wrdata reject.dat v(xtop.dp) v(xtop.dn) v(rfout) v(xtop.code0) v(xtop.code1)

@@ -183,6 +183,13 @@ other figures of the worst sample by at most 0.3 dB, and 2f0 by at most
 19 MHz. Rejections above 45 dBc moved by up to 2.7 dB, because there the f0
 residue is a few microvolts.
 
+With the core extracted the bench still took 27,604 steps a sample, and the
+maximum step went from 0.5 ps to 1 ps (36 points a 2f0 period). On the first
+three mismatch samples at tt (``signoff sim ... reject --samples 3``, core
+extracted and retuned, 2026-12-21) the steps fell to 16,862 to 17,975, the
+worst rejection moved from 40.32 to 40.65 dBc, and the other two samples'
+worst figures (54.7 and 60.2 dBc) moved by 3.2 and 1.7 dB.
+
 2.11 Startup bench cost
 -----------------------
 The startup bench ran 30 ns at a 1 ps maximum step (42,828 steps at tt). The
