@@ -120,7 +120,7 @@ buffer-crossings: netlist
 	done; exit $$status
 
 # whole circuit at tt with HBT self-heating on, against the selft=0 tune run
-selfheat: netlist cosim
+selfheat: netlist cosim extracted
 	@mkdir -p $(BUILD)/selfheat
 	cp $(BUILD)/netlist/*.spice $(BUILD)/selfheat/
 	sed -i 's/selft=0 dtemp=[0-9.]*/selft=1 dtemp=0/' $(BUILD)/selfheat/buffer.spice

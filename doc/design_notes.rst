@@ -561,7 +561,9 @@ oscillates at tt (mean of Ic VCE over code 7 and code 0 at both VTUNE ends,
 trial deck), which gives dtemp = 6.8 K at 1.75 K/mW for Nx 8. Q2 dissipates
 0.41 mW, 4.7 K at 11.4 K/mW. The tune bench at tt with selft=1 and dtemp=0
 (make selfheat) gave -1.12 dBm against -1.10 dBm with selft=0, and no point
-moved by more than 0.05 dB.
+moved by more than 0.05 dB. With the core extracted and retuned (section 6)
+the same run gave -5.30 dBm against -5.27 dBm, again with no point moved by
+more than 0.05 dB (2026-12-21).
 
 5.7 Supply current step at start-up
 -----------------------------------

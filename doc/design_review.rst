@@ -119,6 +119,191 @@ where only the verification budget suffers.
      - Selftest row at tt, detector bench prints pin and source amplitude.
      - See section 2.
 
+1.1 Review of the revised plan
+------------------------------
+
+After the first cut the test decision was revised twice and reviewed each
+time by a reviewer with no part in it. The first revision read each drain's
+peak and trough. Its span erred by 10 to 112 mV at tt on the first cut's own
+tune waveforms, because the drains are flat-topped and carry 4f0 as well, so
+it was withdrawn and DR-12, DR-13 and DR-15 need no test. The plan now keeps
+the built detector and treats its in-circuit offset E as a published figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-12
+     - Two input pairs in the comparator do not subtract, so the trip point
+       depends on their common modes.
+     - high
+     - Withdrawn with the span reading. One input pair on VPK and VTH.
+     - None needed.
+     - Withdrawn.
+   * - DR-13
+     - An NMOS pair on the trough level is off at slow_cold.
+     - high
+     - Withdrawn with the span reading. The pair's range over VPK is SR-1.
+     - None needed.
+     - Withdrawn.
+   * - DR-14
+     - One VTH a sweep cannot keep 100 mV from every code.
+     - low
+     - The threshold is set for each code (DR-17).
+     - Selftest row at tt.
+     - See section 2.
+   * - DR-15
+     - The span's common-mode limit was set at mid amplitude.
+     - medium
+     - Withdrawn with the span reading.
+     - None needed.
+     - Withdrawn.
+   * - DR-16
+     - The selftest alone took 551,000 steps, past the longest-run limit.
+     - medium
+     - At most 1.8 million steps in all and 550,000 for the longest run, with
+       the sum and the 2-core time printed by CI.
+     - benches/run_times.py in every CI run.
+     - See section 2.
+   * - DR-17
+     - One VTH for four codes whose offsets differ by 83 mV.
+     - high
+     - VTH is forced for each code with that code's E, on the CLK edge that
+       starts the code. The margin is taken at the comparator.
+     - Selftest bench, margin of each code.
+     - See section 2.
+   * - DR-18
+     - E moves by at least 83 mV with process and temperature.
+     - high
+     - E's spread at the test temperature is a term of the decision budget,
+       and the selftest runs at ss and ff at 27 C with the typical constants.
+     - Selftest row at tt, recorded ss and ff runs.
+     - See section 2.
+   * - DR-19
+     - E moves by about 126 mV with VTUNE, which test mode left free.
+     - high
+     - VTUNE is held at 0.6 V by the host in test mode, and E is published
+       there.
+     - Selftest bench with VTUNE held, E at both VTUNE ends in the tune bench.
+     - See section 2.
+   * - DR-20
+     - The decision budget added to about 71 mV against a 50 mV margin.
+     - high
+     - One budget in reading units, held by every code, with the comparator
+       sized from it.
+     - Margin row of the selftest bench, comparator offset over 20 samples.
+     - See section 2.
+   * - DR-21
+     - The step budget counted runs once, not the longest run, and used the
+       schematic core's rate.
+     - medium
+     - Every corner and sample counted, the 2-core time is the larger of the
+       longest run and half the sum, plus the builds, and the rate is taken
+       again on the extracted core.
+     - benches/run_times.py in every CI run.
+     - See section 2.
+
+1.2 Review of the first cut
+---------------------------
+
+The first cut was reviewed against the specification once it ran at the
+locked corners. Its findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R-1
+     - CI needed about 1.9 million whole-circuit steps, about two hours on a
+       2-core machine, past CI's limit.
+     - high
+     - Shorter reject, startup and detector benches, a shorter selftest, and
+       the step budget printed by CI.
+     - benches/run_times.py in every CI run.
+     - See section 2.
+   * - R-2
+     - The whole-circuit reading lay 107 to 190 mV below the drain peak, and
+       the bits held on 22 mV.
+     - high
+     - DR-17 to DR-20.
+     - Selftest bench, tune bench E, margin row.
+     - See section 2.
+   * - R-3
+     - Pout was -9.42 dBm at slow_cold, 0.58 dB from the limit before layout
+       and the crossings.
+     - high
+     - A base coil that cancels most of the buffer input's reactance, Q1 at
+       Nx 8 biased from a copy of IREF.
+     - Tune bench at every locked corner, crossing runs.
+     - See section 2.
+   * - R-4
+     - The k trade-off between gate swing and the 2f0 match was not shown.
+     - medium
+     - k swept from 0.40 to 0.68 at tt with the 2f0 impedances on both sides
+       of CS, Pout and the drains' common mode.
+     - make ksweep, recorded in the design notes (5.2).
+     - See section 2.
+   * - R-5
+     - The crossing runs (DR-8) and a whole-circuit run with self-heating
+       (DR-9) were not done.
+     - medium
+     - make crossings and make selfheat.
+     - Recorded runs (section 3).
+     - See section 2.
+
+1.3 Second review of the plan
+-----------------------------
+
+A second reading of the plan against the specification found the following
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - SR-1
+     - The detector and comparator ran at tt only. At ss, 1.08 V and -40 C an
+       NMOS pair with VPK near 0.3 V may not resolve within the clock phase,
+       and the SR latch keeps the previous code's bit.
+     - high
+     - A decide bench at every locked corner, with VTH on both sides of VPK at
+       both ends of the VPK range, read through the SR latch.
+     - decide row at every locked corner, decide at the five crossings.
+     - See section 2.
+   * - SR-2
+     - No bench used the extracted core, so a layout that lowers 2f0 below
+       28.5 GHz would pass.
+     - high
+     - A vco_core configuration of kind analog (DRC, LVS, extraction, core
+       bench), and every whole-circuit bench of the siapush configuration
+       loads the extracted core, failing if it is missing.
+     - signoff run of both configurations in CI.
+     - See section 2.
+   * - SR-3
+     - k was chosen on gate swing alone, without the 2f0 match.
+     - medium
+     - As R-4.
+     - make ksweep.
+     - See section 2.
+
 2. Status in the current build
 ==============================
 
