@@ -67,11 +67,17 @@ T {EN low: PB to VDD and M6 open,
 so the bias draws nothing} 890 130 0 0 0.2 0.2 {}
 C {xschem/npn13G2_st.sym} 800 320 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 selft=0 dtemp=4.7}
 C {lab_pin.sym} 820 290 0 1 {name=l128 lab=MIRROR}
-C {lab_pin.sym} 780 320 0 0 {name=l129 lab=MIRROR}
+C {lab_pin.sym} 780 320 0 0 {name=l129 lab=QB}
 C {lab_pin.sym} 820 350 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 820 320 0 1 {name=l131 lab=VSS}
 T {mirror diode, one eighth of Q1,
 dtemp from 0.41 mW at 11.4 K/mW} 890 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 640 0 0 {name=R4 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 610 0 0 {name=l150 lab=MIRROR}
+C {lab_pin.sym} 400 670 0 0 {name=l151 lab=QB}
+T {8 x R2, so Q2 drops the same base
+voltage as Q1 and the 1:8 ratio holds
+when beta falls (wcs HBT, hot)} 490 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 450 0 1 {name=l132 lab=MIRROR}
 C {lab_pin.sym} 780 480 0 0 {name=l133 lab=ENB}
