@@ -111,28 +111,36 @@ C {lab_pin.sym} 3020 1770 0 1 {name=l167 lab=SBIAS2}
 C {lab_pin.sym} 2980 1800 0 0 {name=l168 lab=B2}
 C {lab_pin.sym} 3020 1830 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 3020 1800 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MBN w=8u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MBN w=6u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1870 0 1 {name=l231 lab=PB}
 C {lab_pin.sym} 780 1900 0 0 {name=l232 lab=IREF}
 C {lab_pin.sym} 820 1930 0 1 {name=l233 lab=VSS}
 C {lab_pin.sym} 820 1900 0 1 {name=l234 lab=VSS}
-T {4 x the reference, 400 uA} 870 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MBP w=10u l=0.26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3 x the reference, 300 uA} 870 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MBP w=180u l=0.5u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1870 0 1 {name=l235 lab=VDD}
 C {lab_pin.sym} 1180 1900 0 0 {name=l236 lab=PB}
 C {lab_pin.sym} 1220 1930 0 1 {name=l237 lab=PB}
 C {lab_pin.sym} 1220 1900 0 1 {name=l238 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1900 0 0 {name=MBP2 w=10u l=0.26u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1900 0 0 {name=MBP2 w=180u l=0.5u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1870 0 1 {name=l239 lab=VDD}
 C {lab_pin.sym} 1580 1900 0 0 {name=l240 lab=PB}
 C {lab_pin.sym} 1620 1930 0 1 {name=l241 lab=VCB}
 C {lab_pin.sym} 1620 1900 0 1 {name=l242 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MCD w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1870 0 1 {name=l243 lab=VCB}
-C {lab_pin.sym} 1980 1900 0 0 {name=l244 lab=VCB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MCD w=120u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1870 0 1 {name=l243 lab=ND}
+C {lab_pin.sym} 1980 1900 0 0 {name=l244 lab=ND}
 C {lab_pin.sym} 2020 1930 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 2020 1900 0 1 {name=l246 lab=VSS}
-T {cascode bias 0.33 V above the mirror gate, from a node of about 700 ohm (1/gm at 400 uA)} 2070 1880 0 0 0.2 0.2 {}
+T {wide diode in moderate inversion under RT} 2070 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2400 1900 0 0 {name=RT w=1u l=280u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1870 0 0 {name=l271 lab=VCB}
+C {lab_pin.sym} 2400 1930 0 0 {name=l272 lab=ND}
+T {rsil, 0.31 %/K like the coil metal: the cascode gate
+rises hot and falls cold, so the tail follows the tank's
+loss and the drain swing stays under the oxide rating
+at -40 C and 1.32 V} 2470 1880 0 0 0.2 0.2 {}
+T {0.5 um PMOS, saturated with 0.2 V at 1.2 V} 1670 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CB w=52u l=52u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 3470 0 0 {name=l247 lab=VCB}
 C {lab_pin.sym} 0 3530 0 0 {name=l248 lab=VSS}
