@@ -502,6 +502,9 @@ from IREF) through 0.5 um PMOS devices, which stay saturated with 0.18 V at
 3.66 mA at tt and 2.74 to 4.44 mA over the locked corners and the
 crossings, where the resistor bias gave 2.45 to 7.52 mA. With EN low the
 bias branch opens and the buffer draws under 0.1 uA (buffer bench).
+Since 6.2, Q2 takes its base through a resistor of eight times the ballast,
+and Q1 idles at 4.25 mA at tt and 3.42 to 4.85 mA over the corners and the
+crossings (operating point of the tune circuit).
 
 5.4 Collector current and peak
 ------------------------------
@@ -623,11 +626,13 @@ schematic, because the narrower pair has less gain.
 
 6.1 Amplitude spread at the crossings
 -------------------------------------
-Two crossings miss. At slow_hot the output falls to -10.41 dBm at code 7 with
-VTUNE high, below the specification's -10 dBm, with a differential drain peak
-of 0.60 V. At fast_cold_high the pair sees 1.64 V gate to source and 1.58 V
-drain to gate at code 5 with VTUNE high, above the 1.5 V thin-oxide rating,
-with a drain peak of 1.29 V. ff_wcs reaches -8.56 dBm.
+With the retuned core two crossings missed. At slow_hot the output fell to
+-10.41 dBm at code 7 with VTUNE high, below the specification's -10 dBm,
+with a differential drain peak of 0.60 V. At fast_cold_high the pair saw
+1.64 V gate to source and 1.58 V drain to gate at code 5 with VTUNE high,
+above the 1.5 V thin-oxide rating, with a drain peak of 1.29 V. ff_wcs
+reached -8.56 dBm. Sections 6.2 and 6.3 give the two changes that mend
+them.
 
 The tail follows IREF through a cascoded mirror, but its headroom moves with
 the supply. At code 0 without oscillation (operating point of the tune
@@ -635,3 +640,141 @@ circuit) the tail carries 5.80 mA at tt, 4.85 mA at slow_hot and 6.24 mA at
 fast_cold_high, with the tail node at 0.47, 0.36 and 0.59 V. At 1.32 V and
 -40 C the tank's metal loss is lowest and the amplitude grows to the current
 limit, while at 1.08 V and 105 C it is highest and the tail is squeezed.
+
+The tail is held by its headroom rather than by the mirror. At tt the mirror
+drain sits at 0.23 V and the cascode runs in triode with 0.24 V across it, so
+the current follows the tail node, which is VDD less the pair's VGS. The
+cascode gate NC is the only lever outside the drawn core, and it moves the
+tail strongly. With NC forced (operating point of the tune circuit, code 0)
+the tail current is given in the following table.
+
+==============  =========  =========  =========  =========  =========
+Corner          NC 0.8 V   NC 0.9 V   NC 1.0 V   NC 1.1 V   NC 1.2 V
+==============  =========  =========  =========  =========  =========
+tt              4.35 mA    5.33 mA    5.92 mA    6.26 mA    6.45 mA
+slow_hot        3.65 mA    4.64 mA    5.28 mA    5.62 mA    5.79 mA
+fast_cold_high  4.99 mA    5.81 mA    6.28 mA    6.58 mA    6.80 mA
+==============  =========  =========  =========  =========  =========
+
+A trial deck of the whole circuit at one code and VTUNE end (9 ns, core
+extracted, the last 3 ns measured) reproduces the tune bench's weak points
+within 0.1 dB and 0.04 V. At fast_cold_high, code 5 with VTUNE high, the
+gate-to-source peak is 1.68 V with the former bias, 1.59 V with NC forced
+to 0.90 V, 1.52 V at 0.85 V and 1.42 V at 0.80 V. A flat tail of 5.8 mA at
+every corner would therefore still leave about 1.59 V there. The tail must
+fall below its tt value when cold, because the tank's Q is highest there.
+At slow_hot, code 7 with VTUNE high, the output is -10.50 dBm with the
+former circuit. NC forced to 1.2 V, above what a bias fed from 1.08 V can
+reach, raises the drain peak from 0.59 to 0.78 V and the output to
+-9.01 dBm. The buffer of 6.2 alone gives
+-9.36 dBm, and both together give -7.83 dBm.
+
+6.2 Buffer mirror ratio at wcs and hot
+--------------------------------------
+Q1 idled at only 6.1 times Q2 at slow_hot and 5.8 times at ff_wcs, against
+7.1 at tt (operating point of the tune circuit). The wcs HBT has less current
+gain, and the base current of Q1 drops 16 to 20 mV across the 1.3 kohm
+ballast R2, which Q2 does not see. Q2 now takes its base through R4, eight
+times R2 (rppd, 0.5 um by 20 um), so both devices drop the same base voltage
+and the 1:8 ratio holds. Q1 idles at 4.25 mA at tt and 3.42 to 4.85 mA over
+the locked corners and the crossings, where it idled at 3.72 mA and 2.77 to
+4.53 mA.
+
+The extracted tune bench at slow_hot (signoff sim of benches/crossings.toml,
+2026-12-21) gives -9.26 dBm at code 7 with VTUNE high, where it gave
+-10.41 dBm, with the drain peak unchanged at 0.60 V. The specification's
+-10 dBm is met there, and the project's -8.5 dBm is not, because the tank
+still swings too little. Every other row of that run is met.
+
+The buffer block bench at the locked corners and the crossings (``signoff
+sim benches/crossings.toml buffer``, 2026-12-21, schematic) gives the
+following figures with R4, on the terms of 5.5. At 80 mV slow_hot gains
+1.1 dB and ff_wcs 1.3 dB, and the other corners 0.2 to 0.6 dB. Q1's current
+peak at fast_cold_high rises by 0.3 mA.
+
+==============  ==========  ==============  ===============  ============  ==========
+Corner          Pout (dBm)  Pout at 50 mV   Collector peak   Q1 peak (mA)  Supply
+                            drive (dBm)     (V)                            (mA)
+==============  ==========  ==============  ===============  ============  ==========
+tt              -2.79       -5.13           1.143            12.1          5.86
+slow_cold       -2.87       -5.00           1.032            11.4          5.14
+fast_hot        -3.29       -5.84           1.246            12.3          6.37
+ss_bcs          -2.19       -4.44           1.072            13.3          5.77
+ff_wcs          -3.88       -6.46           1.207            10.4          5.73
+slow_hot        -5.09       -7.61           0.993            8.9           4.67
+fast_hot_low    -3.99       -6.55           1.017            11.0          5.68
+fast_cold_high  -1.05       -3.28           1.310            15.3          6.93
+==============  ==========  ==============  ===============  ============  ==========
+
+6.3 Cascode bias that follows the coil loss
+-------------------------------------------
+The cascode gate was the gate of a diode-connected device fed with 400 uA,
+which sat near its zero-temperature-coefficient point (0.95 V at slow_cold,
+0.93 V at slow_hot, 0.99 V at fast_cold_high). The PMOS mirror that fed it
+ran in triode with about 0.2 V across it, so the bias followed its own
+headroom. NC is now the sum of a wide diode (MCD, 120 um in 10 um fingers)
+and an rsil resistor RT above it (1 um by 280 um, about 2 kohm), fed with
+300 uA by 0.5 um PMOS devices that stay saturated at 1.2 V. The rsil
+resistor has a temperature coefficient of 0.31 %/K, close to the 0.39 %/K of
+the coil metal, so the tail falls cold, where the tank's Q is high, and
+rises hot. At slow_cold the PMOS keeps only 0.14 V across it, and NC stays
+within 13 mV of its former value, so the start-up current is kept there.
+
+The operating point of the tune circuit (code 0, no oscillation) gives the
+following tail current and cascode gate, with the committed bias and with
+the new one. Q1 idles as given in 6.2.
+
+==============  ===============  ===============  ===============
+Corner          Tail before      Tail after       NC after (V)
+                (mA)             (mA)
+==============  ===============  ===============  ===============
+tt              5.80             5.81             0.977
+slow_cold       5.02             4.92             0.939
+fast_hot        6.32             6.35             0.992
+ss_bcs          5.02             4.02             0.856
+ff_wcs          6.32             6.80             1.146
+slow_hot        4.85             5.22             0.989
+fast_hot_low    5.58             5.74             0.906
+fast_cold_high  6.24             5.42             0.845
+==============  ===============  ===============  ===============
+
+Note that the resistor's process spread moves NC as well, by 14% of its
+drop, and the crossings pair bcs passives with the cold and fast cases and
+wcs with the hot ones, which adds to the correction there. A fast and cold
+part with wcs passives is not among the crossings.
+
+The extracted tune bench with both changes gives the following figures at
+the locked corners and the crossings (signoff sim, 2026-12-21, one run each,
+the crossings from benches/crossings.toml). Stress is the largest
+thin-oxide voltage of the pair, varactors and bank switches, and the drain
+peak is the differential peak over the 16 points.
+
+==============  ===============  ===========  ==========  ===============  ==========  ==========  ==============
+Corner          2f0 (GHz)        Overlap      Pout min    Collector peak   Stress      Power max   Drain peak
+                                 (MHz)        (dBm)       (V)              (V)         (mW)        (V)
+==============  ===============  ===========  ==========  ===============  ==========  ==========  ==============
+tt              24.40 to 30.41   1142         -4.62       1.152            1.32        15.99       0.767 to 1.049
+slow_cold       24.10 to 30.37   958          -2.84       1.066            1.42        13.18       0.711 to 1.069
+fast_hot        24.79 to 30.42   1332         -6.66       1.243            1.35        18.34       0.681 to 0.963
+ss_bcs          25.37 to 30.97   1121         -2.14       1.091            1.31        12.84       0.639 to 0.965
+ff_wcs          23.58 to 29.96   1176         -7.78       1.204            1.36        18.52       0.696 to 0.956
+slow_hot        24.03 to 30.58   976          -8.33       0.986            1.21        11.80       0.584 to 0.868
+fast_hot_low    24.92 to 30.43   1240         -6.90       1.004            1.11        13.51       0.631 to 0.846
+fast_cold_high  24.71 to 30.34   1299         -5.98       1.330            1.47        19.90       0.841 to 1.199
+==============  ===============  ===========  ==========  ===============  ==========  ==========  ==============
+
+Every row is met at every corner and crossing, and the output keeps
+-8.5 dBm everywhere, with -8.33 dBm at slow_hot as the weakest case. At
+fast_cold_high the gate-to-source peak is 1.47 V at code 5 with VTUNE high,
+and drain to gate 1.41 V. At tt no drain peak moves by more than 1.3% from
+the run before these changes (largest change at code 4 and code 6 with
+VTUNE high), and the worst output rises from -5.27 to -4.62 dBm. The smaller
+tail at ss_bcs raises its lowest 2f0 from 25.31 to 25.37 GHz, which leaves
+4.3% below the band edge.
+
+The startup bench at slow_cold (2026-12-21) gives t90 = 2.96 ns, where it
+gave 2.71 ns, and 1.84% envelope ripple, where it gave 0.47%. NC now sits
+behind about 2 kohm, so the charge that the cascode gate takes at the EN
+edge is restored with a time constant of about 9 ns, and the envelope still
+creeps over the ripple window. The supply current reaches 90% of its step
+3.99 ns after EN.
