@@ -741,7 +741,13 @@ fast_cold_high  6.24             5.42             0.845
 Note that the resistor's process spread moves NC as well, by 14% of its
 drop, and the crossings pair bcs passives with the cold and fast cases and
 wcs with the hot ones, which adds to the correction there. A fast and cold
-part with wcs passives is not among the crossings.
+part with wcs passives (ff, 1.32 V, -40 C) is not among the crossings. One
+extracted tune run there (a configuration kept in the build folder,
+2026-12-21) gives NC = 0.967 V and a tail of 6.15 mA at the operating point,
+1.51 V gate to source at code 5 with VTUNE high, 1.44 V drain to gate and
+-8.47 dBm at code 7 with VTUNE high. Every other row of that run is met. A
+bias whose temperature term does not carry the resistor's process spread
+would close that case.
 
 The extracted tune bench with both changes gives the following figures at
 the locked corners and the crossings (signoff sim, 2026-12-21, one run each,
