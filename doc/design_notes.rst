@@ -441,6 +441,11 @@ The comparator's kickback is the peak-to-peak swing of a 0.6 pF, 2.6 kohm
 stand-in for the hold node, and the readings are taken in the last
 nanosecond before a rising CLK edge, where it has decayed.
 
+The whole-circuit figures of this section were taken with the retuned core of
+section 6 before the cascode bias of section 6.3 changed the drain swing, so
+the published E and the selftest thresholds must be fitted again on the
+present core with one selftest run at tt.
+
 4.1 Common mode of the drains in the reading
 --------------------------------------------
 The first-cut detector held the higher drain, which carries the drains'
