@@ -112,7 +112,7 @@ while k lt 8
   stop when time = $&t_start
   let k = k + 1
 end
-tran 10p 972n
+tran 5p 972n 0 5p
 let ampn_read = v(ampn)[length(time) - 1]
 echo "ampn_read_v = $&ampn_read"
 let k = 0

@@ -652,6 +652,19 @@ three values, codes 3 to 7 were forced with index warnings, and sign-off voided
 the run. Its readings do not depend on VTH as long as every bit comes out the
 same, and they gave the published E. The deck now sets each value by index.
 
+4.13 Amplitude lost at a large time step
+----------------------------------------
+With the cascode bias of section 6.3 merged, the selftest at tt (signoff sim,
+2026-12-21, 294,860 steps) latched 7 bits. At code 6 the drain peak over the
+30 ns before the decision was 0.853 V, but over the last 2 ns it was
+0.415 V, and the held reading fell to 0.485 V, so the code read 367 mV
+below its peak and failed its threshold 170 mV below the amplitude. Every
+other code read within 16 mV of its peak. The transient had no step cap, so
+ngspice took its default maximum of 10 ps, seven points an f0 period, with
+the truncation tolerance at 15. Gear's numerical damping at that step takes
+amplitude from the tank, and the low reading at code 5 of 4.6 was most likely
+the same loss. The sweep now runs with a 5 ps maximum step.
+
 5. Buffer and output
 ====================
 

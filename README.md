@@ -97,12 +97,18 @@ drain swing, which marks the lower root.
 
 ## 3. Use
 
-Two commands serve the design. Both run from the project root.
+The commands below run from the project root.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole VCO at typical: netlists the leaves, builds the sequencer and prints 2f0, output power and supply current at each code and VTUNE end (the tune bench at tt) |
-| `make check` | what CI runs: the pytest tests, then `signoff run signoff/siapush.toml` whole, the steps and time of every bench run, and `signoff/pending` |
+| `make build` | netlists the leaves, builds the sequencer for d_cosim, draws the core in Magic and extracts it with its fingers merged |
+| `make sim` | the whole VCO at typical with the core extracted: 2f0, output power and supply current at each code and VTUNE end (the tune bench at tt) |
+| `make check` | what CI runs: the pytest tests, then `signoff run` of every configuration in `signoff/`, the steps and time of every run with the step budget, and `signoff/pending` |
+| `make layout-png` | the picture of the drawn core, `doc/vco_core_layout.png` |
+| `make crossings` | the tune, startup, buffer and decide benches once at the five crossings, tabled in `doc/crossings.rst` (outside CI) |
+| `make ksweep` | the coupling factor sweep of the design notes (5.2), outside CI |
+| `make buffer-crossings` | the buffer block bench at the locked corners and the crossings, outside CI |
+| `make selfheat` | the tune bench at tt with HBT self-heating on, outside CI |
 
 `.ci/run` installs what the checks use and calls `make check`.
 
@@ -110,12 +116,13 @@ Two commands serve the design. Both run from the project root.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of the project. It judges every row of the
-specification from the project's benches. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-listed in `signoff/pending`.
+specification from the project's benches, and DRC, LVS and extraction of the
+drawn core. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item is listed in `signoff/pending`.
 
 The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog
-13, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+13, Magic, netgen and KLayout (with its Python module), Python 3 with NumPy and
+pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## 5. Repository
 
@@ -123,14 +130,24 @@ The files are arranged as in the following table.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols (vco_core, buffer, peak_detector, strongarm), xschemrc |
-| `spice/` | transformer, choke and the top level with wire loads |
+| `xschem/` | leaf schematics and symbols (vco_core, core_control, buffer, peak_detector, strongarm), xschemrc |
+| `spice/` | transformer, choke, base coil and the top level with wire loads |
+| `layout/` | the Magic script that draws the core, the GDS fix-up for the kit's resistor layer, the extraction settings, the finger merge and the picture script |
 | `rtl/` | the sequencer in SystemVerilog |
 | `tb/` | the sequencer's self-checking Icarus testbench |
-| `benches/` | ngspice decks of the sign-off benches, their post-processing scripts and block benches |
-| `signoff/` | `siapush.toml`, the copy of the locked limits, `pending` |
+| `benches/` | ngspice decks of the sign-off benches, their post-processing scripts, block benches and the configurations of runs outside CI |
+| `signoff/` | `siapush.toml` (whole circuit, kind models), `vco_core.toml` (drawn core, kind analog), the copies of the locked limits, `pending` |
 | `tests/` | pytest tests, `cases/` for inputs written here, `faults/` for planted-bug patches |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, crossing tables and the layout picture |
+
+The core (pair, varactors, bank and tail mirror) is drawn in Magic by
+`layout/vco_core.tcl` and checked by `signoff run signoff/vco_core.toml` (DRC,
+LVS, extraction and the core bench). Every whole-circuit bench of
+`signoff/siapush.toml` runs the core's extracted netlist
+(`build/extracted/vco_core_merged.spice`), in which the fingers of each device
+are merged into one instance with m set, so that the benches run at the
+schematic's pace (design notes 3.7). The bias dividers, decoupling, enable
+gates and bank drivers form the leaf `core_control`, which stays a schematic.
 
 ## 6. Run time
 
