@@ -441,10 +441,10 @@ The comparator's kickback is the peak-to-peak swing of a 0.6 pF, 2.6 kohm
 stand-in for the hold node, and the readings are taken in the last
 nanosecond before a rising CLK edge, where it has decayed.
 
-The whole-circuit figures of this section were taken with the retuned core of
-section 6 before the cascode bias of section 6.3 changed the drain swing, so
-the published E and the selftest thresholds must be fitted again on the
-present core with one selftest run at tt.
+The published E and the selftest thresholds were fitted with the retuned core
+of section 6, before the cascode bias of section 6.3 and the buffer mirror of
+section 6.4 changed the drain swing by about 2%. They were not fitted again.
+The selftest of the present circuit with them is given in 4.13.
 
 4.1 Common mode of the drains in the reading
 --------------------------------------------
@@ -664,6 +664,31 @@ ngspice took its default maximum of 10 ps, seven points an f0 period, with
 the truncation tolerance at 15. Gear's numerical damping at that step takes
 amplitude from the tank, and the low reading at code 5 of 4.6 was most likely
 the same loss. The sweep now runs with a 5 ps maximum step.
+
+With the 5 ps cap the selftest at tt (signoff sim, 2026-12-21, the circuit
+of section 6.4) takes 340,532 steps and latches 8 correct bits, with the
+constants of 4.7. Every code's drain peak over the last 2 ns lies within
+5 mV of its peak over the 30 ns before the decision. The figures of each code
+are given in the following table. AMPN was read at 0.5565 V.
+
+====  ==========  ===========  =========  ==========  ========  ===========
+Code  Peak (V)    Reading (V)  E (mV)     Ath (V)     Pass bit  Margin (mV)
+====  ==========  ===========  =========  ==========  ========  ===========
+0     0.804       0.796        -8.5       0.616       1         192.6
+1     0.823       0.820        -3.0       0.977       0         146.3
+2     0.843       0.843        -0.1       0.650       1         194.7
+3     0.847       0.847        -0.2       1.001       0         148.9
+4     0.861       0.860        -1.0       0.676       1         190.3
+5     0.868       0.862        -5.9       1.025       0         148.1
+6     0.877       0.869        -8.2       0.683       1         205.4
+7     0.877       0.869        -7.9       1.014       0         137.2
+====  ==========  ===========  =========  ==========  ========  ===========
+
+The largest miss of the published E is 11.7 mV (code 6), so the budget is
+109.1 mV, and the smallest margin of 137.2 mV (code 7) lies 28.1 mV above
+it. The thresholds sit 137 to 194 mV from the amplitudes, because the
+amplitudes rose by 2 to 4% against the fitting run. The sweep draws
+16.99 mW.
 
 5. Buffer and output
 ====================
@@ -1058,3 +1083,63 @@ behind about 2 kohm, so the charge that the cascode gate takes at the EN
 edge is restored with a time constant of about 9 ns, and the envelope still
 creeps over the ripple window. The supply current reaches 90% of its step
 3.99 ns after EN.
+
+6.4 Detector load and the buffer mirror
+---------------------------------------
+The detector of section 4 loads each drain with 96 fF of coupling capacitor
+and 45 fF of sense capacitor. With it the extracted tune bench at slow_hot
+(signoff sim of benches/crossings.toml, 2026-12-21) gave -9.11 dBm at code 7
+with VTUNE high, below the project's -8.5 dBm, and ff_wcs -8.35 dBm. The
+buffer's PMOS mirror now feeds Q2 eight times the reference copy instead of
+six (M3 128 um), so Q1 idles about a third higher. Pout at slow_hot rose to
+-8.07 dBm.
+
+The extracted tune bench with the detector of section 4 and the buffer
+mirror gives the following figures (signoff sim, 2026-12-21, one run each).
+The tt row is a run of the same circuit from benches/crossings.toml, and the
+last two rows are the test temperature at ss and ff with nominal supply.
+E is the in-circuit offset of the detector replayed at both VTUNE ends
+(section 4.3). Every figure of these runs and of the startup, buffer, decide
+and comparator benches at the crossings is tabled in ``doc/crossings.rst``,
+written from the run folders by ``benches/crossings_report.py``.
+
+==============  ===============  ===========  ==========  ===============  ==========  ==========  ==================
+Corner          2f0 (GHz)        Overlap      Pout min    Collector peak   Stress      Power max   E (mV)
+                                 (MHz)        (dBm)       (V)              (V)         (mW)
+==============  ===============  ===========  ==========  ===============  ==========  ==========  ==================
+tt              24.02 to 29.79   1044         -4.13       1.133            1.34        17.32       -26.3 to +4.8
+ss_bcs          25.00 to 30.38   1017         -1.25       1.088            1.31        13.67       +7.3 to +31.0
+ff_wcs          23.20 to 29.31   1061         -7.38       1.155            1.35        20.57       -59.0 to -29.1
+slow_hot        23.62 to 29.90   859          -8.07       0.971            1.21        13.00       -41.5 to -13.3
+fast_hot_low    24.56 to 29.86   1140         -6.47       0.967            1.12        14.95       -92.6 to -70.6
+fast_cold_high  24.36 to 29.78   1220         -6.95       1.328            1.47        21.57       -24.6 to +11.8
+ss_27           23.59 to 29.76   906          -3.11       1.122            1.40        16.78       -1.7 to +43.3
+ff_27           24.47 to 29.83   1173         -5.65       1.159            1.30        17.98       -57.5 to -28.4
+==============  ===============  ===========  ==========  ===============  ==========  ==========  ==================
+
+Every crossing keeps the band at least 2% beyond both ends (lowest 2f0 at
+most 25.00 GHz, highest at least 29.31 GHz), 300 MHz of overlap, -8.5 dBm and
+the 1.5 V oxide rating. At the test temperature E moves from tt by +24.6 to
++40.0 mV at ss_27 and by -30.9 to -43.1 mV at ff_27, inside the 45.2 mV that
+the decision budget carries.
+
+The tune bench at tt on the schematic core, without its wire-load group,
+gives 25.03 to 34.30 GHz and -3.61 dBm, against 24.02 to 29.79 GHz and
+-4.13 dBm with the core extracted (2026-12-21, same circuit otherwise).
+
+The fast and cold case with wcs passives of 6.3 (ff, 1.32 V, -40 C), run
+again with this circuit, gives 1.53 V gate to source at code 5 with VTUNE
+high and -9.28 dBm at its weakest point (2026-12-21, one run). It stays
+open.
+
+6.5 Start-up margin at slow_cold
+--------------------------------
+The project aims at t90 of at most 3 ns at slow_cold, against the
+specification's 5 ns. The startup bench there gives 3.09 ns with the circuit
+of 6.4 (clean-clone CI run, 2026-12-21), where the first-drawn core gave
+1.71 ns on the schematic and the retuned core 2.71 ns. The retuned pair is a
+third narrower (section 6), so its gain at start-up is lower, and the cascode
+gate now sits behind the 2 kohm rsil resistor of 6.3, which recovers from the
+EN edge with a time constant of about 9 ns. A wider pair would cost the band
+that the retune bought back, and a bypass of RT at the EN edge is the lever
+left. The target is not met and stands in signoff/pending.

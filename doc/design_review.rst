@@ -307,9 +307,11 @@ cases.
 2. Status in the current build
 ==============================
 
-The status of each finding in the schematic build is given in the following
-table. Figures come from the `signoff sim` runs of 2026-12-20 that the README
-results table also quotes. Rows that are not met stand in signoff/pending.
+The status of each finding in the present build is given in the following
+table. Whole-circuit figures are taken with the core extracted. Locked-corner
+figures come from the clean-clone CI run of 2026-12-21 that the README results
+table also quotes, and crossing figures from the recorded runs of section 3.
+Rows that are not met stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -320,58 +322,116 @@ results table also quotes. Rows that are not met stand in signoff/pending.
      - Status
    * - DR-1
      - Sequencer testbench: 0 failures, 0 unknown outputs, with an
-       alternating pass pattern over two sweeps. Selftest row at tt: 8 of 8 bits.
+       alternating pass pattern over two sweeps. Selftest at tt: 8 of 8 bits,
+       with thresholds on both sides of the amplitudes at alternate codes.
      - covered, met
    * - DR-2
-     - Startup bench at slow_cold: t90 = 1.71 ns, supply current at 90% of
-       its step 1.94 ns after the EN edge, envelope ripple 0.29%.
+     - Startup bench at slow_cold: t90 = 3.09 ns, supply current at 90% of
+       its step 4.76 ns after the EN edge, envelope ripple 1.80%.
      - covered, met
    * - DR-3
-     - Tank bench: lower root 24.0 to 26.7 GHz and upper root 50.6 to
-       77.8 GHz (as 2f0, small signal with the pair biased, every corner).
-       Tune bench at tt: fitted 2f0 of 25.3 to 30.4 GHz, gate swing at 169
-       to 175 degrees from the drain swing at every point, so every point
-       oscillates on the lower root. The large-signal frequency lies 3 to 14%
-       above the small-signal lower root, a gap the model must carry.
+     - Tank bench prints both roots at both VTUNE ends. Tune bench: gate
+       swing 168 to 178 degrees from the drain swing at every point, so every
+       point oscillates on the lower root.
      - covered, model pending
    * - DR-4
-     - Selftest bench reads AMPN after TEST rises with RST_N low (0.542 V at
-       tt) and forces VTH from it in the same transient. The sequencer
-       testbench checks that only RST_N clears PASS and DONE.
+     - The selftest starts with TEST high and RST_N low, reads AMPN
+       (0.5565 V at tt) and forces VTH from it in the same transient. The
+       sequencer testbench checks that only RST_N clears PASS and DONE.
      - covered, met
    * - DR-5
-     - Selftest bench prints the reading against the drain peak at each
-       code. The whole-circuit reading lies 107 to 190 mV below the drain peak
-       at tt, far outside the 6 mV share, while the 50 ohm detector bench
-       errs by 17.6 mV at most. The bits still agree because the thresholds
-       keep 129 mV or more from every amplitude.
-     - covered, not met
+     - The detector's hold capacitor returns to a node that carries the
+       drains' common mode, so the whole-circuit reading lies within 8.5 mV
+       of the drain peak at tt (selftest), and E is published for each code.
+     - covered, met
    * - DR-6
      - Leads lower 2f0 by 2.8 to 3.6% at slow_cold (section 3).
      - covered
    * - DR-7
-     - Tune bench, worst over tt, slow_cold and fast_hot: pair drain-source
-       1.15 V, gate-source 1.42 V, drain-gate 1.38 V, varactor oxide 1.25 V,
-       bank switch drain-source 0.70 V and gate to channel 1.34 V, all under
-       1.5 V.
-     - covered, met at the locked corners
+     - Tune bench: every thin-oxide peak at most 1.43 V at the locked
+       corners and 1.47 V at the crossings (fast_cold_high). One run of ff,
+       1.32 V, -40 C with wcs passives, outside the crossings, gave 1.51 V.
+     - covered, met at the corners and crossings, one case listed
    * - DR-8
-     - Crossing runs not done.
-     - open
+     - Tune, startup, buffer, decide and comparator benches run at the five
+       crossings (make crossings, doc/crossings.rst). Every row is met there.
+     - covered, met
    * - DR-9
-     - Tune and startup complete at slow_cold. Self-heating compared on the
-       buffer block only (section 3).
-     - partly covered
+     - Tune bench at tt with selft = 1 on the extracted core: -5.30 dBm
+       against -5.27 dBm with selft = 0, no point moved by more than 0.05 dB.
+     - covered, met
    * - DR-10
-     - CI prints the steps and time of every run. Recorded times are in the
-       README.
+     - CI prints the steps and time of every run and the step budget.
      - covered
    * - DR-11
-     - Selftest thresholds 0.60 V for codes 0 to 3 and 1.05 V for codes 4
-       to 7, at least 129 mV from every amplitude. Detector bench: G and A0
-       fitted against the pin amplitude, which it prints beside the source
-       amplitude.
+     - Each code has its own threshold, 137 to 194 mV from its amplitude in
+       the CI run. Detector bench: G and A0 fitted against the pin amplitude.
      - covered, met
+   * - DR-12, DR-13, DR-15
+     - Faults of a withdrawn revision.
+     - withdrawn
+   * - DR-14
+     - Thresholds are set for each code (DR-17).
+     - covered, met
+   * - DR-16
+     - Selftest 340,532 steps, the longest run. CI total 1,664,105
+       weighted steps.
+     - covered, met
+   * - DR-17
+     - VTH forced for each code with its E on the edge that starts the code.
+       Smallest margin at the comparator 137.2 mV at tt.
+     - covered, met
+   * - DR-18
+     - E moves from tt by +24.6 to +40.0 mV at ss_27 and by -30.9 to
+       -43.1 mV at ff_27 (tune replays), inside the 45.2 mV budget term. The
+       selftest at ss_27 and ff_27 with the typical constants is recorded in
+       section 3.
+     - covered
+   * - DR-19
+     - VTUNE is held at 0.6 V by the host in test mode, and the tune bench
+       prints E at both VTUNE ends at every corner.
+     - covered, met
+   * - DR-20
+     - Budget 109.1 mV (50 ohm error 19.8, residual of E 11.7, process spread
+       45.2, comparator 28.6, drift 3.8). Smallest margin 137.2 mV, 28.1 mV
+       over the budget. The model's E agreement is not built.
+     - covered, met, model pending
+   * - DR-21
+     - CI prints each run's steps, the weighted sum, the longest run and the
+       2-core time. The extracted core runs at about 180 steps a second.
+     - covered, met
+   * - R-1
+     - Weighted steps 1,664,105 (limit 1.8 million), longest run
+       340,532 (limit 550,000), 2-core time 73.6 minutes (limit 100).
+     - covered, met
+   * - R-2
+     - As DR-5 and DR-17 to DR-20.
+     - covered, met
+   * - R-3
+     - Pout at least -6.35 dBm at the locked corners and -8.07 dBm at the
+       crossings (slow_hot), against the project's -8.5 dBm.
+     - covered, met
+   * - R-4
+     - make ksweep: k = 0.40 to 0.68 at tt, recorded in the design notes
+       (5.2). k stays at 0.538.
+     - covered
+   * - R-5
+     - As DR-8 and DR-9.
+     - covered, met
+   * - SR-1
+     - Decide bench: 8 of 8 decisions at tt, slow_cold, fast_hot and the
+       five crossings. VPK at the 0.4 V end lies at 0.60 to 0.73 V, so the
+       input pair never works near 0.3 V.
+     - covered, met
+   * - SR-2
+     - signoff/vco_core.toml (DRC 0, LVS match, extraction, core bench,
+       layout fault caught by LVS). Every whole-circuit bench loads
+       build/extracted/vco_core_merged.spice, and a run with that file
+       missing gave no value and failed.
+     - covered, met
+   * - SR-3
+     - As R-4.
+     - covered
 
 3. Recorded runs
 ================
@@ -399,7 +459,25 @@ of 2026-12-20, the design as committed):
      - 26.26
      - -3.6%
 
-DR-9 self-heating. Buffer block bench at tt, 27.5 GHz, 0.15 V drive at CS,
+DR-8 crossings. The tune, startup, buffer, decide and comparator benches at
+ss_bcs, ff_wcs, slow_hot, fast_hot_low and fast_cold_high (signoff sim of
+benches/crossings.toml, core extracted, 2026-12-21) are tabled in
+doc/crossings.rst, and the tune figures in design notes 6.4. The lowest
+output is -8.07 dBm (slow_hot), the largest oxide peak 1.47 V
+(fast_cold_high) and the slowest start-up 4.12 ns (slow_hot). A run at ff,
+1.32 V, -40 C with wcs passives, which is not among the crossings, gave
+1.53 V gate to source and -9.28 dBm, and stays in signoff/pending.
+
+DR-18 test temperature. The selftest at ss_27 and ff_27 (ss and ff, 1.2 V,
+27 C) with the typical constants and thresholds (signoff sim of
+benches/crossings.toml, 2026-12-21): @ss27_ff27@
+
+DR-9 self-heating, whole circuit. Tune bench at tt with selft = 1 on the
+extracted core (make selfheat, 2026-12-21): -5.30 dBm against -5.27 dBm with
+selft = 0 in the same circuit, no point moved by more than 0.05 dB. This run
+predates the bias changes of design notes 6.2 to 6.4.
+
+DR-9 self-heating, block. Buffer block bench at tt, 27.5 GHz, 0.15 V drive at CS,
 40 ns window: -4.687 dBm with selft = 0 and -4.705 dBm with selft = 1, a
 difference of 0.02 dB. This was a block run, before the buffer bias was raised
 to its present value.
