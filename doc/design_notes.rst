@@ -642,7 +642,16 @@ correct bits, with E = +12.5 to +28.4 mV and the smallest margin 118.1 mV
 published E (38.4 mV here) to the typed process term, so at ss_27 it counts
 the process move twice and prints -17.7 mV over budget. Without the double
 count the budget is 97.4 mV and the margin lies 20.7 mV above it. The
-selftest at ff_27 was not run.
+selftest at ff_27 was not run then.
+
+With the circuit of section 6.4 and the constants of 4.7 (signoff sim of
+benches/crossings.toml, 2026-12-21, 340,534 and 340,537 steps), both corners
+latched 8 correct bits. The smallest margin at the comparator is 70.3 mV at
+ss_27 (code 1, threshold above the amplitude) and 107.6 mV at ff_27 (code 0,
+threshold below it). Each run already holds its own move of E, so the terms
+of the budget left to cover there are the 50 ohm error, the comparator and
+the drift, 52.2 mV, which both margins exceed (by 18.1 and 55.4 mV). The
+printed excess (-74.5 and -26.4 mV) counts the process move twice, as above.
 
 4.12 Offsets typed with compose
 -------------------------------

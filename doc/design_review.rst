@@ -470,7 +470,11 @@ output is -8.07 dBm (slow_hot), the largest oxide peak 1.47 V
 
 DR-18 test temperature. The selftest at ss_27 and ff_27 (ss and ff, 1.2 V,
 27 C) with the typical constants and thresholds (signoff sim of
-benches/crossings.toml, 2026-12-21): @ss27_ff27@
+benches/crossings.toml, 2026-12-21): both latched 8 correct bits.
+The smallest margin at the comparator is 70.3 mV at ss_27 and 107.6 mV at
+ff_27, above the 52.2 mV of the budget's terms that the runs do not already
+hold (50 ohm error, comparator and drift). Design notes 4.11 give the
+details.
 
 DR-9 self-heating, whole circuit. Tune bench at tt with selft = 1 on the
 extracted core (make selfheat, 2026-12-21): -5.30 dBm against -5.27 dBm with
