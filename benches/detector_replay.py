@@ -41,28 +41,8 @@ HEADER_KEYS = (".lib", ".include", ".option", ".temp", ".param")
 # Drain fit
 # ==============================================================================
 def fit_drain(time, value, f0, t_end, window=tune_post.WINDOW, harmonics=HARMONICS):
-    """DC and cosine, sine pairs of the first harmonics over whole f0 cycles.
-
-    Returns [dc, c1, s1, c2, s2, ...] with the phase counted from the window
-    start, so that value(t) = dc + sum(ck cos(k w t') + sk sin(k w t')).
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    cycles = int(math.floor(window * f0 + 1e-9))
-    if cycles < 2:
-        raise spectrum.WaveformError(f"window of {window:.3e} s holds fewer than two cycles")
-    start = t_end - cycles / f0
-    if start < time[0] or t_end > time[-1]:
-        raise spectrum.WaveformError(f"window {start:.4e} to {t_end:.4e} s is outside the record")
-    count = cycles * 128
-    grid = start + (np.arange(count) + 0.5) * (t_end - start) / count
-    samples = np.interp(grid, time, value)
-    phase = 2.0 * math.pi * f0 * (grid - start)
-    columns = [np.ones_like(grid)]
-    for harmonic in range(1, harmonics + 1):
-        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
-    coefficients, _, _, _ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    return coefficients
+    """[dc, c1, s1, ...] of one drain over whole f0 cycles ending at t_end."""
+    return spectrum.harmonic_fit(time, value, f0, window=window, t_end=t_end, harmonics=harmonics)
 
 
 def start_at_crossing(dp, dn, steps=512):

@@ -33,23 +33,8 @@ LOAD_OHM  = 50.0
 # ==============================================================================
 def phasors(time, value, f0, window=WINDOW, t_end=None):
     """DC and harmonic phasors (a - jb for a cos + b sin) over whole f0 cycles."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    cycles = int(math.floor(window * f0 + 1e-9))
-    if cycles < 2:
-        raise spectrum.WaveformError(f"window of {window:.3e} s holds fewer than two cycles")
-    end = time[-1] if t_end is None else t_end
-    start = end - cycles / f0
-    if start < time[0] or end > time[-1]:
-        raise spectrum.WaveformError("window lies outside the record")
-    count = cycles * spectrum.POINTS_PER_CYCLE
-    grid = start + (np.arange(count) + 0.5) * (end - start) / count
-    samples = np.interp(grid, time, value)
-    phase = 2.0 * math.pi * f0 * (grid - start)
-    columns = [np.ones_like(grid)]
-    for harmonic in range(1, HARMONICS + 1):
-        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
-    coefficients = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    coefficients = spectrum.harmonic_fit(time, value, f0, window=window, t_end=t_end,
+                                         harmonics=HARMONICS)
     result = [complex(coefficients[0])]
     for harmonic in range(1, HARMONICS + 1):
         result.append(complex(coefficients[2 * harmonic - 1], -coefficients[2 * harmonic]))

@@ -155,10 +155,10 @@ def _resample(time, value, start, end, cycles):
     return grid, np.interp(grid, time[keep], value[keep])
 
 
-def _solve(grid, samples, f0, start):
+def _solve(grid, samples, f0, start, harmonics=HARMONICS):
     phase = 2.0 * math.pi * f0 * (grid - start)
     columns = [np.ones_like(grid)]
-    for harmonic in range(1, HARMONICS + 1):
+    for harmonic in range(1, harmonics + 1):
         columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
     basis = np.column_stack(columns)
     coefficients, _, _, _ = np.linalg.lstsq(basis, samples, rcond=None)
@@ -183,8 +183,7 @@ def dbm(v_peak, load=LOAD_OHM):
     return 10.0 * math.log10(v_peak ** 2 / (2.0 * load) / 1e-3)
 
 
-def fit_at(time, value, f0, window=WINDOW, t_end=None):
-    """Fit DC, f0 and 2f0 at a fixed f0 over whole f0 cycles of the window."""
+def _fit_window(time, value, f0, window, t_end, harmonics):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 4:
@@ -194,7 +193,23 @@ def fit_at(time, value, f0, window=WINDOW, t_end=None):
         raise WaveformError(f"window of {window:.3e} s holds fewer than two cycles of {f0:.4e} Hz")
     start, end = _window(time, cycles, f0, t_end)
     grid, samples = _resample(time, value, start, end, cycles)
-    coefficients, residual = _solve(grid, samples, f0, start)
+    coefficients, residual = _solve(grid, samples, f0, start, harmonics)
+    return coefficients, residual, cycles, start, end
+
+
+def harmonic_fit(time, value, f0, window=WINDOW, t_end=None, harmonics=HARMONICS):
+    """DC and cosine, sine pairs of the first harmonics over whole f0 cycles.
+
+    Returns [dc, c1, s1, c2, s2, ...] with the phase counted from the window
+    start, so that value(t) = dc + sum(ck cos(k w t') + sk sin(k w t')).
+    """
+    return _fit_window(time, value, f0, window, t_end, harmonics)[0]
+
+
+def fit_at(time, value, f0, window=WINDOW, t_end=None):
+    """Fit DC, f0 and 2f0 at a fixed f0 over whole f0 cycles of the window."""
+    coefficients, residual, cycles, start, end = _fit_window(time, value, f0, window, t_end,
+                                                             HARMONICS)
     a1 = math.hypot(coefficients[1], coefficients[2])
     a2 = math.hypot(coefficients[3], coefficients[4])
     if a1 == 0.0:

@@ -12,18 +12,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import detector_replay  # noqa: E402
 import spectrum         # noqa: E402
+import synthetic        # noqa: E402
 
 F0 = 13.7e9
 
 
 def ragged_time(stop, seed=5):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.1e-12, 0.6e-12, int(stop / 0.1e-12) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
+    return synthetic.ragged_time(stop, 0.1e-12, 0.6e-12, seed)
 
 
 def drain(time, dc=1.2, a1=0.4, a2=0.08, phase2=0.7, a3=-0.03):

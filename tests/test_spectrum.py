@@ -12,8 +12,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
-import spectrum  # noqa: E402
+import spectrum   # noqa: E402
+import synthetic  # noqa: E402
 
 F0     = 13.7e9
 DC     = 0.3
@@ -29,10 +31,7 @@ PHASE2 = 1.1
 # ==============================================================================
 def ragged_time(stop, seed=7):
     # steps of 0.05 to 0.5 ps, as ngspice writes them under a 0.5 ps cap
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.05e-12, 0.5e-12, int(stop / 0.05e-12) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
+    return synthetic.ragged_time(stop, 0.05e-12, 0.5e-12, seed)
 
 
 def known_signal(time, a2=A2):
