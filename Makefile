@@ -26,6 +26,13 @@ $(BUILD)/cosim/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer -o $@ $<
 
+# sequencer through the stock OpenROAD flow, with its slack, routing and
+# gate-level figures; every result stays under build/flow
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
 # drawn core, with the kit layers that Magic leaves out added to its GDS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -5,12 +5,28 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-rtl=${1:-$root/rtl/sequencer.sv}
+prefix=
+if [[ ${1:-} == --prefix ]]; then
+  prefix=$2
+  shift 2
+fi
+sources=("$@")
+(( ${#sources[@]} )) || sources=("$root/rtl/sequencer.sv")
 work=${SIGNOFF_DIR:-$root/build/tb}
 mkdir -p "$work"
 
-iverilog -g2012 -Wall -s sequencer_tb -o "$work/sequencer_tb.vvp" \
-  "$root/tb/sequencer_tb.sv" "$rtl"
+for source in "${sources[@]}"; do
+  [[ -s $source ]] || { echo "missing design source $source" >&2; exit 1; }
+done
+
+# The kit's cell models draw many "sorry" notes on their specify blocks, so the
+# compiler's output is shown only when it fails.
+rm -f "$work/sequencer_tb.vvp" "$work/sequencer_tb.log"
+if ! iverilog -g2012 -Wall -Wno-timescale -s sequencer_tb -o "$work/sequencer_tb.vvp" \
+     "$root/tb/sequencer_tb.sv" "${sources[@]}" > "$work/compile.log" 2>&1; then
+  cat "$work/compile.log" >&2
+  exit 1
+fi
 vvp -n "$work/sequencer_tb.vvp" > "$work/sequencer_tb.log" || true
 grep -v '^failures = \|^unknown_outputs = \|\$finish called' "$work/sequencer_tb.log" || true
 
@@ -21,5 +37,5 @@ if [[ -z $failures || -z $unknown ]]; then
   echo "sequencer testbench did not finish" >&2
   exit 1
 fi
-echo "failures = $failures"
-echo "unknown_outputs = $unknown"
+echo "${prefix}failures = $failures"
+echo "${prefix}unknown_outputs = $unknown"
