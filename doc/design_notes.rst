@@ -1152,3 +1152,100 @@ gate now sits behind the 2 kohm rsil resistor of 6.3, which recovers from the
 EN edge with a time constant of about 9 ns. A wider pair would cost the band
 that the retune bought back, and a bypass of RT at the EN edge is the lever
 left. The target is not met and stands in signoff/pending.
+
+8. Sequencer
+============
+
+The sequencer of ``rtl/sequencer.sv`` is checked by the testbench
+``tb/sequencer_tb.sv`` in Icarus (bench ``sequencer_bench``) and taken through
+the kit's stock OpenROAD flow by ``flow/run.sh`` (bench ``sequencer_flow``,
+also ``make flow``). The RTL was not changed for either.
+
+The testbench holds a reference model of the sweep that takes the kept
+decision straight from the ``cmp`` pin, on the edge after each code's third
+edge, and compares every output with it twice a cycle. Independent figures
+written out per edge check the sweeps once more. The stimulus covers a reset
+before any clock edge, the normal-mode mux in and out of reset, 60 cycles of
+normal mode without a sweep, two full sweeps with alternating pass patterns,
+a reset in the middle of a sweep, repeated TEST without RST_N, BAND moving
+under a sweep, and the edge-mode sweep of 8.1. An X or Z on any output bit at
+any check after the first reset counts as an unknown output. A run with fewer
+than 1,200 checks fails.
+
+The flow runs at a 20 ns clock with ``CORNERS = slow fast``, 25% utilisation
+(63 cells after synthesis, 17 of them flip-flops), the cells' own track grid,
+a global-route adjustment of 0.3, clock-tree clusters of at most 8, filler
+cells without decap, and timing repair after the tree in its own step. The
+SDC carries the 5% derate. The tester drives RST_N on the falling clock edge,
+and ``cmp`` is given the high clock phase, which the synchroniser covers.
+
+The figures of the flow are read as given in the following table.
+
+==================  ============================================================
+Figure              Source
+==================  ============================================================
+route_violations    sum of ``detailedroute__route__drc_errors`` and
+                    ``detailedroute__antenna__violating__nets`` in the flow's
+                    metrics of the detailed-route step (``5_2_route.json``)
+slack               ``6_final.odb`` with ``6_final.sdc`` and the flow's RC
+                    extraction ``6_final.spef``, one Liberty (slow or fast) in
+                    each OpenROAD session, propagated clock,
+                    ``set_timing_derate -early 0.95 -late 1.05``, worst over
+                    every register data pin (reset pins included) and output,
+                    which must agree with OpenSTA's ``worst_slack``
+gate figures        the same testbench on ``6_final.v`` with the kit's cell
+                    models and their primitives, zero delay
+==================  ============================================================
+
+An endpoint without a constraint, a missing report or an unparsed line fails
+the bench. The figures of one run are given in the following table
+(``signoff sim signoff/siapush.toml sequencer_flow``, 2026-12-21, 1 min 51 s
+wall time on one core).
+
+=====================  ========  ========
+Figure                 Slow      Fast
+=====================  ========  ========
+Setup slack (ns)       7.124     7.492
+Hold slack (ns)        0.363     0.094
+Route violations       0
+Gate-level failures    0
+Gate-level unknowns    0
+=====================  ========  ========
+
+The worst setup path at both corners is the recovery check of RST_N, which
+arrives 2 ns after the falling edge. No file was written under the flow's own
+folder.
+
+8.1 First-stage pass bit not caught
+-----------------------------------
+With the pass bit taken from the synchroniser's first stage, the testbench
+with every decision following the tank still passed (0 failures of 1,086
+checks). The detector model lags the bank by two edges, so the decisions on
+the second to the sixth edge after a step are all equal and a one-edge slip
+in the latch cannot show. An edge-mode sweep was added, in which ``cmp``
+holds the wanted bit only on each code's third edge and its inverse on every
+other edge. The same patched RTL then gave 170 failures. This patch is the
+planted logic fault.
+
+8.2 Sweep enable without TEST not caught
+----------------------------------------
+A copy of the RTL whose counter ran without TEST passed the first version of
+the testbench, because RST_N was asserted again before six normal-mode cycles
+had passed. A stretch of 60 normal-mode cycles out of reset now precedes the
+first sweep, and the same copy gives 64 failures.
+
+8.3 Cell models without their primitives
+----------------------------------------
+The first gate-level run stopped in elaboration with ``ihp_dff_r`` and
+``ihp_mux2`` unknown. The kit keeps its user primitives apart, so the bench
+now compiles ``sg13g2_udp.v`` beside ``sg13g2_stdcell.v``. Icarus prints a
+"sorry" note for each edge-sensitive ``ifnone`` path in the models, so the
+compiler's output is shown only when it fails.
+
+8.4 Hold repair from the clock uncertainty
+------------------------------------------
+With a clock uncertainty of 0.25 ns on setup and hold, the repair after the
+tree found 26 hold violations (worst -0.212 ns at ``cmp_meta``) and inserted
+30 hold buffers, 30% of the cell area. The uncertainty for hold is now
+0.10 ns, with the flow's hold margin of 0.1 ns, and 5 hold buffers are
+inserted.
