@@ -1213,8 +1213,15 @@ Gate-level unknowns    0
 =====================  ========  ========
 
 The worst setup path at both corners is the recovery check of RST_N, which
-arrives 2 ns after the falling edge. No file was written under the flow's own
+arrives 2 ns after the falling edge. The same reading without the derate
+gives 7.166 ns of setup slack at slow and 0.104 ns of hold slack at fast. The
+flow's own final report, with both corners in one session, gives 7.124 ns of
+setup and 0.090 ns of hold slack. No file was written under the flow's own
 folder.
+
+A copy of ``6_final.v`` with one mux input moved from ``cmp_sync`` to
+``cmp_meta`` gave 80 gate-level failures, so the gate-level run does read the
+routed netlist.
 
 8.1 First-stage pass bit not caught
 -----------------------------------
