@@ -38,7 +38,7 @@ reports=$work/reports/ihp-sg13g2/sequencer/base
 logs=$work/logs/ihp-sg13g2/sequencer/base
 
 # ------------------------------------------------------------------------------
-# Signoff timing, one corner at a time
+# Timing at each corner alone
 # ------------------------------------------------------------------------------
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 declare -A liberty=(
