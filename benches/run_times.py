@@ -128,7 +128,25 @@ def read_run(folder):
     seconds = log.stat().st_mtime - deck.stat().st_mtime
     return {"steps": sum(steps) if steps else None,
             "devices": count_devices(texts),
-            "seconds": seconds}
+            "seconds": seconds,
+            "command": False}
+
+
+def read_command(folder):
+    """A command bench's printed steps, counted at the whole circuit's weight.
+
+    A command runs decks of its own, whose sizes the folder does not keep, so
+    every step it prints counts as a whole-circuit step.
+    """
+    log = folder / "command.log"
+    started = folder / "command.log.cmd"
+    if not started.exists():
+        raise RunError(f"{folder}: command.log without its command line command.log.cmd")
+    steps = [int(value) for value in STEPS.findall(log.read_text(errors="replace"))]
+    return {"steps": sum(steps) if steps else None,
+            "devices": 0,
+            "seconds": log.stat().st_mtime - started.stat().st_mtime,
+            "command": True}
 
 
 def collect(folders):
@@ -137,8 +155,9 @@ def collect(folders):
         top = pathlib.Path(top)
         if not top.is_dir():
             raise RunError(f"no sign-off folder {top}")
-        for log in sorted(top.glob("**/spec/*/*/run.log")):
-            run = read_run(log.parent)
+        logs = sorted(list(top.glob("**/spec/*/*/run.log")) + list(top.glob("**/spec/*/*/command.log")))
+        for log in logs:
+            run = read_run(log.parent) if log.name == "run.log" else read_command(log.parent)
             run["name"] = str(log.parent.relative_to(top.parent))
             runs.append(run)
     if not runs:
@@ -169,8 +188,10 @@ def budget(runs, builds_seconds, rate=RATE):
         raise RunError("no run printed any steps")
     whole = max(run["devices"] for run in counted)
     if whole <= 0:
-        raise RunError("no run holds a device")
+        raise RunError("no deck run holds a device")
     for run in counted:
+        if run["command"]:
+            run["devices"] = whole
         run["weight"] = run["devices"] / whole
         run["weighted"] = run["steps"] * run["weight"]
     total = sum(run["weighted"] for run in counted)
@@ -202,7 +223,8 @@ def main(argv=None):
                                                 "seconds", "steps/s"))
     for run in runs:
         if run["steps"] is None:
-            print("%-44s %8d %7s %10s %10s %9.1f %9s" % (run["name"], run["devices"], "-", "-", "-",
+            devices = "-" if run["command"] else str(run["devices"])
+            print("%-44s %8s %7s %10s %10s %9.1f %9s" % (run["name"], devices, "-", "-", "-",
                                                         run["seconds"], "-"))
             continue
         rate = run["steps"] / run["seconds"] if run["seconds"] > 0 else float("nan")

@@ -69,6 +69,14 @@ def test_cells_file_supplies_subcircuits():
     assert run_times.count_devices([deck, cells]) == 2
 
 
+def make_command(folder, log, seconds):
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("cd . && bash -c benches/model.sh\n")
+    (folder / "command.log").write_text(log)
+    os.utime(folder / "command.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "command.log", (1000.0 + seconds, 1000.0 + seconds))
+
+
 def test_budget_known_answer(tmp_path):
     top = tmp_path / "signoff"
     make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 1000\n", 5.0)
@@ -165,3 +173,27 @@ def test_within_budget_passes(tmp_path, capsys):
     assert "steps_total = 150000" in out
     assert "250 steps a second measured here" in out
     assert "builds_s = 150" in out
+
+
+def test_command_steps_count_as_whole_circuit(tmp_path):
+    top = tmp_path / "signoff"
+    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 1000\n", 5.0)
+    make_run(top / "spec" / "detector" / "tt", BLOCK_DECK, "steps = 500\n", 2.0)
+    make_command(top / "spec" / "model" / "tt", "freq_error_max_pct = 0.4\nsteps = 700\nsteps = 100\n", 30.0)
+    make_command(top / "spec" / "sequencer_bench" / "tt", "failures = 0\n", 3.0)
+    runs = run_times.collect([top])
+    figures = run_times.budget(runs, builds_seconds=0.0)
+    model = next(run for run in runs if "model" in run["name"])
+    logic = next(run for run in runs if "sequencer_bench" in run["name"])
+    assert model["weight"] == 1.0 and model["steps"] == 800
+    assert model["seconds"] == pytest.approx(30.0)
+    assert logic["steps"] is None and logic["seconds"] == pytest.approx(3.0)
+    assert figures["total_steps"] == pytest.approx(1000 + 100 + 800)
+
+
+def test_command_without_its_command_line_fails(tmp_path):
+    folder = tmp_path / "signoff" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("steps = 10\n")
+    with pytest.raises(run_times.RunError):
+        run_times.collect([tmp_path / "signoff"])
