@@ -198,6 +198,20 @@ ends at 20 ns (28,405 steps). At tt t90 stayed at 1.550 ns and the ripple went
 from 0.28 to 0.21%, and at slow_cold t90 is 1.715 ns against 1.71 ns in the
 first cut (``signoff sim ... startup``, schematic, 2026-12-21).
 
+2.12 CI time
+------------
+CI aims at 30 minutes. Three shortenings were made and recorded: the reject
+bench (2.10, 36,809 to about 17,800 steps a sample), the startup bench (2.11,
+42,828 to about 26,500 steps) and the selftest (4.5, 465,672 to 292,901
+steps, then 340,532 with the step cap of 4.13). The selftest is the floor.
+Its tester flow covers 48 clock cycles of 20 ns, so the transient must span
+about 1 us, and at the default 10 ps step one code lost its amplitude, so the
+step stays capped at 5 ps. At the 120 to 180 whole-circuit steps a second
+that this machine gives with eight runs sharing it, the selftest alone takes
+32 to 47 minutes, so the 30-minute aim cannot be met without dropping part
+of the tester flow that the selftest row judges. The clean-clone CI runs of
+2026-12-21 took 50 minutes (3,009 s) and 37 minutes (2,203 s) on 8 cores.
+
 3. Layout
 =========
 
