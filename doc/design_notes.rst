@@ -1150,5 +1150,28 @@ of 6.4 (clean-clone CI run, 2026-12-21), where the first-drawn core gave
 third narrower (section 6), so its gain at start-up is lower, and the cascode
 gate now sits behind the 2 kohm rsil resistor of 6.3, which recovers from the
 EN edge with a time constant of about 9 ns. A wider pair would cost the band
-that the retune bought back, and a bypass of RT at the EN edge is the lever
-left. The target is not met and stands in signoff/pending.
+that the retune bought back.
+
+When EN rises, the cascode gate takes its charge from CB, so NC dips by about
+6 percent and RT restores it slowly. A 11 um by 11 um cap_cmim (CK) from EN to
+NC now returns that charge on the same edge, since EN swings the full supply
+and NC sits near 0.94 V at slow_cold. The startup bench with CK gives the
+following figures (core extracted, signoff sim, 2026-12-21, one run each,
+the last two rows from benches/crossings.toml).
+
+==============  ==============  ==============  ==============
+Corner          t90 before      t90 with CK     Ripple with CK
+                (ns)            (ns)            (%)
+==============  ==============  ==============  ==============
+slow_cold       3.09            2.65            0.55
+tt              2.26            2.19            0.20
+fast_hot        2.38            2.08            0.54
+slow_hot        4.12            3.85            0.29
+ss_bcs          3.84            2.94            1.35
+==============  ==============  ==============  ==============
+
+The tail reaches 90 percent of its final current 0.36 ns sooner at slow_cold
+(4.40 ns against 4.76 ns after EN), and the envelope no longer overshoots,
+so the ripple falls from 1.80 to 0.55 percent. CK carries no signal once EN
+has settled, so the operating point and every steady-state figure stay as
+they were.

@@ -145,6 +145,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CB w=52u l=52u m=1 model=cap_cmim sp
 C {lab_pin.sym} 0 3470 0 0 {name=l247 lab=VCB}
 C {lab_pin.sym} 0 3530 0 0 {name=l248 lab=VSS}
 T {4 pF, 16x the cascode gate, so the EN edge dips NC by about 6 percent. RT restores it in about 9 ns} 70 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3500 0 0 {name=CK w=11u l=11u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 3470 0 0 {name=l273 lab=EN}
+C {lab_pin.sym} 1200 3530 0 0 {name=l274 lab=VCB}
+T {EN edge returns the charge that the cascode gate takes from CB} 1270 3480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 3500 0 0 {name=CG w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 3470 0 0 {name=l249 lab=IREF}
 C {lab_pin.sym} 400 3530 0 0 {name=l250 lab=VSS}
