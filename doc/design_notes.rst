@@ -1164,8 +1164,8 @@ Corner          t90 before      t90 with CK     Ripple with CK
                 (ns)            (ns)            (%)
 ==============  ==============  ==============  ==============
 slow_cold       3.09            2.65            0.55
-tt              2.26            2.19            0.20
-fast_hot        2.38            2.08            0.54
+tt              2.38            2.19            0.20
+fast_hot        2.26            2.08            0.54
 slow_hot        4.12            3.85            0.29
 ss_bcs          3.84            2.94            1.35
 ==============  ==============  ==============  ==============
