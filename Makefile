@@ -102,7 +102,7 @@ ksweep: netlist
 
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, failures too, tabled in doc/crossings.rst.
-CROSSING_CORNERS := ss_bcs,ff_wcs,slow_hot,fast_hot_low,fast_cold_high
+CROSSING_CORNERS := ss_bcs,ff_wcs,slow_hot,fast_hot_low,fast_cold_high,ff_cold_wcs
 CROSSING_BENCHES := tune startup buffer decide strongarm
 
 crossings: build

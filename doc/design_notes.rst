@@ -1175,3 +1175,35 @@ The tail reaches 90 percent of its final current 0.36 ns sooner at slow_cold
 so the ripple falls from 1.80 to 0.55 percent. CK carries no signal once EN
 has settled, so the operating point and every steady-state figure stay as
 they were.
+
+6.6 Oxide stress at ff, 1.32 V, -40 C with wcs passives
+-------------------------------------------------------
+Fast transistors at 1.32 V and -40 C with wcs passives (corner ff_cold_wcs
+of benches/crossings.toml, outside the five crossings) put 1.53 V between a
+pair gate and CS at code 5 with VTUNE high, above the 1.5 V thin-oxide
+rating. The tail there is set by NC, the sum of the MCD diode and 300 uA in
+RT. The rsil resistor's temperature term lowers the tail cold as intended
+(6.3), but at wcs the same resistor is high by its process spread, so NC and
+the tail rise where the tank's Q is already at its highest.
+
+RT was shortened in two steps, each judged by the tune bench at ff_cold_wcs
+for the stress and at slow_hot for the weakest output (core extracted,
+signoff sim of benches/crossings.toml, 2026-12-21, one run each). The third
+row is the committed design. The start-up column is t90 of the startup bench
+at slow_cold, with CK of 6.5 in place.
+
+=========  ==============  ==============  ==============  ==============
+RT length  Stress at       Pout at         Pout at         t90 at
+(um)       ff_cold_wcs     ff_cold_wcs     slow_hot        slow_cold
+           (V)             (dBm)           (dBm)           (ns)
+=========  ==============  ==============  ==============  ==============
+280        1.530           -9.28           -8.07           2.65
+260        1.501           -8.52           -8.21           not run
+250        1.486           -8.09           -8.30           2.82
+=========  ==============  ==============  ==============  ==============
+
+A smaller tail compresses the drains less at ff_cold_wcs, so its weakest
+output rises while the stress falls. At tt the shorter RT lowers the drain
+peak by 2 to 5 percent, the power from 17.32 to 16.76 mW, and the lowest
+2f0 power rises from -4.13 to -3.71 dBm. At slow_hot the output keeps
+0.2 dB above the project's -8.5 dBm floor.
