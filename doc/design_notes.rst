@@ -1207,3 +1207,9 @@ output rises while the stress falls. At tt the shorter RT lowers the drain
 peak by 2 to 5 percent, the power from 17.32 to 16.76 mW, and the lowest
 2f0 power rises from -4.13 to -3.71 dBm. At slow_hot the output keeps
 0.2 dB above the project's -8.5 dBm floor.
+
+With RT at 250 um and CK of 6.5, the selftest at tt (signoff sim,
+2026-12-21, 340,530 steps) latched 8 correct bits with the published E and
+thresholds unchanged. The smallest margin at the comparator is 158.8 mV
+(code 4) against a decision budget of 111.6 mV, which leaves 47.2 mV, and
+the published E misses the run's own by at most 14.2 mV.
