@@ -133,7 +133,7 @@ C {lab_pin.sym} 1980 1900 0 0 {name=l244 lab=ND}
 C {lab_pin.sym} 2020 1930 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 2020 1900 0 1 {name=l246 lab=VSS}
 T {wide diode in moderate inversion under RT} 2070 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2400 1900 0 0 {name=RT w=1u l=280u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2400 1900 0 0 {name=RT w=1u l=250u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1870 0 0 {name=l271 lab=VCB}
 C {lab_pin.sym} 2400 1930 0 0 {name=l272 lab=ND}
 T {rsil, 0.31 %/K like the coil metal: the cascode gate
@@ -145,6 +145,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CB w=52u l=52u m=1 model=cap_cmim sp
 C {lab_pin.sym} 0 3470 0 0 {name=l247 lab=VCB}
 C {lab_pin.sym} 0 3530 0 0 {name=l248 lab=VSS}
 T {4 pF, 16x the cascode gate, so the EN edge dips NC by about 6 percent. RT restores it in about 9 ns} 70 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3500 0 0 {name=CK w=11u l=11u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 3470 0 0 {name=l273 lab=EN}
+C {lab_pin.sym} 1200 3530 0 0 {name=l274 lab=VCB}
+T {EN edge returns the charge that the cascode gate takes from CB} 1270 3480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 3500 0 0 {name=CG w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 3470 0 0 {name=l249 lab=IREF}
 C {lab_pin.sym} 400 3530 0 0 {name=l250 lab=VSS}
