@@ -1165,9 +1165,69 @@ of 6.4 (clean-clone CI run, 2026-12-21), where the first-drawn core gave
 third narrower (section 6), so its gain at start-up is lower, and the cascode
 gate now sits behind the 2 kohm rsil resistor of 6.3, which recovers from the
 EN edge with a time constant of about 9 ns. A wider pair would cost the band
-<<<<<<< HEAD
-that the retune bought back, and a bypass of RT at the EN edge is the lever
-left. The target is not met and stands in signoff/pending.
+that the retune bought back.
+
+When EN rises, the cascode gate takes its charge from CB, so NC dips by about
+6 percent and RT restores it slowly. A 11 um by 11 um cap_cmim (CK) from EN to
+NC now returns that charge on the same edge, since EN swings the full supply
+and NC sits near 0.94 V at slow_cold. The startup bench with CK gives the
+following figures (core extracted, signoff sim, 2026-12-21, one run each,
+the last two rows from benches/crossings.toml).
+
+==============  ==============  ==============  ==============
+Corner          t90 before      t90 with CK     Ripple with CK
+                (ns)            (ns)            (%)
+==============  ==============  ==============  ==============
+slow_cold       3.09            2.65            0.55
+tt              2.38            2.19            0.20
+fast_hot        2.26            2.08            0.54
+slow_hot        4.12            3.85            0.29
+ss_bcs          3.84            2.94            1.35
+==============  ==============  ==============  ==============
+
+The tail reaches 90 percent of its final current 0.36 ns sooner at slow_cold
+(4.40 ns against 4.76 ns after EN), and the envelope no longer overshoots,
+so the ripple falls from 1.80 to 0.55 percent. CK carries no signal once EN
+has settled, so the operating point and every steady-state figure stay as
+they were.
+
+6.6 Oxide stress at ff, 1.32 V, -40 C with wcs passives
+-------------------------------------------------------
+Fast transistors at 1.32 V and -40 C with wcs passives (corner ff_cold_wcs
+of benches/crossings.toml, outside the five crossings) put 1.53 V between a
+pair gate and CS at code 5 with VTUNE high, above the 1.5 V thin-oxide
+rating. The tail there is set by NC, the sum of the MCD diode and 300 uA in
+RT. The rsil resistor's temperature term lowers the tail cold as intended
+(6.3), but at wcs the same resistor is high by its process spread, so NC and
+the tail rise where the tank's Q is already at its highest.
+
+RT was shortened in two steps, each judged by the tune bench at ff_cold_wcs
+for the stress and at slow_hot for the weakest output (core extracted,
+signoff sim of benches/crossings.toml, 2026-12-21, one run each). The third
+row is the committed design. The start-up column is t90 of the startup bench
+at slow_cold, with CK of 6.5 in place.
+
+=========  ==============  ==============  ==============  ==============
+RT length  Stress at       Pout at         Pout at         t90 at
+(um)       ff_cold_wcs     ff_cold_wcs     slow_hot        slow_cold
+           (V)             (dBm)           (dBm)           (ns)
+=========  ==============  ==============  ==============  ==============
+280        1.530           -9.28           -8.07           2.65
+260        1.501           -8.52           -8.21           not run
+250        1.486           -8.09           -8.30           2.82
+=========  ==============  ==============  ==============  ==============
+
+A smaller tail compresses the drains less at ff_cold_wcs, so its weakest
+output rises while the stress falls. At tt the shorter RT lowers the drain
+peak by 2 to 5 percent, the power from 17.32 to 16.76 mW, and the lowest
+2f0 power rises from -4.13 to -3.71 dBm. At slow_hot the output keeps
+0.2 dB above the project's -8.5 dBm floor.
+
+With RT at 250 um and CK of 6.5, the selftest at tt (signoff sim,
+2026-12-21, 340,530 steps) latched 8 correct bits with the published E and
+thresholds unchanged. The smallest margin at the comparator is 158.8 mV
+(code 4) against a decision budget of 111.6 mV, which leaves 47.2 mV, and
+the published E misses the run's own by at most 14.2 mV.
 
 8. Sequencer
 ============
@@ -1272,68 +1332,3 @@ tree found 26 hold violations (worst -0.212 ns at ``cmp_meta``) and inserted
 30 hold buffers, 30% of the cell area. The uncertainty for hold is now
 0.10 ns, with the flow's hold margin of 0.1 ns, and 5 hold buffers are
 inserted.
-=======
-that the retune bought back.
-
-When EN rises, the cascode gate takes its charge from CB, so NC dips by about
-6 percent and RT restores it slowly. A 11 um by 11 um cap_cmim (CK) from EN to
-NC now returns that charge on the same edge, since EN swings the full supply
-and NC sits near 0.94 V at slow_cold. The startup bench with CK gives the
-following figures (core extracted, signoff sim, 2026-12-21, one run each,
-the last two rows from benches/crossings.toml).
-
-==============  ==============  ==============  ==============
-Corner          t90 before      t90 with CK     Ripple with CK
-                (ns)            (ns)            (%)
-==============  ==============  ==============  ==============
-slow_cold       3.09            2.65            0.55
-tt              2.38            2.19            0.20
-fast_hot        2.26            2.08            0.54
-slow_hot        4.12            3.85            0.29
-ss_bcs          3.84            2.94            1.35
-==============  ==============  ==============  ==============
-
-The tail reaches 90 percent of its final current 0.36 ns sooner at slow_cold
-(4.40 ns against 4.76 ns after EN), and the envelope no longer overshoots,
-so the ripple falls from 1.80 to 0.55 percent. CK carries no signal once EN
-has settled, so the operating point and every steady-state figure stay as
-they were.
-
-6.6 Oxide stress at ff, 1.32 V, -40 C with wcs passives
--------------------------------------------------------
-Fast transistors at 1.32 V and -40 C with wcs passives (corner ff_cold_wcs
-of benches/crossings.toml, outside the five crossings) put 1.53 V between a
-pair gate and CS at code 5 with VTUNE high, above the 1.5 V thin-oxide
-rating. The tail there is set by NC, the sum of the MCD diode and 300 uA in
-RT. The rsil resistor's temperature term lowers the tail cold as intended
-(6.3), but at wcs the same resistor is high by its process spread, so NC and
-the tail rise where the tank's Q is already at its highest.
-
-RT was shortened in two steps, each judged by the tune bench at ff_cold_wcs
-for the stress and at slow_hot for the weakest output (core extracted,
-signoff sim of benches/crossings.toml, 2026-12-21, one run each). The third
-row is the committed design. The start-up column is t90 of the startup bench
-at slow_cold, with CK of 6.5 in place.
-
-=========  ==============  ==============  ==============  ==============
-RT length  Stress at       Pout at         Pout at         t90 at
-(um)       ff_cold_wcs     ff_cold_wcs     slow_hot        slow_cold
-           (V)             (dBm)           (dBm)           (ns)
-=========  ==============  ==============  ==============  ==============
-280        1.530           -9.28           -8.07           2.65
-260        1.501           -8.52           -8.21           not run
-250        1.486           -8.09           -8.30           2.82
-=========  ==============  ==============  ==============  ==============
-
-A smaller tail compresses the drains less at ff_cold_wcs, so its weakest
-output rises while the stress falls. At tt the shorter RT lowers the drain
-peak by 2 to 5 percent, the power from 17.32 to 16.76 mW, and the lowest
-2f0 power rises from -4.13 to -3.71 dBm. At slow_hot the output keeps
-0.2 dB above the project's -8.5 dBm floor.
-
-With RT at 250 um and CK of 6.5, the selftest at tt (signoff sim,
-2026-12-21, 340,530 steps) latched 8 correct bits with the published E and
-thresholds unchanged. The smallest margin at the comparator is 158.8 mV
-(code 4) against a decision budget of 111.6 mV, which leaves 47.2 mV, and
-the published E misses the run's own by at most 14.2 mV.
->>>>>>> startup
