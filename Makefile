@@ -55,7 +55,7 @@ layout-png: $(BUILD)/layout/vco_core.gds
 # ------------------------------------------------------------------------------
 # Simulation and checks
 # ------------------------------------------------------------------------------
-.PHONY: build sim check test signoff
+.PHONY: build sim check test signoff datasheet
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -63,6 +63,8 @@ build: netlist cosim extracted
 
 # whole VCO at typical: 2f0, output power and current at each code
 sim: netlist cosim extracted
+	@echo "sim: the tune bench at tt with the core extracted, about 162,000 transient steps,"
+	@echo "     15 to 25 minutes on one core with no output until it ends"
 	signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/signoff/sim
 	python3 benches/tune_post.py $(BUILD)/signoff/sim/spec/tune/tt/tune.dat
 
@@ -84,6 +86,11 @@ signoff:
 check: test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# datasheet and its plots from the last sign-off run and the model's records
+datasheet: model-records
+	python3 benches/datasheet.py $(BUILD)/signoff/siapush --records $(BUILD)/model/records \
+	    --out doc/datasheet.rst --plots doc
 
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes

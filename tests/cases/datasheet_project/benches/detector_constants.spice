@@ -1,0 +1,3 @@
+* synthetic constants of the amplitude reading
+.csparam det_gain   = 3.000
+.csparam det_offset = 0.1500
