@@ -204,17 +204,22 @@ def measure(folder, temp_c):
         f0, slope = lower_root(freq, impedance)
         freq_off, impedance_off = read_impedance(path(f"pnoise_ac_off_{code}"))
         conductance = loss_conductance(freq_off, impedance_off, f0)
+        f_off, slope_off = lower_root(freq_off, impedance_off)
+        q_off = 2.0 * math.pi * f_off * slope_off / (2.0 * loss_conductance(freq_off, impedance_off, f_off))
         freq_noise, (inoise, _) = read_columns(path(f"pnoise_noise_{code}"), 2)
         if not freq_noise[0] <= f0 <= freq_noise[-1]:
             raise spectrum.WaveformError(f"code {code}: root outside the noise sweep")
         noise = float(np.interp(f0, freq_noise, inoise))
         freq_cs, (cs_noise,) = read_columns(path(f"pnoise_flicker_{code}"), 1)
         corner = flicker_corner(freq_cs, cs_noise)
-        results.append(estimate(code, f0, slope, conductance, noise, amplitude[code], corner, temp_k))
+        result = estimate(code, f0, slope, conductance, noise, amplitude[code], corner, temp_k)
+        result["q_tail_off"] = q_off
+        results.append(result)
     return results, ratios
 
 
-COLUMNS = (("code", "%4d"), ("f0_ghz", "%7.3f"), ("loaded_q", "%6.2f"), ("loss_ohm", "%7.1f"),
+COLUMNS = (("code", "%4d"), ("f0_ghz", "%7.3f"), ("loaded_q", "%6.2f"), ("q_tail_off", "%6.2f"),
+           ("loss_ohm", "%7.1f"),
            ("noise_pa_rthz", "%8.2f"), ("noise_factor", "%6.2f"), ("amplitude_v", "%6.3f"),
            ("signal_dbm", "%6.2f"), ("flicker_corner_mhz", "%7.3f"), ("l1m_f0_dbc_hz", "%8.2f"),
            ("l1m_dbc_hz", "%8.2f"), ("l1m_flicker_bound_dbc_hz", "%8.2f"))

@@ -1152,3 +1152,98 @@ gate now sits behind the 2 kohm rsil resistor of 6.3, which recovers from the
 EN edge with a time constant of about 9 ns. A wider pair would cost the band
 that the retune bought back, and a bypass of RT at the EN edge is the lever
 left. The target is not met and stands in signoff/pending.
+
+9. Phase noise and datasheet
+============================
+
+The pnoise bench (``benches/pnoise.sp``, a block bench of the siapush
+configuration) gives the phase noise at 2f0 as a Leeson estimate, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. It runs the core, tank, control leaf, detector and buffer with the
+wire loads of the top level. Loaded Q is omega0 B'/(2 G), where B' is the
+slope of the susceptance across the drains at the lower root with the pair
+biased (AC) and G is the real part of the admittance there with the tail off
+(EN low). The noise factor is the current density across the drains from
+``.noise`` with the pair biased, against 4kTG. The signal power is
+A^2 G/2, where A is the differential drain amplitude at f0 from a 12.5 ns
+transient at codes 0, 3 and 7 with VTUNE = 0.6 V. The f0 figure is carried
+to 2f0 with 6.02 dB for the frequency doubling, and the worst of the three
+codes is the figure. In the white-noise form of Leeson's formula G cancels,
+so the estimate depends only on the noise density, A and B'. Note that the
+noise comes from the balanced operating point, where both devices conduct,
+which overstates the noise of a switching pair.
+
+The bench gives the following figures (signoff sim, core extracted,
+2026-12-21, one run each, 17,173 to 17,882 steps). The tail-off Q is the
+tank's own Q at its own resonance.
+
+==========  ====  ========  ========  ==========  ==========  ==============  =============
+Corner      Code  Loaded Q  Tail-off  Noise       Amplitude   Signal power    Estimate at
+                            Q         factor      (V)         (dBm)           2f0 (dBc/Hz)
+==========  ====  ========  ========  ==========  ==========  ==============  =============
+tt          0     19.48     15.75     5.07        0.863       0.74            -106.94
+tt          3     14.78     13.05     4.41        0.848       1.24            -106.22
+tt          7     11.26     10.44     3.75        0.944       3.07            -107.17
+slow_cold   7     11.48     10.77     3.45        0.886       2.39            -108.28
+fast_hot    3     12.92     10.78     3.93        0.738       1.27            -104.89
+==========  ====  ========  ========  ==========  ==========  ==============  =============
+
+The estimate at tt is -106.2 dBc/Hz at 1 MHz, against the specification's
+stretch figure of -92 dBc/Hz. Only tt is a row, and the other corners were
+run once outside CI.
+
+9.1 Poly resistors in the noise analysis
+----------------------------------------
+The bench holds one rppd (0.5 um by 38 um), one rsil (1 um by 280 um) and
+one rhigh (0.5 um by 10 um) resistor alone, each with its own ``.noise`` at
+100 MHz. Each gives 1.000 of 4kT times the real part of its impedance at tt,
+so the bias resistors at the tank need no noise added by hand. The post
+script fails if a resistor gives less than 0.8 or more than 1.25.
+
+9.2 Noise vectors read from the integrated plot
+-----------------------------------------------
+The first pnoise run (tt) reported "no such vector inoise_spectrum". After a
+``noise`` sweep of more than one point ngspice makes the integrated-noise
+plot current, which holds only the totals. Each sweep is now followed by
+``setplot previous``. A ``noise`` run at a single frequency makes no
+integrated plot, which is why the tank bench reads its density directly.
+
+9.3 Run file names cut at a dot
+-------------------------------
+The same run wrote its small-signal records under names cut short, with
+"code.dat: no such variable". The control language reads ``$code.dat`` as the variable
+``code.dat``. The records now end with the code and have no extension.
+
+9.4 Probe sign
+--------------
+The first post script found no parallel resonance in any sweep. The probe
+``Iprobe dp dn`` draws its unit current out of dp, so v(dp) - v(dn) is the
+negative of the impedance, and the susceptance fell through zero at the
+root instead of rising. The script now negates it, and a test covers the
+sign.
+
+9.5 Flicker noise left out
+--------------------------
+The noise of CS with the pair biased falls as 1/f from 1 kHz to a white
+floor near 1 GHz, which puts the device flicker corner at 520 to 540 MHz at
+tt. Leeson's flicker term with that corner gives -78.9 dBc/Hz at 2f0, a
+bound that assumes every device's flicker noise converts to phase noise.
+In a symmetric pair much less of it does, and the conversion needs a
+periodic analysis or a pushing figure that the bench does not take. The
+figure of the row is the white-noise form, and the bound is printed beside
+it (``l1m_flicker_bound_dbc_hz``), so the estimate at 1 MHz may be
+optimistic.
+
+9.6 Datasheet
+-------------
+``make datasheet`` runs ``benches/datasheet.py``, which writes
+``doc/datasheet.rst`` and its plots from the last sign-off run, the core's
+sign-off run and the model records. Sign-off's own table says "met on the
+schematic" for every row, but the siapush configuration runs the core from
+its extracted netlist. The generator therefore marks each bench from the
+cells that its run simulated (the run's ``cells.spice``) against the
+configuration's ``[[cell]]`` entries with an extracted netlist. A whole-circuit
+bench is marked extracted (core), a bench of the detector and comparator
+alone schematic, a command bench with cells model, and the logic bench logic.
+A run whose cells.spice shows the schematic of a cell that the configuration
+runs extracted stops the generator.
