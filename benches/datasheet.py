@@ -284,6 +284,16 @@ def read_constants(path):
     return constants
 
 
+def read_self_heating(path):
+    """Each HBT's name, selft and dtemp from the buffer schematic."""
+    path = _need(path, "buffer schematic")
+    found = re.findall(r"name=(\w+)[^}]*\bmodel=npn13G2\b[^}]*\bselft=(\d)\s+dtemp=([0-9.]+)",
+                       path.read_text(encoding="utf-8"))
+    if not found:
+        raise SheetError(f"{path}: no npn13G2 with selft and dtemp")
+    return [(name, int(selft), float(dtemp)) for name, selft, dtemp in found]
+
+
 def read_pending(path):
     path = _need(path, "open items")
     rows = []
@@ -445,6 +455,7 @@ class Sheet:
         self.records = read_records(records_folder)
         self.constants = read_constants(self.root / "benches" / "detector_constants.spice")
         self.pending = read_pending(self.root / "signoff" / "pending")
+        self.self_heating = read_self_heating(self.root / "xschem" / "buffer.sch")
         self.run_name = f"sign-off run of {self.report['date']} with the verdict {self.report['verdict']}"
         self.specs = {spec["name"]: spec for spec in self.config.get("spec", [])}
         for row in {entry["row"] for entry in self.values}:
@@ -609,6 +620,11 @@ class Sheet:
             "105 C, with 100 uA into IREF and VTUNE between 0.1 V and VDD - 0.1 V. The sign-off corners "
             "are given in the following table.",
             rst_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Passives and HBT"], rows),
+            "The HBTs of the buffer are simulated without the kit's self-heating network, which stalls "
+            "at zero current and when cold. Each runs at a fixed rise above the ambient temperature "
+            "instead, given in the following table (xschem/buffer.sch).",
+            rst_table(["Device", "selft", "Temperature rise (K)"],
+                      [[name, selft, f"{dtemp:.1f}"] for name, selft, dtemp in self.self_heating]),
         ])
 
     def electrical(self):
@@ -624,6 +640,7 @@ class Sheet:
             rst_table(header, rows),
         ]
         parts += self.tune_points()
+        parts += self.stress()
         parts += self.phase_noise()
         for name in ("pout", "startup"):
             if name in self.plots:
@@ -644,9 +661,28 @@ class Sheet:
                 rst_table(["Code", "VTUNE (V)", "2f0 (GHz)", "Drain peak (V)", "Pout (dBm)",
                            "f0 rejection (dB)", "Current (mA)"], rows)]
 
+    def stress(self):
+        names = [("stress_vgs_peak_v", "Pair gate to source"), ("stress_vdg_peak_v", "Pair drain to gate"),
+                 ("stress_vds_peak_v", "Pair drain to source"), ("stress_varactor_oxide_v", "Varactor oxide"),
+                 ("stress_switch_vds_v", "Bank switch drain to source"),
+                 ("stress_switch_vgx_v", "Bank switch gate to channel")]
+        corners = [corner["name"] for corner in self.config.get("corner", [])]
+        figures = {corner: log_figures(self.run / "spec" / "tune" / corner / "post.log") for corner in corners}
+        rows = []
+        for name, label in names:
+            for corner in corners:
+                if name not in figures[corner]:
+                    raise SheetError(f"the tune log at {corner} prints no {name}")
+            rows.append([label] + [f"{figures[corner][name]:.2f}" for corner in corners])
+        return [heading("4.2 Device stress", "-"),
+                "The thin-oxide devices are rated at 1.5 V. The largest voltage across each device class "
+                "over the codes and VTUNE ends is given in the following table, from the tune bench, marked "
+                f"{mark(self.config, self.run, 'tune')}, in the {self.run_name}.",
+                rst_table(["Device", *[f"{corner} (V)" for corner in corners]], rows)]
+
     def phase_noise(self):
         spec = self.specs.get("phase_noise")
-        parts = [heading("4.2 Phase noise (estimate)", "-")]
+        parts = [heading("4.3 Phase noise (estimate)", "-")]
         if spec is None:
             raise SheetError("the configuration has no phase_noise row")
         bench = spec["figure"].split(".")[0]
