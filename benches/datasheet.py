@@ -411,7 +411,8 @@ def rst_table(header, rows):
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(text[0], widths)).rstrip(), rule]
     for row in text[1:]:
-        lines.append("  ".join((cell or "..").ljust(width) for cell, width in zip(row, widths)).rstrip())
+        cells = [row[0] or ".."] + row[1:]
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
     lines.append(rule)
     return "\n".join(lines)
 
@@ -793,10 +794,9 @@ class Sheet:
         tt = self.records["tt"]["tuning"]
         parts = [
             heading("6. Model", "="),
-            "The Python model (make model CODE=3 VTUNE=0.4) solves the coupled-tank equation for the "
-            "oscillation frequency from tank and varactor parameters that block benches give at the "
-            "same corner, and predicts amplitude, fundamental leakage and detector error. Its records "
-            "cover every code over a fine VTUNE grid at each corner.",
+            "The Python model (make model CODE=3 VTUNE=0.4) takes tank and varactor parameters from "
+            "block benches at the same corner and predicts frequency, amplitude, fundamental leakage "
+            "and detector error. Its records cover every code over a fine VTUNE grid at each corner.",
             f"The model gives the following tuning at tt, marked model, from its record ({tt['comment']}).",
             rst_table(["Code", "2f0 (GHz)", "Kvco (MHz/V)", "Drain amplitude (V)"], rows),
             "The model's band at each corner is given in the following table, marked model.",

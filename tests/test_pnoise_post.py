@@ -163,3 +163,68 @@ def test_garbled_resistor_record_fails(tmp_path):
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(OSError):
         pnoise_post.measure(str(tmp_path), 27.0)
+
+
+# ==============================================================================
+# Whole run folder
+# ==============================================================================
+def write_run(folder, amplitude=0.9, noise_factor=4.0, temp=300.15, corner_hz=2e6):
+    resistance, capacitance, f0 = 300.0, 0.5e-12, 14e9
+    inductance = 1 / ((2 * math.pi * f0) ** 2 * capacitance)
+    freq = np.linspace(11e9, 17e9, 801)
+    for code in pnoise_post.CODES:
+        on = parallel_rlc(freq, resistance, inductance, capacitance, negative=0.01)
+        off = parallel_rlc(freq, resistance, inductance, capacitance)
+        for name, impedance in (("on", on), ("off", off)):
+            np.savetxt(folder / f"pnoise_ac_{name}_{code}",
+                       np.column_stack((freq, -impedance.real, -impedance.imag)))
+        noise_freq = np.linspace(11e9, 17e9, 121)
+        density = math.sqrt(noise_factor * 4 * BOLTZMANN * temp / resistance)
+        np.savetxt(folder / f"pnoise_noise_{code}",
+                   np.column_stack((noise_freq, np.full(121, density), np.full(121, 1e-9))))
+        flicker_freq = np.logspace(3, 10, 71)
+        np.savetxt(folder / f"pnoise_flicker_{code}",
+                   np.column_stack((flicker_freq, 0.8e-9 * np.sqrt(1 + corner_hz / flicker_freq))))
+    time = np.arange(0, 12.5e-9 + 0.5e-12, 1e-12)
+    drain = amplitude * np.sin(2 * math.pi * f0 * time)
+    bit01 = np.where(time > 4.5e-9, 1.2, 0.0)
+    bit2 = np.where(time > 8.5e-9, 1.2, 0.0)
+    np.savetxt(folder / "pnoise_tran.dat",
+               np.column_stack((time, 0.6 + drain / 2, 0.6 - drain / 2, bit01, bit01, bit2,
+                                np.full_like(time, 1.2))))
+    write_resistors(folder / "pnoise_resistors.txt", resistor_lines(temp=temp))
+    return resistance, capacitance, f0
+
+
+def test_run_folder_known_answer(tmp_path):
+    resistance, capacitance, f0 = write_run(tmp_path)
+    results, ratios = pnoise_post.measure(str(tmp_path), 27.0)
+    assert [result["code"] for result in results] == list(pnoise_post.CODES)
+    quality = 2 * math.pi * f0 * capacitance * resistance
+    signal = 0.5 * 0.9 ** 2 / resistance
+    expected = 10 * math.log10(2 * 4.0 * BOLTZMANN * 300.15 / signal * (1 + (f0 / (2 * quality * 1e6)) ** 2))
+    for result in results:
+        assert result["loaded_q"] == pytest.approx(quality, rel=2e-3)
+        assert result["noise_factor"] == pytest.approx(4.0, rel=1e-3)
+        assert result["amplitude_v"] == pytest.approx(0.9, rel=1e-3)
+        assert result["flicker_corner_mhz"] == pytest.approx(2.0, rel=0.02)
+        assert result["l1m_f0_dbc_hz"] == pytest.approx(expected, abs=0.05)
+        assert result["l1m_dbc_hz"] == pytest.approx(expected + 6.02, abs=0.05)
+    assert ratios["rppd"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_run_folder_with_a_record_missing_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "pnoise_noise_3").unlink()
+    with pytest.raises(OSError):
+        pnoise_post.measure(str(tmp_path), 27.0)
+
+
+def test_run_folder_with_a_dead_code_fails(tmp_path):
+    write_run(tmp_path)
+    data = np.loadtxt(tmp_path / "pnoise_tran.dat")
+    late = data[:, 0] > 8.5e-9
+    data[late, 1] = data[late, 2] = 0.6
+    np.savetxt(tmp_path / "pnoise_tran.dat", data)
+    with pytest.raises(spectrum.WaveformError, match="code 7"):
+        pnoise_post.measure(str(tmp_path), 27.0)
