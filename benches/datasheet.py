@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 """Writes doc/datasheet.rst from a sign-off run folder and the model records.
 
-Each figure is marked model, schematic or extracted. The mark of a bench is
+Sign-off's own table calls every figure schematic, so the mark of a bench is
 taken from the cells that its run simulated (cells.spice of the run) against
 the [[cell]] entries of the configuration that name an extracted netlist.
 """
@@ -14,7 +14,6 @@ import csv
 import datetime
 import json
 import math
-import os
 import pathlib
 import re
 import sys

@@ -4,9 +4,8 @@
 # ------------------------------------------------------------------------------
 """Reads the records of benches/pnoise.sp and prints the Leeson estimate.
 
-The estimate is not a phase-noise simulation: ngspice has no periodic noise
-analysis. Loaded Q, noise factor and flicker corner come from small-signal
-runs at the operating point, the signal power from the oscillating tank.
+ngspice has no periodic noise analysis, so the figure is an estimate from
+small-signal runs at the operating point, and says so in its output.
 """
 
 import argparse
