@@ -857,9 +857,11 @@ class Sheet:
     def open_items(self):
         return paragraphs([
             heading("9. Open items", "="),
-            "The items that are not met or not built stand in signoff/pending and are given in the "
-            "following table.",
-            rst_table(["Item", "Reason"], [list(row) for row in self.pending]),
+            "The items that are not met or not built stand in signoff/pending, each with its reason, "
+            "and are listed below.",
+            "\n\n".join(key + "\n" + textwrap.fill(reason, 100, initial_indent="    ",
+                                                    subsequent_indent="    ", break_on_hyphens=False)
+                         for key, reason in self.pending),
         ])
 
     def text(self):
