@@ -724,21 +724,8 @@ class Sheet:
         offset = self.constants["det_offset"]
         table = offsets(self.records)
         dates = sorted({self.records[corner]["offset"]["date"] for corner in ("tt",) + TEST_CORNERS})
-        selftest = {}
-        folders = sorted((self.run / "spec" / "selftest").glob("tt"))
-        if folders:
-            selftest = log_figures(folders[0] / "run.log")
-        rows = []
-        for entry in table:
-            code = entry["code"]
-            circuit = selftest.get(f"e_mv_code{code}")
-            rows.append([code, f"{entry['e_mv']:+.1f}", f"{entry['ss_27']:+.1f}", f"{entry['ff_27']:+.1f}",
-                         f"{entry['low_mv']:+.1f} to {entry['high_mv']:+.1f}",
-                         "" if circuit is None else f"{circuit:+.1f}"])
-        selftest_text = ""
-        if selftest:
-            selftest_text = (" The last column is E as the selftest bench measured it at tt, marked "
-                             f"{mark(self.config, self.run, 'selftest')}, in the {self.run_name}.")
+        rows = [[entry["code"], f"{entry['e_mv']:+.1f}", f"{entry['ss_27']:+.1f}", f"{entry['ff_27']:+.1f}",
+                 f"{entry['low_mv']:+.1f} to {entry['high_mv']:+.1f}"] for entry in table]
         parts = [
             heading("5. Test mode", "="),
             "A production tester reads the tank amplitude of each band code as a DC level and gets one "
@@ -761,13 +748,34 @@ class Sheet:
                 "RST_N again."]),
             f"E(code) at VTUNE = {TEST_VTUNE_V} V is given in the following table, marked model, from the "
             f"model records of {', '.join(dates)}. The spread is the move of E from tt at ss_27 and "
-            f"ff_27, the process corners at the test temperature.{selftest_text}",
-            rst_table(["Code", "E at tt (mV)", "E at ss_27 (mV)", "E at ff_27 (mV)", "Spread (mV)",
-                       "E, selftest (mV)"], rows),
+            "ff_27, the process corners at the test temperature.",
+            rst_table(["Code", "E at tt (mV)", "E at ss_27 (mV)", "E at ff_27 (mV)", "Spread (mV)"], rows),
         ]
+        parts += self.selftest()
         if "detector" in self.plots:
             parts.append(self.plots["detector"])
         return paragraphs(parts)
+
+    def selftest(self):
+        folder = self.run / "spec" / "selftest" / "tt"
+        figures = log_figures(folder / "run.log")
+        names = ["ampn_read_v", "decision_budget_mv", "margin_min_mv", "bits_correct"]
+        names += [f"{kind}_code{code}" for code in CODES for kind in ("amplitude_v", "e_mv", "margin_mv")]
+        for name in names:
+            if name not in figures:
+                raise SheetError(f"the selftest log at tt prints no {name}")
+        rows = [[code, f"{figures[f'amplitude_v_code{code}']:.3f}", f"{figures[f'e_mv_code{code}']:+.1f}",
+                 f"{figures[f'margin_mv_code{code}']:.1f}"] for code in CODES]
+        return [
+            heading("5.1 Selftest", "-"),
+            "The selftest bench runs this flow on the whole circuit at tt, marked "
+            f"{mark(self.config, self.run, 'selftest')}, in the {self.run_name}. The tester read "
+            f"V(AMPN) = {figures['ampn_read_v']:.4f} V, {int(figures['bits_correct'])} of 8 pass bits "
+            f"were correct, and the smallest margin at the comparator was {figures['margin_min_mv']:.1f} "
+            f"mV against a decision budget of {figures['decision_budget_mv']:.1f} mV, in reading units. "
+            "The figures of each code are given in the following table, where E is the reading less "
+            "the drain peak of the same run.",
+            rst_table(["Code", "Drain amplitude (V)", "E (mV)", "Margin (mV)"], rows)]
 
     def model(self):
         summary = tuning_summary(self.records, "tt")

@@ -122,6 +122,7 @@ def test_whole_sheet_names_run_date_and_verdict(project):
     assert "with the verdict PASS" in text
     assert "Estimate at 2f0, 1 MHz offset" in text
     assert "en_mirror_gate" in text and "bank_on_dp" in text
+    assert "8 of 8 pass bits were correct" in text
 
 
 # ==============================================================================
@@ -196,6 +197,14 @@ def test_record_with_a_code_missing_fails(project):
 def test_missing_plot_data_fails(project, tmp_path):
     with pytest.raises(datasheet.SheetError, match="startup.dat"):
         sheet(project, plot_folder=tmp_path)
+
+
+def test_selftest_log_without_margins_fails(project):
+    path = project / "run" / "siapush" / "spec" / "selftest" / "tt" / "run.log"
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("margin_mv_code4")) + "\n")
+    with pytest.raises(datasheet.SheetError, match="margin_mv_code4"):
+        sheet(project).text()
 
 
 def test_command_line_fails_clearly(project, capsys):
