@@ -21,15 +21,18 @@ XCCS     cts      0      cap_cmim w=25u l=25u m=16
 * ==============================================================================
 * Drive
 * ==============================================================================
-* The transient holds codes 0, 3 and 7 at VTUNE = 0.6 V (the test voltage),
-* with the same schedule as the reject bench. The small-signal runs set the
-* bits and EN through the dc values.
+* The transient holds code 3, code 3 with 0.3 mA more tail current, code 0
+* and code 7 at VTUNE = 0.6 V (the test voltage), each window the last 3 ns
+* of 4 ns. The first two windows give the frequency pushing. Code 3 is set at
+* the operating point, because the tail bias creeps for tens of ns after a
+* code change. The small-signal runs set the bits and EN through the dc
+* values.
 Iref     vdd      iref   100u
 Riref    vdd      iref   1meg
 Ven_s    en_s     0      dc {vdd}
 Ren      en_s     en     100
-Vb01_s   b01_s    0      dc 0 pwl(0n 0 4.5n 0 4.55n {vdd})
-Vb2_s    b2_s     0      dc 0 pwl(0n 0 8.5n 0 8.55n {vdd})
+Vb01_s   b01_s    0      dc {vdd} pwl(0n {vdd} 8.5n {vdd} 8.55n 0 12.5n 0 12.55n {vdd})
+Vb2_s    b2_s     0      dc 0 pwl(0n 0 12.5n 0 12.55n {vdd})
 Rb0      b01_s    b0     100
 Rb1      b01_s    b1     100
 Rb2      b2_s     b2     100
@@ -71,6 +74,10 @@ Cw_top_cs  cs      0  3f
 * probe across the tank for the impedance and the input-referred noise
 Iprobe   dp       dn     dc 0 ac 1
 
+* extra tail current drawn from CS, for the pushing and as the input of the
+* CS noise, which then reads as the tail current noise
+Ipush    cs       0      dc 0 ac 0 pwl(0n 0 4.5n 0 4.55n 0.3m 8.5n 0.3m 8.55n 0)
+
 * start-up kick, as in the reject bench
 .param kick_sigma = 4.9u
 Ikick    dp       dn     dc 0 trrandom(2 10p 0 {kick_sigma} 0)
@@ -91,10 +98,10 @@ set num_threads=1
 set wr_singlescale
 
 * ------------------------------------------------------------------------------
-* amplitude: codes 0, 3 and 7 oscillating at VTUNE = 0.6 V
+* amplitude and pushing: codes 3, 3 pushed, 0 and 7 at VTUNE = 0.6 V
 * ------------------------------------------------------------------------------
 save dp dn vdd b0 b1 b2
-tran 1p 12.5n 0 1p
+tran 1p 16.5n 0 1p
 let steps = length(time)
 echo "steps = $&steps"
 wrdata pnoise_tran.dat v(dp) v(dn) v(b0) v(b1) v(b2) v(vdd)
@@ -121,8 +128,9 @@ end
 * ------------------------------------------------------------------------------
 * The pair-on sweep gives the lower root and the susceptance slope, the
 * pair-off sweep (EN low) the loss conductance there, and the noise with the
-* pair on the current density across the drains. The noise of CS from 1 kHz
-* gives the flicker corner of the devices.
+* pair on the current density across the drains. The noise of CS from 1 kHz,
+* referred to a current drawn from CS, gives the low-frequency noise of the
+* tail that pushing turns into phase noise.
 foreach code 0 3 7
   let bit01 = ($code gt 0) * supply
   let bit2 = ($code gt 3) * supply
@@ -136,9 +144,9 @@ foreach code 0 3 7
   setplot previous
   wrdata pnoise_noise_$code inoise_spectrum onoise_spectrum
   setplot const
-  noise v(cs) iprobe dec 10 1k 10g
+  noise v(cs) ipush dec 10 1k 10g
   setplot previous
-  wrdata pnoise_flicker_$code onoise_spectrum
+  wrdata pnoise_flicker_$code inoise_spectrum onoise_spectrum
   setplot const
   alter ven_s dc = 0
   ac lin 801 11g 17g

@@ -23,8 +23,11 @@ BOLTZMANN      = 1.380649e-23
 OFFSET_HZ      = 1e6
 DOUBLING_DB    = 20.0 * math.log10(2.0)
 
-# schedule of benches/pnoise.sp
+# schedule of benches/pnoise.sp: the second window repeats code 3 with more tail
 CODES          = (0, 3, 7)
+WINDOWS        = (3, 3, 0, 7)
+PUSHED         = 1
+PUSH_A         = 0.3e-3
 FIRST_END      = 4.5e-9
 POINT_STEP     = 4e-9
 VTUNE_V        = 0.6
@@ -138,36 +141,35 @@ def leeson_dbc_hz(noise_factor, temp_k, signal_w, f0_hz, loaded_q, offset_hz, co
     return 10.0 * math.log10(floor * resonator * flicker)
 
 
-def estimate(code, f0_hz, slope, conductance, noise_a_rthz, amplitude_v, corner_hz, temp_k):
-    """Leeson terms of one code. The row takes the white-noise form. Leeson's
-    flicker term with the devices' own corner is kept apart as a bound, because
-    the upconversion in a symmetric pair is far below that corner."""
+def estimate(code, f0_hz, slope, conductance, noise_a_rthz, amplitude_v, flicker_db, temp_k):
+    """Leeson terms of one code, with the tail's flicker noise added through
+    the measured pushing, both carried to 2f0."""
     loaded_q = 2.0 * math.pi * f0_hz * slope / (2.0 * conductance)
     noise_factor = noise_a_rthz ** 2 / (4.0 * BOLTZMANN * temp_k * conductance)
     signal_w = 0.5 * amplitude_v ** 2 * conductance
-    l_f0 = leeson_dbc_hz(noise_factor, temp_k, signal_w, f0_hz, loaded_q, OFFSET_HZ, 0.0)
-    bound = leeson_dbc_hz(noise_factor, temp_k, signal_w, f0_hz, loaded_q, OFFSET_HZ, corner_hz)
+    white = leeson_dbc_hz(noise_factor, temp_k, signal_w, f0_hz, loaded_q, OFFSET_HZ, 0.0)
+    total = power_sum_db(white, flicker_db)
     return {"code": code, "f0_ghz": 1e-9 * f0_hz, "loaded_q": loaded_q,
             "loss_ohm": 1.0 / conductance, "noise_pa_rthz": 1e12 * noise_a_rthz,
             "noise_factor": noise_factor, "amplitude_v": amplitude_v,
             "signal_dbm": 10.0 * math.log10(signal_w / 1e-3),
-            "flicker_corner_mhz": 1e-6 * corner_hz,
-            "l1m_f0_dbc_hz": l_f0, "l1m_dbc_hz": l_f0 + DOUBLING_DB,
-            "l1m_flicker_bound_dbc_hz": bound + DOUBLING_DB}
+            "l1m_white_dbc_hz": white + DOUBLING_DB, "l1m_flicker_dbc_hz": flicker_db + DOUBLING_DB,
+            "l1m_f0_dbc_hz": total, "l1m_dbc_hz": total + DOUBLING_DB}
 
 
 # ==============================================================================
 # Records of one run
 # ==============================================================================
-def amplitudes(path):
+def windows(path):
+    """The f0 fit of the drains in each window of the transient."""
     wave = spectrum.read_wrdata(path)
     if len(wave.values) != 6:
         raise spectrum.WaveformError(f"{path}: {len(wave.values)} vectors, expected 6")
     dp, dn, b0, b1, b2, vdd = wave.values
     time = wave.time
-    found = {}
-    for index, expected in enumerate(CODES):
-        t_end = window_end(time, FIRST_END + index * POINT_STEP, f"code {expected}")
+    fits = []
+    for index, expected in enumerate(WINDOWS):
+        t_end = window_end(time, FIRST_END + index * POINT_STEP, f"window {index}")
         inside = window_of(time, t_end)
         level = float(np.mean(vdd[inside]))
         code = sum((1 << bit) for bit, vector in enumerate((b0, b1, b2))
@@ -177,10 +179,28 @@ def amplitudes(path):
         drain = dp - dn
         guess = crossing_frequency(time[inside], drain[inside])
         if guess <= 0:
-            raise spectrum.WaveformError(f"code {code} does not oscillate")
-        fit = spectrum.fit_harmonics(time, drain, guess, window=WINDOW, t_end=t_end)
-        found[code] = fit.a1_v
-    return found
+            raise spectrum.WaveformError(f"code {code} does not oscillate in window {index}")
+        fits.append(spectrum.fit_harmonics(time, drain, guess, window=WINDOW, t_end=t_end))
+    return fits
+
+
+def pushing(fits):
+    """df0/dI of the tail at code 3, in Hz/A, from the pushed window."""
+    return (fits[PUSHED].f0_hz - fits[0].f0_hz) / PUSH_A
+
+
+def flicker_dbc_hz(push_hz_per_a, current_a_rthz, offset_hz):
+    """Phase noise of the frequency modulation by a low-frequency tail noise current."""
+    if current_a_rthz <= 0 or offset_hz <= 0:
+        raise ValueError("tail noise and offset must be positive")
+    deviation = (push_hz_per_a * current_a_rthz) ** 2
+    if deviation == 0:
+        return -math.inf
+    return 10.0 * math.log10(deviation / (2.0 * offset_hz ** 2))
+
+
+def power_sum_db(*levels):
+    return 10.0 * math.log10(sum(10.0 ** (level / 10.0) for level in levels if level > -math.inf))
 
 
 def worst_of(results):
@@ -196,7 +216,9 @@ def measure(folder, temp_c):
 
     ratios = noise_ratios(read_resistors(path("pnoise_resistors.txt")), temp_k)
 
-    amplitude = amplitudes(path("pnoise_tran.dat"))
+    fits = windows(path("pnoise_tran.dat"))
+    amplitude = {code: fits[WINDOWS.index(code)].a1_v for code in CODES}
+    push = pushing(fits)
     results = []
     for code in CODES:
         freq, impedance = read_impedance(path(f"pnoise_ac_on_{code}"))
@@ -209,19 +231,25 @@ def measure(folder, temp_c):
         if not freq_noise[0] <= f0 <= freq_noise[-1]:
             raise spectrum.WaveformError(f"code {code}: root outside the noise sweep")
         noise = float(np.interp(f0, freq_noise, inoise))
-        freq_cs, (cs_noise,) = read_columns(path(f"pnoise_flicker_{code}"), 1)
-        corner = flicker_corner(freq_cs, cs_noise)
-        result = estimate(code, f0, slope, conductance, noise, amplitude[code], corner, temp_k)
+        freq_cs, (tail_noise, cs_noise) = read_columns(path(f"pnoise_flicker_{code}"), 2)
+        if not freq_cs[0] <= OFFSET_HZ <= freq_cs[-1]:
+            raise spectrum.WaveformError(f"code {code}: CS noise sweep misses the offset")
+        tail = float(np.exp(np.interp(math.log(OFFSET_HZ), np.log(freq_cs), np.log(tail_noise))))
+        flicker = flicker_dbc_hz(push, tail, OFFSET_HZ)
+        result = estimate(code, f0, slope, conductance, noise, amplitude[code], flicker, temp_k)
         result["q_tail_off"] = q_off
+        result["tail_noise_pa_rthz"] = 1e12 * tail
+        result["flicker_corner_mhz"] = 1e-6 * flicker_corner(freq_cs, cs_noise)
+        result["pushing_mhz_per_ma"] = 1e-9 * push
         results.append(result)
     return results, ratios
 
 
 COLUMNS = (("code", "%4d"), ("f0_ghz", "%7.3f"), ("loaded_q", "%6.2f"), ("q_tail_off", "%6.2f"),
-           ("loss_ohm", "%7.1f"),
-           ("noise_pa_rthz", "%8.2f"), ("noise_factor", "%6.2f"), ("amplitude_v", "%6.3f"),
-           ("signal_dbm", "%6.2f"), ("flicker_corner_mhz", "%7.3f"), ("l1m_f0_dbc_hz", "%8.2f"),
-           ("l1m_dbc_hz", "%8.2f"), ("l1m_flicker_bound_dbc_hz", "%8.2f"))
+           ("loss_ohm", "%7.1f"), ("noise_pa_rthz", "%8.2f"), ("noise_factor", "%6.2f"),
+           ("amplitude_v", "%6.3f"), ("signal_dbm", "%6.2f"), ("flicker_corner_mhz", "%7.1f"),
+           ("tail_noise_pa_rthz", "%8.1f"), ("l1m_white_dbc_hz", "%8.2f"), ("l1m_flicker_dbc_hz", "%8.2f"),
+           ("l1m_f0_dbc_hz", "%8.2f"), ("l1m_dbc_hz", "%8.2f"))
 
 
 def main(argv=None):
@@ -240,8 +268,8 @@ def main(argv=None):
     print("estimate: Leeson, from .noise and AC at the operating point and the transient amplitude,"
           f" VTUNE = {VTUNE_V} V, offset 1 MHz")
     print("estimate: 2f0 figure = f0 figure + %.2f dB for the frequency doubling" % DOUBLING_DB)
-    print("estimate: l1m_dbc_hz is the white-noise form, flicker upconversion is left out;"
-          " l1m_flicker_bound_dbc_hz takes the devices' flicker corner at CS as Leeson's corner")
+    print("estimate: the tail's noise current at 1 MHz, referred from CS, times the pushing of code 3"
+          " gives the flicker part, which adds to the white part")
     print("  ".join(name for name, _ in COLUMNS))
     for result in results:
         print("  ".join(form % result[name] for name, form in COLUMNS))
@@ -249,9 +277,11 @@ def main(argv=None):
     worst = worst_of(results)
     for name in RESISTORS:
         print("%s_noise_ratio = %.4f" % (name, ratios[name]))
+    print("pushing_mhz_per_ma = %.4f" % worst["pushing_mhz_per_ma"])
     print("worst_code = %d" % worst["code"])
     for name in ("loaded_q", "noise_factor", "amplitude_v", "signal_dbm", "flicker_corner_mhz",
-                 "l1m_flicker_bound_dbc_hz", "l1m_f0_dbc_hz", "l1m_dbc_hz"):
+                 "tail_noise_pa_rthz", "l1m_white_dbc_hz", "l1m_flicker_dbc_hz", "l1m_f0_dbc_hz",
+                 "l1m_dbc_hz"):
         print("%s = %.4f" % (name, worst[name]))
     return 0
 

@@ -48,8 +48,9 @@ def test_estimate_of_an_ideal_tank():
     resistance, inductance, capacitance, temp = 300.0, 0.25e-9, 0.5e-12, 300.0
     f0 = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
     noise = math.sqrt(4 * BOLTZMANN * temp / resistance)
-    result = pnoise_post.estimate(3, f0, 2 * capacitance, 1 / resistance, noise, 1.0, 0.0, temp)
+    result = pnoise_post.estimate(3, f0, 2 * capacitance, 1 / resistance, noise, 1.0, -math.inf, temp)
     assert result["noise_factor"] == pytest.approx(1.0, rel=1e-9)
+    assert result["l1m_dbc_hz"] == pytest.approx(result["l1m_white_dbc_hz"], abs=1e-9)
     assert result["loaded_q"] == pytest.approx(2 * math.pi * f0 * capacitance * resistance, rel=1e-9)
     assert result["signal_dbm"] == pytest.approx(10 * math.log10(1 / (2 * resistance) / 1e-3), abs=1e-9)
     assert result["l1m_dbc_hz"] - result["l1m_f0_dbc_hz"] == pytest.approx(6.02, abs=0.01)
@@ -101,6 +102,20 @@ def test_no_resonance_fails():
     freq = np.linspace(11e9, 17e9, 201)
     with pytest.raises(spectrum.WaveformError):
         pnoise_post.lower_root(freq, 1 / (1 / 300.0 + 1j * 2 * math.pi * freq * 1e-12))
+
+
+def test_flicker_part_known_answer():
+    # 1 Hz/sqrt(Hz) of frequency noise at 1 MHz is 1/(2e12) of phase noise
+    assert pnoise_post.flicker_dbc_hz(1e10, 1e-10, 1e6) == pytest.approx(-123.01, abs=0.01)
+    assert pnoise_post.flicker_dbc_hz(-2e10, 1e-10, 1e6) == pytest.approx(-123.01 + 6.02, abs=0.01)
+    with pytest.raises(ValueError):
+        pnoise_post.flicker_dbc_hz(1e10, 0.0, 1e6)
+
+
+def test_flicker_part_adds_as_power():
+    white_only = pnoise_post.estimate(3, 14e9, 1e-12, 1 / 300.0, 30e-12, 0.9, -math.inf, 300.0)
+    equal = pnoise_post.estimate(3, 14e9, 1e-12, 1 / 300.0, 30e-12, 0.9, white_only["l1m_f0_dbc_hz"], 300.0)
+    assert equal["l1m_dbc_hz"] - white_only["l1m_dbc_hz"] == pytest.approx(3.01, abs=0.01)
 
 
 def test_flicker_corner_known_answer():
@@ -168,7 +183,7 @@ def test_missing_run_folder_fails(tmp_path):
 # ==============================================================================
 # Whole run folder
 # ==============================================================================
-def write_run(folder, amplitude=0.9, noise_factor=4.0, temp=300.15, corner_hz=2e6):
+def write_run(folder, amplitude=0.9, noise_factor=4.0, temp=300.15, push_hz=3e6, tail=1e-10):
     resistance, capacitance, f0 = 300.0, 0.5e-12, 14e9
     inductance = 1 / ((2 * math.pi * f0) ** 2 * capacitance)
     freq = np.linspace(11e9, 17e9, 801)
@@ -184,11 +199,13 @@ def write_run(folder, amplitude=0.9, noise_factor=4.0, temp=300.15, corner_hz=2e
                    np.column_stack((noise_freq, np.full(121, density), np.full(121, 1e-9))))
         flicker_freq = np.logspace(3, 10, 71)
         np.savetxt(folder / f"pnoise_flicker_{code}",
-                   np.column_stack((flicker_freq, 0.8e-9 * np.sqrt(1 + corner_hz / flicker_freq))))
-    time = np.arange(0, 12.5e-9 + 0.5e-12, 1e-12)
-    drain = amplitude * np.sin(2 * math.pi * f0 * time)
-    bit01 = np.where(time > 4.5e-9, 1.2, 0.0)
-    bit2 = np.where(time > 8.5e-9, 1.2, 0.0)
+                   np.column_stack((flicker_freq, tail * np.sqrt(1e6 / flicker_freq),
+                                    0.8e-9 * np.sqrt(1 + 2e6 / flicker_freq))))
+    time = np.arange(0, 16.5e-9 + 0.5e-12, 1e-12)
+    pushed = (time > 4.5e-9) & (time <= 8.5e-9)
+    drain = amplitude * np.sin(2 * math.pi * (f0 + push_hz * pushed) * time)
+    bit01 = np.where((time <= 8.5e-9) | (time > 12.5e-9), 1.2, 0.0)
+    bit2 = np.where(time > 12.5e-9, 1.2, 0.0)
     np.savetxt(folder / "pnoise_tran.dat",
                np.column_stack((time, 0.6 + drain / 2, 0.6 - drain / 2, bit01, bit01, bit2,
                                 np.full_like(time, 1.2))))
@@ -202,15 +219,29 @@ def test_run_folder_known_answer(tmp_path):
     assert [result["code"] for result in results] == list(pnoise_post.CODES)
     quality = 2 * math.pi * f0 * capacitance * resistance
     signal = 0.5 * 0.9 ** 2 / resistance
-    expected = 10 * math.log10(2 * 4.0 * BOLTZMANN * 300.15 / signal * (1 + (f0 / (2 * quality * 1e6)) ** 2))
+    white = 10 * math.log10(2 * 4.0 * BOLTZMANN * 300.15 / signal * (1 + (f0 / (2 * quality * 1e6)) ** 2))
+    flicker = 10 * math.log10((3e6 / 0.3e-3 * 1e-10) ** 2 / 2e12)
     for result in results:
         assert result["loaded_q"] == pytest.approx(quality, rel=2e-3)
         assert result["noise_factor"] == pytest.approx(4.0, rel=1e-3)
         assert result["amplitude_v"] == pytest.approx(0.9, rel=1e-3)
+        assert result["pushing_mhz_per_ma"] == pytest.approx(10.0, rel=1e-3)
+        assert result["tail_noise_pa_rthz"] == pytest.approx(100.0, rel=1e-3)
         assert result["flicker_corner_mhz"] == pytest.approx(2.0, rel=0.02)
-        assert result["l1m_f0_dbc_hz"] == pytest.approx(expected, abs=0.05)
-        assert result["l1m_dbc_hz"] == pytest.approx(expected + 6.02, abs=0.05)
+        assert result["l1m_white_dbc_hz"] == pytest.approx(white + 6.02, abs=0.05)
+        assert result["l1m_flicker_dbc_hz"] == pytest.approx(flicker + 6.02, abs=0.05)
+        total = 10 * math.log10(10 ** (white / 10) + 10 ** (flicker / 10))
+        assert result["l1m_f0_dbc_hz"] == pytest.approx(total, abs=0.05)
+        assert result["l1m_dbc_hz"] == pytest.approx(total + 6.02, abs=0.05)
     assert ratios["rppd"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_pushing_sign_does_not_matter(tmp_path):
+    write_run(tmp_path, push_hz=-3e6)
+    results, _ = pnoise_post.measure(str(tmp_path), 27.0)
+    assert results[1]["pushing_mhz_per_ma"] == pytest.approx(-10.0, rel=1e-3)
+    assert results[1]["l1m_flicker_dbc_hz"] == pytest.approx(
+        10 * math.log10((1e10 * 1e-10) ** 2 / 2e12) + 6.02, abs=0.05)
 
 
 def test_run_folder_with_a_record_missing_fails(tmp_path):
@@ -223,7 +254,7 @@ def test_run_folder_with_a_record_missing_fails(tmp_path):
 def test_run_folder_with_a_dead_code_fails(tmp_path):
     write_run(tmp_path)
     data = np.loadtxt(tmp_path / "pnoise_tran.dat")
-    late = data[:, 0] > 8.5e-9
+    late = data[:, 0] > 12.5e-9
     data[late, 1] = data[late, 2] = 0.6
     np.savetxt(tmp_path / "pnoise_tran.dat", data)
     with pytest.raises(spectrum.WaveformError, match="code 7"):
