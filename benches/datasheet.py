@@ -698,23 +698,25 @@ class Sheet:
         names = [("loaded_q", "Loaded Q of the tank", ""), ("noise_factor", "Effective noise factor", ""),
                  ("amplitude_v", "Differential drain amplitude", "V"),
                  ("signal_dbm", "Signal power in the tank", "dBm"),
-                 ("l1m_f0_dbc_hz", "Estimate at f0, 1 MHz offset", "dBc/Hz"),
-                 ("l1m_dbc_hz", "Estimate at 2f0, 1 MHz offset", "dBc/Hz"),
-                 ("flicker_corner_mhz", "Flicker corner of the device noise at CS", "MHz"),
-                 ("l1m_flicker_bound_dbc_hz", "Bound at 2f0 with that corner in Leeson's term", "dBc/Hz")]
+                 ("pushing_mhz_per_ma", "Pushing of f0 by the tail current, code 3", "MHz/mA"),
+                 ("tail_noise_pa_rthz", "Tail noise current at 1 MHz", "pA/rtHz"),
+                 ("l1m_white_dbc_hz", "White part at 2f0, 1 MHz offset", "dBc/Hz"),
+                 ("l1m_flicker_dbc_hz", "Tail flicker part at 2f0, 1 MHz offset", "dBc/Hz"),
+                 ("l1m_dbc_hz", "Estimate at 2f0, 1 MHz offset", "dBc/Hz")]
         for name, _, _ in names:
             if name not in figures:
                 raise SheetError(f"the {bench} log prints no {name}")
         view, _ = self.row_mark("phase_noise")
         parts.append(
             "ngspice has no periodic noise analysis, so the phase noise is a Leeson estimate and not a "
-            f"simulation. The {bench} bench (marked {view}, {self.run_name}) takes the loaded Q from AC runs of "
-            "the core, tank, detector and buffer with the pair biased, the noise factor from .noise of "
-            "the current across the drains against the thermal noise of the tank loss, and the signal "
-            "power from the amplitude of a short transient. The worst of codes 0, 3 and 7 at VTUNE = "
-            f"0.6 V is code {int(figures.get('worst_code', -1))}. The f0 estimate is carried to 2f0 with "
-            "6.02 dB for the frequency doubling. The estimate is the white-noise form of Leeson's "
-            "formula and leaves flicker upconversion out. The figures are given in the following table.")
+            f"simulation. The {bench} bench (marked {view}, {self.run_name}) takes the loaded Q from AC "
+            "runs of the core, tank, detector and buffer with the pair biased, the noise factor from "
+            ".noise of the current across the drains against the thermal noise of the tank loss, and "
+            "the signal power from the amplitude of a short transient. The low-frequency noise of the "
+            "tail current, from .noise, is turned into phase noise through the pushing that the "
+            "transient measures, and adds to the white part. The worst of codes 0, 3 and 7 at VTUNE = "
+            f"0.6 V is code {int(figures.get('worst_code', -1))}. The f0 figures are carried to 2f0 with "
+            "6.02 dB for the frequency doubling. The figures are given in the following table.")
         parts.append(rst_table(["Figure", "Value", "Unit"],
                                [[label, fmt(figures[name], 4), unit] for name, label, unit in names]))
         return parts

@@ -87,6 +87,8 @@ def test_figures_stay_in_their_row_and_corner(project):
     assert row(header, rows, "detector")["tt"] == "7.868 to 19.79"
     assert row(header, rows, "model_frequency")["Worst"] == "not measured"
     assert row(header, rows, "model_frequency")["Status"] == "open"
+    assert row(header, rows, "phase_noise")["Status"] == "missed, stretch"
+    assert row(header, rows, "phase_noise")["Unit"] == "dBc/Hz"
 
 
 def test_unit_slip_fails(project):
