@@ -1165,32 +1165,39 @@ slope of the susceptance across the drains at the lower root with the pair
 biased (AC) and G is the real part of the admittance there with the tail off
 (EN low). The noise factor is the current density across the drains from
 ``.noise`` with the pair biased, against 4kTG. The signal power is
-A^2 G/2, where A is the differential drain amplitude at f0 from a 12.5 ns
-transient at codes 0, 3 and 7 with VTUNE = 0.6 V. The f0 figure is carried
-to 2f0 with 6.02 dB for the frequency doubling, and the worst of the three
-codes is the figure. In the white-noise form of Leeson's formula G cancels,
-so the estimate depends only on the noise density, A and B'. Note that the
-noise comes from the balanced operating point, where both devices conduct,
-which overstates the noise of a switching pair.
+A^2 G/2, where A is the differential drain amplitude at f0 from a 16.5 ns
+transient at codes 3, 0 and 7 with VTUNE = 0.6 V. In the white-noise form of
+Leeson's formula G cancels, so that part depends only on the noise density,
+A and B'. Note that the noise comes from the balanced operating point, where
+both devices conduct, which overstates the noise of a switching pair.
+
+The tail's low-frequency noise adds a flicker part (9.5). The bench refers
+the noise of CS to a current drawn from CS, which is the tail current noise,
+and the same transient holds code 3 once more with 0.3 mA more tail current,
+which gives the pushing df0/dI. The flicker part is (K i)^2/(2 fm^2) at the
+offset fm = 1 MHz, with K the pushing of code 3 and i the tail noise of each
+code. Both parts are carried to 2f0 with 6.02 dB for the frequency doubling
+and added as powers, and the worst of the three codes is the figure.
 
 The bench gives the following figures (signoff sim, core extracted,
-2026-12-21, one run each, 17,173 to 17,882 steps). The tail-off Q is the
-tank's own Q at its own resonance.
+2026-12-21, one run each, 22,687 to 23,547 steps). The tail-off Q is the
+tank's own Q at its own resonance, and the pushing is that of f0 at code 3.
 
-==========  ====  ========  ========  ==========  ==========  ==============  =============
-Corner      Code  Loaded Q  Tail-off  Noise       Amplitude   Signal power    Estimate at
-                            Q         factor      (V)         (dBm)           2f0 (dBc/Hz)
-==========  ====  ========  ========  ==========  ==========  ==============  =============
-tt          0     19.48     15.75     5.07        0.863       0.74            -106.94
-tt          3     14.78     13.05     4.41        0.848       1.24            -106.22
-tt          7     11.26     10.44     3.75        0.944       3.07            -107.17
-slow_cold   7     11.48     10.77     3.45        0.886       2.39            -108.28
-fast_hot    3     12.92     10.78     3.93        0.738       1.27            -104.89
-==========  ====  ========  ========  ==========  ==========  ==============  =============
+==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
+Corner      Code  Loaded Q  Tail-off  Noise   Amplitude  Pushing   White part  Tail part   Estimate
+                            Q         factor  (V)        (MHz/mA)  (dBc/Hz)    (dBc/Hz)    (dBc/Hz)
+==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
+tt          0     19.48     15.75     5.07    0.835      -75.8     -106.65     -80.33      -80.32
+tt          3     14.78     13.05     4.41    0.880      -75.8     -106.53     -79.66      -79.65
+tt          7     11.26     10.44     3.75    0.937      -75.8     -107.11     -78.83      -78.82
+slow_cold   7     11.48     10.77     3.45    0.867      -95.1     -108.09     -78.54      -78.53
+fast_hot    7     10.56     9.44      3.57    0.821      -46.9     -105.51     -82.83      -82.80
+==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
 
-The estimate at tt is -106.2 dBc/Hz at 1 MHz, against the specification's
-stretch figure of -92 dBc/Hz. Only tt is a row, and the other corners were
-run once outside CI.
+The estimate at tt is -78.8 dBc/Hz at 1 MHz, against the specification's
+stretch figure of -92 dBc/Hz, which is missed by 13.2 dB. The white part
+alone would meet it with 15 dB to spare. Only tt is a row, and the other
+corners were run once outside CI.
 
 9.1 Poly resistors in the noise analysis
 ----------------------------------------
@@ -1222,17 +1229,29 @@ negative of the impedance, and the susceptance fell through zero at the
 root instead of rising. The script now negates it, and a test covers the
 sign.
 
-9.5 Flicker noise left out
---------------------------
-The noise of CS with the pair biased falls as 1/f from 1 kHz to a white
-floor near 1 GHz, which puts the device flicker corner at 520 to 540 MHz at
-tt. Leeson's flicker term with that corner gives -78.9 dBc/Hz at 2f0, a
-bound that assumes every device's flicker noise converts to phase noise.
-In a symmetric pair much less of it does, and the conversion needs a
-periodic analysis or a pushing figure that the bench does not take. The
-figure of the row is the white-noise form, and the bound is printed beside
-it (``l1m_flicker_bound_dbc_hz``), so the estimate at 1 MHz may be
-optimistic.
+9.5 Tail flicker noise
+----------------------
+The first estimate left flicker noise out and gave -106.2 dBc/Hz at tt. The
+noise of CS with the pair biased falls as 1/f up to a white floor near
+1 GHz, a corner of 520 to 540 MHz. A ``.noise`` run of CS at 1 MHz with the
+contribution of each device (a scratch copy of the bench's deck, tt, code 0) put 91%
+of the noise power on the reference diode MR (2 um by 0.26 um), whose
+flicker noise the tail mirror copies 72 times. The cascode bias feed MBN gave
+3.5% and the pair 2%. The tail therefore carries 1.07 nA/sqrt(Hz) at 1 MHz
+(code 7), and with the pushing of -75.8 MHz/mA the flicker part is
+-78.8 dBc/Hz at 2f0, 28 dB above the white part.
+
+The first pushing trial held code 3 after a code change and read
+-112 MHz/mA, because the tail bias still crept there (f0 fell by 24 MHz over
+the window before the step). Code 3 is now set at the operating point, and
+both windows stay within 1 MHz over their last 2.5 ns (13.540 and
+13.518 GHz at tt).
+
+The reference diode and the IREF node are inside the drawn core, so the
+circuit was not changed here. A larger reference diode, or a low-pass filter
+between the diode and the mirror gate well below 1 MHz, would lower the tail
+part. Without MR the tail noise would fall by about 10 dB, so MBN would then
+need the same care.
 
 9.6 Datasheet
 -------------
