@@ -1215,10 +1215,12 @@ plot current, which holds only the totals. Each sweep is now followed by
 ``setplot previous``. A ``noise`` run at a single frequency makes no
 integrated plot, which is why the tank bench reads its density directly.
 
-9.3 Run file names cut at a dot ------------------------------- The same run
-wrote its small-signal records under names cut short, with "code.dat: no such
-variable". The control language reads ``$code.dat`` as the variable
-``code.dat``. The records now end with the code and have no extension.
+9.3 Run file names cut at a dot
+-------------------------------
+The same run wrote its small-signal records under names cut short, with
+"code.dat: no such variable". The control language reads ``$code.dat`` as the
+variable ``code.dat``. The records now end with the code and have no
+extension.
 
 9.4 Probe sign
 --------------
@@ -1228,16 +1230,17 @@ negative of the impedance, and the susceptance fell through zero at the
 root instead of rising. The script now negates it, and a test covers the
 sign.
 
-9.5 Tail flicker noise ---------------------- The first estimate left flicker
-noise out and gave -106.2 dBc/Hz at tt. The noise of CS with the pair biased
-falls as 1/f up to a white floor near 1 GHz, a corner of 520 to 540 MHz. A
-``.noise`` run of CS at 1 MHz with the contribution of each device (a scratch
-copy of the bench's deck, tt, code 0) put 91% of the noise power on the
-reference diode MR (2 um by 0.26 um), whose flicker noise the tail mirror
-copies 72 times. The cascode bias feed MBN gave 3.5% and the pair 2%. The tail
-therefore carries 1.07 nA/sqrt(Hz) at 1 MHz (code 7), and with the pushing of
--75.8 MHz/mA the flicker part is -78.8 dBc/Hz at 2f0, 28 dB above the white
-part.
+9.5 Tail flicker noise
+----------------------
+The first estimate left flicker noise out and gave -106.2 dBc/Hz at tt. The
+noise of CS with the pair biased falls as 1/f up to a white floor near 1 GHz,
+a corner of 520 to 540 MHz. A ``.noise`` run of CS at 1 MHz with the
+contribution of each device (a scratch copy of the bench's deck, tt, code 0)
+put 91% of the noise power on the reference diode MR (2 um by 0.26 um), whose
+flicker noise the tail mirror copies 72 times. The cascode bias feed MBN gave
+3.5% and the pair 2%. The tail therefore carries 1.07 nA/sqrt(Hz) at 1 MHz
+(code 7), and with the pushing of -75.8 MHz/mA the flicker part is -78.8
+dBc/Hz at 2f0, 28 dB above the white part.
 
 The first pushing trial held code 3 after a code change and read
 -112 MHz/mA, because the tail bias still crept there (f0 fell by 24 MHz over
