@@ -90,7 +90,7 @@ check: test
 # datasheet and its plots from the last sign-off run and the model's records
 datasheet: model-records
 	python3 benches/datasheet.py $(BUILD)/signoff/siapush --records $(BUILD)/model/records \
-	    --out doc/datasheet.rst --plots doc
+	    --out doc/datasheet.rst
 
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes

@@ -902,13 +902,12 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/siapush.toml", help="configuration, from the root")
     parser.add_argument("--records", default="build/model/records",
                         help="model records folder (default: build/model/records)")
-    parser.add_argument("--out", default="doc/datasheet.rst")
-    parser.add_argument("--plots", default=None, help="folder for the PNG plots (default: none)")
+    parser.add_argument("--out", default="doc/datasheet.rst", help="the plots are written beside it")
     args = parser.parse_args(argv)
     root = pathlib.Path(args.root)
     try:
         sheet = Sheet(root / args.run, root / args.config, root / args.records, root=root,
-                      plot_folder=args.plots and root / args.plots)
+                      plot_folder=(root / args.out).parent)
         text = sheet.text()
     except (SheetError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
