@@ -6,6 +6,7 @@ import pathlib
 import shutil
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -216,3 +217,25 @@ def test_command_line_fails_clearly(project, capsys):
     assert status == 1
     assert "missing sign-off report" in capsys.readouterr().err
     assert not (project / "out.rst").exists()
+
+
+def write_startup(path):
+    time = np.arange(0, 20e-9, 2e-12)
+    envelope = 0.9 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.8e-9))
+    drain = envelope * np.sin(2 * np.pi * 12.5e9 * time)
+    enable = np.where(time > 2e-9, 1.08, 0.0)
+    columns = [time, 0.6 + drain / 2, time, 0.6 - drain / 2, time, enable, time, np.full_like(time, -5e-3),
+               time, np.full_like(time, 1.08)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_command_line_writes_the_sheet_and_plots(project):
+    write_startup(project / "run" / "siapush" / "spec" / "startup" / "slow_cold" / "startup.dat")
+    (project / "doc").mkdir()
+    status = datasheet.main(["run/siapush", "--root", str(project), "--records", "records",
+                             "--out", "doc/datasheet.rst"])
+    assert status == 0
+    text = (project / "doc" / "datasheet.rst").read_text()
+    for name in ("plot_tuning.png", "plot_pout.png", "plot_startup.png", "plot_detector.png"):
+        assert (project / "doc" / name).stat().st_size > 1000
+        assert f".. image:: {name}" in text

@@ -19,6 +19,11 @@ deck = "benches/tune.sp"
 post = "python3 benches/tune_post.py"
 
 [[bench]]
+name = "startup"
+deck = "benches/startup.sp"
+post = "python3 benches/startup_post.py"
+
+[[bench]]
 name = "detector"
 deck = "benches/detector.sp"
 
