@@ -145,6 +145,21 @@ def test_table_row_with_a_cell_missing_fails(project):
         sheet(project)
 
 
+def test_row_missing_from_the_table_fails(project):
+    path = project / "signoff" / "siapush.limits.toml"
+    path.write_text(path.read_text() + '''
+[[spec]]
+name   = "pout_stretch"
+figure = "tune.pout_min_dbm"
+min    = -7
+unit   = "dBm"
+stretch = true
+about  = "stretch goal for the lowest 2f0 power into 50 ohm"
+''')
+    with pytest.raises(datasheet.SheetError, match="table.md has no row for pout_stretch"):
+        sheet(project).characteristics()
+
+
 def test_missing_table_fails(project):
     (project / "run" / "siapush" / "spec" / "table.md").unlink()
     with pytest.raises(datasheet.SheetError, match="missing specification table"):
