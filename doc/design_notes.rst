@@ -1332,3 +1332,121 @@ tree found 26 hold violations (worst -0.212 ns at ``cmp_meta``) and inserted
 30 hold buffers, 30% of the cell area. The uncertainty for hold is now
 0.10 ns, with the flow's hold margin of 0.1 ns, and 5 hold buffers are
 inserted.
+
+that the retune bought back, and a bypass of RT at the EN edge is the lever
+left. The target is not met and stands in signoff/pending.
+
+9. Phase noise and datasheet
+============================
+
+The pnoise bench (``benches/pnoise.sp``, a block bench of the siapush
+configuration) gives the phase noise at 2f0 as a Leeson estimate, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. It runs the core, tank, control leaf, detector and buffer with the
+wire loads of the top level. Loaded Q is omega0 B'/(2 G), where B' is the
+slope of the susceptance across the drains at the lower root with the pair
+biased (AC) and G is the real part of the admittance there with the tail off
+(EN low). The noise factor is the current density across the drains from
+``.noise`` with the pair biased, against 4kTG. The signal power is
+A^2 G/2, where A is the differential drain amplitude at f0 from a 16.5 ns
+transient at codes 3, 0 and 7 with VTUNE = 0.6 V. In the white-noise form of
+Leeson's formula G cancels, so that part depends only on the noise density,
+A and B'. Note that the noise comes from the balanced operating point, where
+both devices conduct, which overstates the noise of a switching pair.
+
+The tail's low-frequency noise adds a flicker part (9.5). The bench refers
+the noise of CS to a current drawn from CS, which is the tail current noise,
+and the same transient holds code 3 once more with 0.3 mA more tail current,
+which gives the pushing df0/dI. The flicker part is (K i)^2/(2 fm^2) at the
+offset fm = 1 MHz, with K the pushing of code 3 and i the tail noise of each
+code. Both parts are carried to 2f0 with 6.02 dB for the frequency doubling
+and added as powers, and the worst of the three codes is the figure.
+
+The bench gives the following figures (signoff sim, core extracted,
+2026-12-21, one run each, 22,687 to 23,547 steps). The tail-off Q is the
+tank's own Q at its own resonance, and the pushing is that of f0 at code 3.
+
+==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
+Corner      Code  Loaded Q  Tail-off  Noise   Amplitude  Pushing   White part  Tail part   Estimate
+                            Q         factor  (V)        (MHz/mA)  (dBc/Hz)    (dBc/Hz)    (dBc/Hz)
+==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
+tt          0     19.48     15.75     5.07    0.835      -75.8     -106.65     -80.33      -80.32
+tt          3     14.78     13.05     4.41    0.880      -75.8     -106.53     -79.66      -79.65
+tt          7     11.26     10.44     3.75    0.937      -75.8     -107.11     -78.83      -78.82
+slow_cold   7     11.48     10.77     3.45    0.867      -95.1     -108.09     -78.54      -78.53
+fast_hot    7     10.56     9.44      3.57    0.821      -46.9     -105.51     -82.83      -82.80
+==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
+
+The estimate at tt is -78.8 dBc/Hz at 1 MHz, against the specification's
+stretch figure of -92 dBc/Hz, which is missed by 13.2 dB. The white part
+alone would meet it with 15 dB to spare. Only tt is a row, and the other
+corners were run once outside CI.
+
+9.1 Poly resistors in the noise analysis
+----------------------------------------
+The bench holds one rppd (0.5 um by 38 um), one rsil (1 um by 280 um) and
+one rhigh (0.5 um by 10 um) resistor alone, each with its own ``.noise`` at
+100 MHz. Each gives 1.000 of 4kT times the real part of its impedance at tt,
+so the bias resistors at the tank need no noise added by hand. The post
+script fails if a resistor gives less than 0.8 or more than 1.25.
+
+9.2 Noise vectors read from the integrated plot
+-----------------------------------------------
+The first pnoise run (tt) reported "no such vector inoise_spectrum". After a
+``noise`` sweep of more than one point ngspice makes the integrated-noise
+plot current, which holds only the totals. Each sweep is now followed by
+``setplot previous``. A ``noise`` run at a single frequency makes no
+integrated plot, which is why the tank bench reads its density directly.
+
+9.3 Run file names cut at a dot
+-------------------------------
+The same run wrote its small-signal records under names cut short, with
+"code.dat: no such variable". The control language reads ``$code.dat`` as the
+variable ``code.dat``. The records now end with the code and have no
+extension.
+
+9.4 Probe sign
+--------------
+The first post script found no parallel resonance in any sweep. The probe
+``Iprobe dp dn`` draws its unit current out of dp, so v(dp) - v(dn) is the
+negative of the impedance, and the susceptance fell through zero at the
+root instead of rising. The script now negates it, and a test covers the
+sign.
+
+9.5 Tail flicker noise
+----------------------
+The first estimate left flicker noise out and gave -106.2 dBc/Hz at tt. The
+noise of CS with the pair biased falls as 1/f up to a white floor near 1 GHz,
+a corner of 520 to 540 MHz. A ``.noise`` run of CS at 1 MHz with the
+contribution of each device (a scratch copy of the bench's deck, tt, code 0)
+put 91% of the noise power on the reference diode MR (2 um by 0.26 um), whose
+flicker noise the tail mirror copies 72 times. The cascode bias feed MBN gave
+3.5% and the pair 2%. The tail therefore carries 1.07 nA/sqrt(Hz) at 1 MHz
+(code 7), and with the pushing of -75.8 MHz/mA the flicker part is -78.8
+dBc/Hz at 2f0, 28 dB above the white part.
+
+The first pushing trial held code 3 after a code change and read
+-112 MHz/mA, because the tail bias still crept there (f0 fell by 24 MHz over
+the window before the step). Code 3 is now set at the operating point, and
+both windows stay within 1 MHz over their last 2.5 ns (13.540 and
+13.518 GHz at tt).
+
+The reference diode and the IREF node are inside the drawn core, so the
+circuit was not changed here. A larger reference diode, or a low-pass filter
+between the diode and the mirror gate well below 1 MHz, would lower the tail
+part. Without MR the tail noise would fall by about 10 dB, so MBN would then
+need the same care.
+
+9.6 Datasheet
+-------------
+``make datasheet`` runs ``benches/datasheet.py``, which writes
+``doc/datasheet.rst`` and its plots from the last sign-off run, the core's
+sign-off run and the model records. Sign-off's own table says "met on the
+schematic" for every row, but the siapush configuration runs the core from
+its extracted netlist. The generator therefore marks each bench from the
+cells that its run simulated (the run's ``cells.spice``) against the
+configuration's ``[[cell]]`` entries with an extracted netlist. A whole-circuit
+bench is marked extracted (core), a bench of the detector and comparator
+alone schematic, a command bench with cells model, and the logic bench logic.
+A run whose cells.spice shows the schematic of a cell that the configuration
+runs extracted stops the generator.
