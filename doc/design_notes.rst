@@ -1333,9 +1333,6 @@ tree found 26 hold violations (worst -0.212 ns at ``cmp_meta``) and inserted
 0.10 ns, with the flow's hold margin of 0.1 ns, and 5 hold buffers are
 inserted.
 
-that the retune bought back, and a bypass of RT at the EN edge is the lever
-left. The target is not met and stands in signoff/pending.
-
 9. Phase noise and datasheet
 ============================
 
