@@ -86,6 +86,47 @@ check: test
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+.PHONY: model model-check model-ends model-records
+
+CODE          ?= 3
+VTUNE         ?= 0.4
+CORNER        ?= tt
+MODEL_CORNERS := tt slow_cold fast_hot ss_27 ff_27
+
+# The point is checked before anything is built or simulated.
+model-check:
+	python3 -m model check --code $(CODE) --vtune $(VTUNE) --corner $(CORNER)
+
+# model at one code and VTUNE, fed by block benches at CORNER
+model: model-check
+	@$(MAKE) --no-print-directory netlist extracted
+	rm -rf $(BUILD)/model/point
+	signoff sim benches/model.toml model_point --corner $(CORNER) --at code=$(CODE) --at vtune=$(VTUNE) \
+	    --out $(BUILD)/model/point
+	cat $(BUILD)/model/point/spec/model_point/*/model_point.txt
+
+# the model bench at both VTUNE ends, tt, outside CI's step budget
+model-ends: build
+	status=0; for vtune in 0.1 1.1; do \
+	  signoff sim signoff/siapush.toml model --corner tt --at vtune=$$vtune \
+	    --out $(BUILD)/model/ends/v$$vtune || status=1; \
+	done; exit $$status
+
+# tuning curves and offsets of the model at every corner for the datasheet
+model-records: netlist extracted
+	status=0; for corner in $(MODEL_CORNERS); do \
+	  rm -rf $(BUILD)/model/records/$$corner $(BUILD)/model/records-run/$$corner; \
+	  signoff sim benches/model.toml model_records --corner $$corner \
+	    --out $(BUILD)/model/records-run/$$corner || { status=1; continue; }; \
+	  mkdir -p $(BUILD)/model/records/$$corner; \
+	  cp $(BUILD)/model/records-run/$$corner/spec/model_records/$$corner/tuning.csv \
+	     $(BUILD)/model/records-run/$$corner/spec/model_records/$$corner/offset.csv \
+	     $(BUILD)/model/records/$$corner/ || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
 # ------------------------------------------------------------------------------
 .PHONY: crossings ksweep buffer-crossings selfheat
