@@ -16,13 +16,28 @@ import tune_post        # noqa: E402
 POINTS = 8
 
 
+def fitted_peak(dp, dn, steps=2048):
+    """Largest DP - DN of the two harmonic fits, the drains that the replay drives."""
+    theta = 2.0 * math.pi * np.arange(steps) / steps
+    def wave(c):
+        return c[0] + sum(c[2 * k - 1] * np.cos(k * theta) + c[2 * k] * np.sin(k * theta)
+                          for k in range(1, (len(c) - 1) // 2 + 1))
+    return float(np.max(wave(dp) - wave(dn)))
+
+
 def point_end(time, index):
     return tune_post.window_end(time, tune_post.FIRST_END + index * tune_post.POINT_STEP,
                                 f"point {index}")
 
 
 def measure_points(wave):
-    """Code, 2f0, drain peak and drain fits of every point of benches/model.sp."""
+    """Code, 2f0, drain peaks and drain fits of every point of benches/model.sp.
+
+    The envelope still rises by up to 4% over a window after a code step, so
+    the largest drain difference in the window (window_peak) lies above the
+    steady waveform that the fit describes. E is taken against the peak of
+    the fitted drains (peak), which are the drains that the replay drives.
+    """
     time = wave.time
     vec = {name: wave.vector(i) for i, name in enumerate(tune_post.VECTORS)}
     drain = vec["dp"] - vec["dn"]
@@ -48,7 +63,8 @@ def measure_points(wave):
             "f0": f0,
             "f2_ghz": 2e-9 * f0,
             "vtune_v": float(np.mean(vec["vtune"][inside])),
-            "peak": spectrum.peak(time, drain, f0, window=tune_post.WINDOW, t_end=t_end),
+            "window_peak": spectrum.peak(time, drain, f0, window=tune_post.WINDOW, t_end=t_end),
+            "peak": fitted_peak(dp, dn),
             "dp": dp,
             "dn": dn,
         })

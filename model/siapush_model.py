@@ -303,6 +303,7 @@ def solve(params, code, vtune, pair=None, iterations=60):
         "varactor_f": c_eff,
         "node_swing_v": node_swing,
         "f0_hz": f0,
+        "coupling_f": coupling,
     }
 
 
@@ -339,18 +340,46 @@ def drain_common_mode(params, open_circuit, f):
     return -impedance * current
 
 
+def drain_third(params, result, swings):
+    """Differential 3f0 across the drains from the pair's third-harmonic current.
+
+    The current is that of the frozen swing, and the load is the tank's 2 x 2
+    admittance at 3f0 with the tail off, so that the pair's small-signal gain
+    is not counted twice.
+    """
+    ad = result["amplitude_v"] / 2
+    f = 3 * result["f0_hz"]
+    keys = sorted(swings)
+    currents = [phasor(swings[k][0], 0.5 * (swings[k][1] - swings[k][2]), 3) for k in keys]
+    current = complex(np.interp(ad, keys, np.real(currents)) + 1j * np.interp(ad, keys, np.imag(currents)))
+    w = 2 * math.pi * f
+    admittance = (np.linalg.inv(interpolate_matrix(params["band_hz"], params["z_band"], f))
+                  + interpolate_matrix(params["admittance"][(result["code"], False)]["freq"],
+                                       params["admittance"][(result["code"], False)]["y"], f))
+    admittance[1, 1] += 1j * w * (series(result["coupling_f"], result["varactor_f"])
+                                  - result["coupling_f"]) / 2
+    # the pair draws its current out of the tank
+    return -np.linalg.inv(admittance)[0, 0] * current
+
+
 def model_drains(params, result, pair):
-    """DC and four harmonics of each drain, in detector_replay's form."""
+    """DC and four harmonics of each drain in detector_replay's form, and the
+    differential peak of the modelled drains."""
     swings = pair_swings(pair)
     ad = result["amplitude_v"] / 2
     f0 = result["f0_hz"]
     second = drain_common_mode(params, source_harmonic(swings, 2, ad), 2 * f0)
     fourth = drain_common_mode(params, source_harmonic(swings, 4, ad), 4 * f0)
-    common = [second.real, -second.imag, 0.0, 0.0, fourth.real, -fourth.imag]
+    third = drain_third(params, result, swings) / 2
     level = params["supply"]
-    positive = np.array([level, ad, 0.0, *common[:2], 0.0, 0.0, *common[4:]])
-    negative = np.array([level, -ad, 0.0, *common[:2], 0.0, 0.0, *common[4:]])
-    return positive, negative, abs(second), abs(fourth)
+    common = np.array([second.real, -second.imag])
+    last = np.array([fourth.real, -fourth.imag])
+    odd = np.array([third.real, -third.imag])
+    positive = np.array([level, ad, 0.0, *common, *odd, *last])
+    negative = np.array([level, -ad, 0.0, *common, *(-odd), *last])
+    theta = np.linspace(0, 2 * math.pi, 720, endpoint=False)
+    across = 2 * ad * np.cos(theta) + 2 * (odd[0] * np.cos(3 * theta) + odd[1] * np.sin(3 * theta))
+    return positive, negative, abs(second), abs(fourth), float(np.max(across))
 
 
 def rejection_db(params, offset_rows, f0):

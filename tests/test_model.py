@@ -183,3 +183,14 @@ def test_garbled_bench_rows_fail():
 
 def test_pair_area_from_a_netlist():
     assert blocks.pair_area(os.path.join(CASES, "model_core.spice")) == pytest.approx(8.32)
+
+
+def test_fitted_peak_of_known_drains():
+    # DP = 0.4 cos + 0.05 cos 3, DN its negative: the difference peaks at 0.9 V at theta = 0
+    positive = np.array([1.2, 0.4, 0.0, 0.0, 0.0, 0.05, 0.0, 0.0, 0.0])
+    negative = np.array([1.2, -0.4, 0.0, 0.0, 0.0, -0.05, 0.0, 0.0, 0.0])
+    assert model_post.fitted_peak(positive, negative) == pytest.approx(0.9, rel=1e-6)
+    assert model_post.fitted_peak(negative, positive) == pytest.approx(0.9, rel=1e-6)
+    common = positive.copy()
+    common[3] = 0.1
+    assert model_post.fitted_peak(common, negative + common - positive) == pytest.approx(0.9, rel=1e-6)

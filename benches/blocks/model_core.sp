@@ -105,7 +105,7 @@ alter vv1 acmag = 0
 alter vt dc = $&vtune_ref
 
 * ------------------------------------------------------------------------------
-* small-signal admittances at every code, tail on and off
+* small-signal admittances at every code, tail on and off, f0 to above 3f0
 * ------------------------------------------------------------------------------
 let k = 0
 while k lt 8
@@ -126,7 +126,7 @@ while k lt 8
     alter vdp acmag = 0.5
     alter vdn acmag = 0.5
     alter vdn acphase = 180
-    ac lin 17 10g 18g
+    ac lin 101 10g 60g
     let idd = 0.5 * (i(vdn) - i(vdp))
     let isd = 0.5 * (i(vgp) - i(vgn))
     let r1 = real(idd)
@@ -141,7 +141,7 @@ while k lt 8
     alter vgn acmag = 0.5
     alter vgp acmag = 0.5
     alter vgp acphase = 180
-    ac lin 17 10g 18g
+    ac lin 101 10g 60g
     let ids = 0.5 * (i(vdn) - i(vdp))
     let iss = 0.5 * (i(vgp) - i(vgn))
     let r1 = real(ids)

@@ -25,15 +25,15 @@ Icm2     0        p2  dc 0 ac 0
 .control
 set num_threads=1
 
-* One point well below resonance gives the series L and R, the band around
-* f0 gives the coil capacitance.
+* One point well below resonance gives the series L and R, the band from f0
+* to above 3f0 gives the coil capacitance and the drains' harmonic load.
 let band = 0
 while band lt 2
   alter ip acmag = 1
   if band eq 0
     ac lin 1 0.5g 0.5g
   else
-    ac lin 17 10g 18g
+    ac lin 101 10g 60g
   end
   let zpp = v(p1) - v(p2)
   let zsp = v(s1) - v(s2)
@@ -48,7 +48,7 @@ while band lt 2
   if band eq 0
     ac lin 1 0.5g 0.5g
   else
-    ac lin 17 10g 18g
+    ac lin 101 10g 60g
   end
   let zps = v(p1) - v(p2)
   let zss = v(s1) - v(s2)
