@@ -1152,3 +1152,107 @@ gate now sits behind the 2 kohm rsil resistor of 6.3, which recovers from the
 EN edge with a time constant of about 9 ns. A wider pair would cost the band
 that the retune bought back, and a bypass of RT at the EN edge is the lever
 left. The target is not met and stands in signoff/pending.
+
+7. Model
+========
+
+The behavioural model (``model/``, ``python3 -m model``) predicts 2f0,
+amplitude, f0 rejection and the detector offset E from block benches that it
+runs at the bench's own corner, and reads only the files that the same run
+wrote. The transformer enters as its series R and L at 0.5 GHz and its coil
+capacitance over 10 to 18 GHz (``benches/blocks/model_tank.sp``). The core
+enters as its 2 x 2 differential admittance at each code with both varactor
+nodes held at VBV, and each varactor as its C-V curve at VG1, with the
+coupling capacitor read from the same AC run (``benches/blocks/model_core.sp``).
+The varactor is averaged over the swing at its own node with the
+first-harmonic weight, the cross capacitances are folded into each tank with
+the mode ratio, and the lower root of the coupled equation gives f0. The
+pair's fundamental current over frozen phases of the swing
+(``benches/blocks/model_pair.sp``) meets the tank loss at the amplitude. E
+comes from the detector's own circuit, driven with the model's drains
+(differential f0 and the common mode at 2f0 and 4f0 that the pair's CS
+current raises in the drains' common-mode impedance), through the same
+replay as the transistors' drains. The model bench compares all of it with
+the whole VCO (core extracted) at the eight codes at VTUNE = 0.6 V.
+
+7.1 Operating points too slow with the buffer in the deck
+---------------------------------------------------------
+The first core bench took 8.5 minutes for the varactor C-V alone (689 AC
+points, each with its own operating point, about 0.7 s apiece), and a frozen
+point of the pair's swing took about 14 s. Most of each operating point was
+spent on the buffer's HBT. The bench now takes only the C-V rows that the
+run needs, and the frozen-swing deck leaves out the buffer and the detector,
+which are AC-coupled and draw nothing at DC, so twelve phases take 1.5 s.
+
+7.2 Held varactor nodes pulled VBV down
+---------------------------------------
+With both varactor nodes held at 0 V by the bench, VBV read 0.046 V instead
+of 0.90 V, because the 2 kohm gate bias resistors load its divider. Moving
+the held level onto VBV again and again converged slowly (0.209 V after five
+passes). The divider is linear in the held level, so two operating points now
+give the level at which no current flows, 0.900 V at tt.
+
+7.3 Warnings inside printed rows
+--------------------------------
+A singular-matrix warning of the tail-off AC run landed in the middle of a
+printed admittance row, and the row could not be read. ngspice's stderr is now
+kept apart from its output.
+
+7.4 Corner lines of the replayed detector
+-----------------------------------------
+The detector replay reads the corner from the lines after the deck's title and
+stops at the first other line. A composed deck with its title on the first line
+gave "the deck header loads no device models". The title now goes in as a
+comment line, which ngspice still takes as the title.
+
+7.5 Frequency agreement
+-----------------------
+The model bench at tt compares the model with the whole VCO (core extracted)
+at the eight codes with VTUNE held at 0.6 V. Three versions were run against
+the specification's 1% (2026-12-21).
+
+=======  ===================================================================  ==============
+Attempt  Model                                                                Largest error
+=======  ===================================================================  ==============
+1        small-signal core, cross capacitances taken as symmetric, varactor   1.385% (code 0)
+         averaged over its swing, amplitude from the pair's frozen swing
+2        as 1, with the pair's capacitance averaged over the frozen swing     2.38% (code 5)
+3        as 1, with the two cross capacitances kept apart                     0.899% (code 0)
+=======  ===================================================================  ==============
+
+In attempt 1 the model ran 0.9 to 1.4% low at codes 0 to 2. The drain-to-gate
+and gate-to-drain capacitances of the pair differ at the balanced point (15.7
+and 20.2 fF in the pair's frozen deck at tt), and taking one for both moved the
+root by up to 0.5%. Attempt 2 took the first-harmonic average of the 2 x 2
+capacitance over twelve frozen phases, which raised every code by 1.8 to 2.4%.
+The frozen deck holds CS only through the tail, and there the gate-to-drain
+capacitance turns from +20 fF to -13 fF once one device is off, so the
+average was dropped. Attempt 3 keeps the small-signal core, folds each cross
+capacitance into its tank with the mode ratio and meets the row with 0.899%
+(model bench, tt). The model lies 0.5 to 0.9% low at codes 0 to 2 and 0.15 to
+0.53% high at codes 3 to 7.
+
+7.6 Detector offset agreement
+-----------------------------
+The model's offset E came out 2 to 7 mV against -28.5 to -2.0 mV on the
+transistors, 34.9 mV apart at code 4, against the 30 mV of the model's own
+row (model bench, tt, first version). The transistors' drains, replayed with
+only their differential f0 and their common mode at 2f0 and 4f0, read -8.9 to
+-4.4 mV, so the common mode was not the cause. The envelope still rises by up
+to 4% through each 3 ns window after a code step (code 4 reached 0.790, 0.810
+and 0.825 V in the window's three ns), and E was taken against the largest
+drain difference of the window while the replay drives the fitted, steady
+waveform, which peaks 25 mV lower at code 4. A differential 3f0 term in the
+model's drains (the pair's third-harmonic current into the tank at 3f0) moved
+the model's E by 3.8 mV at code 0, 1.7 mV at code 1 and under 1 mV
+elsewhere, which left 35.4 mV. With the transistors' E taken against the peak of the replayed drains
+the two agree within 15.7 mV (code 7) and the row is met (model bench, tt).
+The tune bench's replay takes E against the window peak in the same way.
+
+7.7 Planted fault
+-----------------
+The fault patch draws and netlists each varactor coupling capacitor with a
+12 um side instead of 24 um. The model's block bench then gives an overlap of
+-192.6 MHz against 1117.3 MHz on the design (model_blocks, tt), and the band
+moves up to 25.98 to 32.55 GHz, so the model's overlap row fails. LVS still
+matches on the patched copy.
