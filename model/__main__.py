@@ -19,11 +19,13 @@ import detector_replay  # noqa: E402
 import model_post       # noqa: E402
 import spectrum         # noqa: E402
 
-CORNER_FILES = ("signoff/siapush.limits.toml", "benches/crossings.toml")
-TEST_VTUNE   = 0.6
-END_MARGIN   = 0.1
-RECORD_STEP  = 0.02
-ROW_STEP     = 0.1
+CORNER_FILES  = ("signoff/siapush.limits.toml", "benches/crossings.toml")
+TEST_VTUNE    = 0.6
+END_MARGIN    = 0.1
+RECORD_STEP   = 0.02
+ROW_STEP      = 0.1
+SWINGS        = (0.25, 0.1, 4)
+OFFSET_SIGMAS = 3
 
 
 # ==============================================================================
@@ -74,10 +76,6 @@ def signoff_environment():
             raise ParameterError(f"{name} names a missing file")
     return (os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"],
             os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-
-
-SWINGS         = (0.25, 0.1, 4)
-OFFSET_SIGMAS  = 3
 
 
 def parameters(rows, fref=13.75e9):
