@@ -1256,3 +1256,24 @@ The fault patch draws and netlists each varactor coupling capacitor with a
 -192.6 MHz against 1117.3 MHz on the design (model_blocks, tt), and the band
 moves up to 25.98 to 32.55 GHz, so the model's overlap row fails. LVS still
 matches on the patched copy.
+
+7.8 VTUNE ends
+--------------
+Both VTUNE ends take the model bench twice more, about 95,000 steps each, so
+they run outside CI (``make model-ends``, tt, core extracted, 2026-12-21).
+The table gives the largest disagreement at each end.
+
+=========  ===============  ==================  ========================
+VTUNE (V)  2f0 error        E difference        Model amplitude low by
+=========  ===============  ==================  ========================
+0.1        1.347% (code 0)  10.2 mV (code 7)    8 to 27%
+0.6        0.899% (code 0)  15.7 mV (code 7)    -8 to 10%
+1.1        0.408% (code 7)  12.3 mV (code 7)    3 to 19%
+=========  ===============  ==================  ========================
+
+At VTUNE = 0.1 V the model runs 0.36 to 1.35% low, and its differential
+drain peak is 0.59 to 0.76 V against 0.79 to 0.89 V on the transistors. The
+varactor sits in strong inversion there, and its C-V curve is averaged over
+a swing that the low amplitude understates, so the root follows the amplitude
+down. The specification's 1% is judged at 0.6 V, where both rows are met. The
+amplitude at low VTUNE is the model's open item.
