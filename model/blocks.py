@@ -331,7 +331,7 @@ def run_blocks(folder, corner, header, netlist, vtune_rows, fref=13.75e9):
     first, last, step = vtune_rows
     tank = parse_tank(run_deck(compose(TANK_DECK, header, netlist), folder, "model_tank"))
     core = parse_core(run_deck(compose(CORE_DECK, header, netlist, csparams={
-        "vt_first": f"{first:.4f}", "vt_last": f"{last:.4f}", "vt_step": f"{step:.4f}",
+        "vt_first": f"{first:.9f}", "vt_last": f"{last:.9f}", "vt_step": f"{step:.9f}",
         "fref": f"{fref:.6g}"}), folder, "model_core"))
     write_parameters(path, corner, tank, core, ["model_tank", "model_core"])
     return path

@@ -210,10 +210,13 @@ def interpolate_matrix(freq, matrices, f):
 def varactor_curve(params, vtune):
     """Coupling capacitor, and varactor C and G against VG1 - VTUNE, at vtune."""
     table = params["varactor"]
+    # rows are printed to about five digits, so a point within 1 mV of the
+    # first or last row takes that row
     rows = np.unique(np.round(table[:, 0], 6))
-    if not rows[0] - 1e-6 <= vtune <= rows[-1] + 1e-6:
+    if not rows[0] - 1e-3 <= vtune <= rows[-1] + 1e-3:
         raise ParameterError(f"VTUNE {vtune:.3f} V lies outside the C-V rows "
                              f"({rows[0]:.2f} to {rows[-1]:.2f} V)")
+    vtune = min(max(vtune, rows[0]), rows[-1])
     curves = []
     for row in rows:
         pick = table[np.abs(table[:, 0] - row) < 1e-6]

@@ -82,7 +82,7 @@ setplot const
 * ------------------------------------------------------------------------------
 alter vv1 acmag = 1
 let vt = vt_first
-while vt le vt_last + 1e-6
+while vt le vt_last + 1e-4
   alter vt dc = $&vt
   let u = -1.6
   while u le 1.6 + 1e-6
