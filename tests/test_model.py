@@ -194,3 +194,18 @@ def test_fitted_peak_of_known_drains():
     common = positive.copy()
     common[3] = 0.1
     assert model_post.fitted_peak(common, negative + common - positive) == pytest.approx(0.9, rel=1e-6)
+
+
+def test_varactor_rows_take_a_point_at_the_printed_end():
+    w = 2 * math.pi * 13.75e9
+    rows = []
+    for vtune in (0.1, 1.2198):
+        for u in (-0.5, 0.0, 0.5):
+            # coupling 0.8 pF seen from GP, varactor 0.3 pF + 0.1 pF/V from VG1
+            rows.append([vtune, u, 1e-3, w * (0.8e-12 + 0.3e-12 + 0.1e-12 * u), -w * 0.8e-12])
+    params = {"varactor": np.array(rows), "fref": 13.75e9}
+    coupling, volts, capacitance, _ = vco.varactor_curve(params, 1.22)
+    assert coupling == pytest.approx(0.8e-12)
+    assert capacitance == pytest.approx([0.25e-12, 0.3e-12, 0.35e-12])
+    with pytest.raises(ParameterError):
+        vco.varactor_curve(params, 1.25)
