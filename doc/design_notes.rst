@@ -1277,3 +1277,13 @@ varactor sits in strong inversion there, and its C-V curve is averaged over
 a swing that the low amplitude understates, so the root follows the amplitude
 down. The specification's 1% is judged at 0.6 V, where both rows are met. The
 amplitude at low VTUNE is the model's open item.
+
+7.9 Tuning records cut short away from 1.2 V
+--------------------------------------------
+The first ``make model-records`` stopped at slow_cold with "VTUNE 0.980 V lies
+outside the C-V rows (0.10 to 0.88 V)" and at fast_hot with "VTUNE 1.220 V
+lies outside the C-V rows (0.10 to 1.22 V)". At 1.08 V the row step of
+0.0978 V went to the deck with four decimals, and the summed steps passed the
+last row, so it was never run. At 1.32 V the last row came back printed as
+1.2198 V. The step now goes in full, the deck's loop allows 0.1 mV, and a
+point within 1 mV of the first or last row takes that row.
