@@ -1253,7 +1253,7 @@ The tune bench's replay takes E against the window peak in the same way.
 -----------------
 The fault patch draws and netlists each varactor coupling capacitor with a
 12 um side instead of 24 um. The model's block bench then gives an overlap of
--192.6 MHz against 1117.3 MHz on the design (model_blocks, tt), and the band
+-192.6 MHz against 1129.7 MHz on the design (model_blocks, tt), and the band
 moves up to 25.98 to 32.55 GHz, so the model's overlap row fails. LVS still
 matches on the patched copy.
 
