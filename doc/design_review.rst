@@ -309,9 +309,10 @@ cases.
 
 The status of each finding in the present build is given in the following
 table. Whole-circuit figures are taken with the core extracted. Locked-corner
-figures come from the clean-clone CI run of 2026-12-21 that the README results
-table also quotes, and crossing figures from the recorded runs of section 3.
-Rows that are not met stand in signoff/pending.
+figures come from the release run of 2026-12-21 on commit 58a979b, which the
+README results table also quotes and whose figures equal those of the
+clean-clone CI run of the same commit. Crossing figures come from the
+recorded runs of section 3. Rows that are not met stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -326,14 +327,16 @@ Rows that are not met stand in signoff/pending.
        with thresholds on both sides of the amplitudes at alternate codes.
      - covered, met
    * - DR-2
-     - Startup bench at slow_cold: t90 = 3.09 ns, supply current at 90% of
-       its step 4.76 ns after the EN edge, envelope ripple 1.80%.
+     - Startup bench at slow_cold: t90 = 2.82 ns, supply current at 90% of
+       its step 4.48 ns after the EN edge, envelope ripple 0.71%.
      - covered, met
    * - DR-3
      - Tank bench prints both roots at both VTUNE ends. Tune bench: gate
        swing 168 to 178 degrees from the drain swing at every point, so every
-       point oscillates on the lower root.
-     - covered, model pending
+       point oscillates on the lower root. The model solves the lower root
+       with large-signal capacitances and agrees with the transistors within
+       0.856% at the eight codes (model bench, tt, VTUNE 0.6 V).
+     - covered, met
    * - DR-4
      - The selftest starts with TEST high and RST_N low, reads AMPN
        (0.5565 V at tt) and forces VTH from it in the same transient. The
@@ -349,9 +352,11 @@ Rows that are not met stand in signoff/pending.
      - covered
    * - DR-7
      - Tune bench: every thin-oxide peak at most 1.43 V at the locked
-       corners and 1.47 V at the crossings (fast_cold_high). One run of ff,
-       1.32 V, -40 C with wcs passives, outside the crossings, gave 1.51 V.
-     - covered, met at the corners and crossings, one case listed
+       corners and 1.47 V at the crossings (fast_cold_high, before the bias
+       change of design notes 6.6). The case of ff, 1.32 V, -40 C with wcs
+       passives gave 1.53 V, and 1.486 V with the shorter cascode bias
+       resistor of design notes 6.6.
+     - covered, met
    * - DR-8
      - Tune, startup, buffer, decide and comparator benches run at the five
        crossings (make crossings, doc/crossings.rst). Every row is met there.
@@ -374,41 +379,43 @@ Rows that are not met stand in signoff/pending.
      - Thresholds are set for each code (DR-17).
      - covered, met
    * - DR-16
-     - Selftest 340,532 steps, the longest run. CI total 1,664,105
+     - Selftest 340,530 steps, the longest run. CI total 1,772,281
        weighted steps.
      - covered, met
    * - DR-17
      - VTH forced for each code with its E on the edge that starts the code.
-       Smallest margin at the comparator 137.2 mV at tt.
+       Smallest margin at the comparator 158.8 mV at tt.
      - covered, met
    * - DR-18
      - E moves from tt by +24.6 to +40.0 mV at ss_27 and by -30.9 to
        -43.1 mV at ff_27 (tune replays), inside the 45.2 mV budget term. The
        selftest at ss_27 and ff_27 with the typical constants is recorded in
-       section 3.
+       section 3. The model publishes E at ss_27 and ff_27 (make
+       model-records, datasheet section on the test mode).
      - covered
    * - DR-19
      - VTUNE is held at 0.6 V by the host in test mode, and the tune bench
        prints E at both VTUNE ends at every corner.
      - covered, met
    * - DR-20
-     - Budget 109.1 mV (50 ohm error 19.8, residual of E 11.7, process spread
-       45.2, comparator 28.6, drift 3.8). Smallest margin 137.2 mV, 28.1 mV
-       over the budget. The model's E agreement is not built.
-     - covered, met, model pending
+     - Budget 111.6 mV (50 ohm error 19.8, residual of E 14.2, process spread
+       45.2, comparator 28.6, drift 3.8). Smallest margin 158.8 mV, 47.2 mV
+       over the budget. The model's E agrees with the transistors' within
+       15.3 mV at the eight codes (model_offset row, tt).
+     - covered, met
    * - DR-21
      - CI prints each run's steps, the weighted sum, the longest run and the
        2-core time. The extracted core runs at about 180 steps a second.
      - covered, met
    * - R-1
-     - Weighted steps 1,664,105 (limit 1.8 million), longest run
-       340,532 (limit 550,000), 2-core time 73.6 minutes (limit 100).
+     - Weighted steps 1,772,281 (limit 1.8 million), longest run
+       340,530 (limit 550,000), 2-core time 78.3 minutes (limit 100).
      - covered, met
    * - R-2
      - As DR-5 and DR-17 to DR-20.
      - covered, met
    * - R-3
-     - Pout at least -6.35 dBm at the locked corners and -8.07 dBm at the
+     - Pout at least -5.95 dBm at the locked corners and -8.30 dBm at the
        crossings (slow_hot), against the project's -8.5 dBm.
      - covered, met
    * - R-4
@@ -466,7 +473,11 @@ doc/crossings.rst, and the tune figures in design notes 6.4. The lowest
 output is -8.07 dBm (slow_hot), the largest oxide peak 1.47 V
 (fast_cold_high) and the slowest start-up 4.12 ns (slow_hot). A run at ff,
 1.32 V, -40 C with wcs passives, which is not among the crossings, gave
-1.53 V gate to source and -9.28 dBm, and stays in signoff/pending.
+1.53 V gate to source and -9.28 dBm. The charge return on the EN edge and
+the shorter cascode bias resistor of design notes 6.5 and 6.6 then gave
+1.486 V and -8.09 dBm there, -8.30 dBm at slow_hot and 3.85 ns start-up at
+slow_hot (one run each, 2026-12-21). The other crossings were not run again
+after that change.
 
 DR-18 test temperature. The selftest at ss_27 and ff_27 (ss and ff, 1.2 V,
 27 C) with the typical constants and thresholds (signoff sim of
