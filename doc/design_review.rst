@@ -415,8 +415,9 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
      - As DR-5 and DR-17 to DR-20.
      - covered, met
    * - R-3
-     - Pout at least -5.95 dBm at the locked corners and -8.30 dBm at the
-       crossings (slow_hot), against the project's -8.5 dBm.
+     - Pout at least -5.95 dBm at the locked corners, and -8.30 dBm at
+       slow_hot with the present bias (the other crossings ran before the
+       change of design notes 6.6), against the project's -8.5 dBm.
      - covered, met
    * - R-4
      - make ksweep: k = 0.40 to 0.68 at tt, recorded in the design notes
