@@ -1306,7 +1306,8 @@ capacitance turns from +20 fF to -13 fF once one device is off, so the
 average was dropped. Attempt 3 keeps the small-signal core, folds each cross
 capacitance into its tank with the mode ratio and meets the row with 0.899%
 (model bench, tt). The model lies 0.5 to 0.9% low at codes 0 to 2 and 0.15 to
-0.53% high at codes 3 to 7.
+0.53% high at codes 3 to 7. With the bias of 6.5 and 6.6 the release run
+of 2026-12-21 (commit 58a979b) gives 0.856% at code 0.
 
 7.6 Detector offset agreement
 -----------------------------
@@ -1324,6 +1325,8 @@ the model's E by 3.8 mV at code 0, 1.7 mV at code 1 and under 1 mV
 elsewhere, which left 35.4 mV. With the transistors' E taken against the peak of the replayed drains
 the two agree within 15.7 mV (code 7) and the row is met (model bench, tt).
 The tune bench's replay takes E against the window peak in the same way.
+The release run of 2026-12-21 (commit 58a979b, bias of 6.5 and 6.6) gives
+15.3 mV at code 7.
 
 7.7 Planted fault
 -----------------
@@ -1567,7 +1570,9 @@ The reference diode and the IREF node are inside the drawn core, so the
 circuit was not changed here. A larger reference diode, or a low-pass filter
 between the diode and the mirror gate well below 1 MHz, would lower the tail
 part. Without MR the tail noise would fall by about 10 dB, so MBN would then
-need the same care.
+need the same care. With the bias of 6.5 and 6.6 the release run of
+2026-12-21 (commit 58a979b) gives -78.3 dBc/Hz, with a pushing of
+-76.9 MHz/mA and a white part of -106.8 dBc/Hz.
 
 9.6 Datasheet
 -------------
@@ -1582,6 +1587,3 @@ bench is marked extracted (core), a bench of the detector and comparator
 alone schematic, a command bench with cells model, and the logic bench logic.
 A run whose cells.spice shows the schematic of a cell that the configuration
 runs extracted stops the generator.
-
-that the retune bought back, and a bypass of RT at the EN edge is the lever
-left. The target is not met and stands in signoff/pending.
