@@ -208,10 +208,11 @@ Its tester flow covers 48 clock cycles of 20 ns, so the transient must span
 about 1 us, and at the default 10 ps step one code lost its amplitude, so the
 step stays capped at 5 ps. At the 120 to 180 whole-circuit steps a second
 that this machine gives with eight runs sharing it, the selftest alone takes
-32 to 47 minutes, so the 30-minute aim cannot be met without dropping part
-of the tester flow that the selftest row judges. The clean-clone CI run of
-2026-12-21 took 50 minutes (3,009 s, 8 cores), and the landing run of the
-same day 37 minutes (2,203 s).
+32 to 49 minutes, so the 30-minute aim cannot be met without dropping part
+of the tester flow that the selftest row judges. The clean-clone CI runs of
+2026-12-21 took 50 minutes (3,009 s, 8 cores) and 54 minutes (commit
+58a979b, with the release run on the machine at the same time), and the
+landing run of the same day 37 minutes (2,203 s).
 
 3. Layout
 =========
