@@ -128,17 +128,16 @@ model-ends: build
 	    --out $(BUILD)/model/ends/v$$vtune || status=1; \
 	done; exit $$status
 
-# tuning curves and offsets of the model at every corner for the datasheet
-model-records: netlist extracted
-	status=0; for corner in $(MODEL_CORNERS); do \
-	  rm -rf $(BUILD)/model/records/$$corner $(BUILD)/model/records-run/$$corner; \
-	  signoff sim benches/model.toml model_records --corner $$corner \
-	    --out $(BUILD)/model/records-run/$$corner || { status=1; continue; }; \
-	  mkdir -p $(BUILD)/model/records/$$corner; \
-	  cp $(BUILD)/model/records-run/$$corner/spec/model_records/$$corner/tuning.csv \
-	     $(BUILD)/model/records-run/$$corner/spec/model_records/$$corner/offset.csv \
-	     $(BUILD)/model/records/$$corner/ || status=1; \
-	done; exit $$status
+# tuning curves and offsets of the model at every corner for the datasheet,
+# one corner a target so that make -j runs them side by side
+model-records: $(MODEL_CORNERS:%=model-record-%)
+
+model-record-%: netlist extracted
+	rm -rf $(BUILD)/model/records/$* $(BUILD)/model/records-run/$*
+	signoff sim benches/model.toml model_records --corner $* --out $(BUILD)/model/records-run/$*
+	mkdir -p $(BUILD)/model/records/$*
+	cp $(BUILD)/model/records-run/$*/spec/model_records/$*/tuning.csv \
+	   $(BUILD)/model/records-run/$*/spec/model_records/$*/offset.csv $(BUILD)/model/records/$*/
 
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
