@@ -1224,6 +1224,15 @@ peak by 2 to 5 percent, the power from 17.32 to 16.76 mW, and the lowest
 2f0 power rises from -4.13 to -3.71 dBm. At slow_hot the output keeps
 0.2 dB above the project's -8.5 dBm floor.
 
+The tune, startup, buffer, decide and comparator benches then ran at the
+five crossings and ff_cold_wcs with the committed circuit (signoff sim of
+benches/crossings.toml, core extracted, 2026-12-21, tabled in
+``doc/crossings.rst``). Every crossing keeps the band at least 2% beyond
+both ends (lowest 2f0 at most 25.01 GHz, highest at least 29.23 GHz), an
+overlap of at least 860 MHz, at least -8.30 dBm (slow_hot) and an oxide peak
+of at most 1.486 V (ff_cold_wcs). The slowest start-up is 3.94 ns at
+slow_hot, and every decision of the decide bench is correct.
+
 With RT at 250 um and CK of 6.5, the selftest at tt (signoff sim,
 2026-12-21, 340,530 steps) latched 8 correct bits with the published E and
 thresholds unchanged. The smallest margin at the comparator is 158.8 mV

@@ -351,11 +351,10 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
      - Leads lower 2f0 by 2.8 to 3.6% at slow_cold (section 3).
      - covered
    * - DR-7
-     - Tune bench: every thin-oxide peak at most 1.43 V at the locked
-       corners and 1.47 V at the crossings (fast_cold_high, before the bias
-       change of design notes 6.6). The case of ff, 1.32 V, -40 C with wcs
-       passives gave 1.53 V, and 1.486 V with the shorter cascode bias
-       resistor of design notes 6.6.
+     - Tune bench: every thin-oxide peak at most 1.39 V at the locked
+       corners and 1.486 V at the crossings. The case of ff, 1.32 V, -40 C
+       with wcs passives (ff_cold_wcs) gave 1.53 V before the shorter
+       cascode bias resistor of design notes 6.6.
      - covered, met
    * - DR-8
      - Tune, startup, buffer, decide and comparator benches run at the five
@@ -415,9 +414,8 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
      - As DR-5 and DR-17 to DR-20.
      - covered, met
    * - R-3
-     - Pout at least -5.95 dBm at the locked corners, and -8.30 dBm at
-       slow_hot with the present bias (the other crossings ran before the
-       change of design notes 6.6), against the project's -8.5 dBm.
+     - Pout at least -5.95 dBm at the locked corners and -8.30 dBm at the
+       crossings (slow_hot), against the project's -8.5 dBm.
      - covered, met
    * - R-4
      - make ksweep: k = 0.40 to 0.68 at tt, recorded in the design notes
@@ -477,8 +475,10 @@ output is -8.07 dBm (slow_hot), the largest oxide peak 1.47 V
 1.53 V gate to source and -9.28 dBm. The charge return on the EN edge and
 the shorter cascode bias resistor of design notes 6.5 and 6.6 then gave
 1.486 V and -8.09 dBm there, -8.30 dBm at slow_hot and 3.85 ns start-up at
-slow_hot (one run each, 2026-12-21). The other crossings were not run again
-after that change.
+slow_hot (one run each, 2026-12-21). All six were then run again with the
+committed circuit (doc/crossings.rst, design notes 6.6): the lowest output
+is -8.30 dBm (slow_hot), the largest oxide peak 1.486 V (ff_cold_wcs) and
+the slowest start-up 3.94 ns (slow_hot).
 
 DR-18 test temperature. The selftest at ss_27 and ff_27 (ss and ff, 1.2 V,
 27 C) with the typical constants and thresholds (signoff sim of
