@@ -72,6 +72,13 @@ estimated wire loads.
 | core startup | core bench t90 at most 5 ns (`signoff/vco_core.toml`) | 2.46 ns (slow_cold) | tt, slow_cold, fast_hot | extracted | met |
 | DRC, LVS | drawn core clean and matched | 0 errors, match, 17,173 um2 | | layout | met |
 
+The tune, startup, buffer, decide and comparator benches at the five
+crossings of the specification's ranges and at ff, 1.32 V, -40 C with wcs
+passives are tabled in `doc/crossings.rst` (signoff sim, core extracted,
+2026-12-21). There the band keeps at least 2% beyond both ends, the output
+at least -8.30 dBm (slow_hot), the thin-oxide peak at most 1.486 V and the
+start-up at most 3.94 ns.
+
 The tune bench at tt gives the following figures at each code and VTUNE end.
 Current is the whole macro's supply current in normal mode.
 
