@@ -70,18 +70,19 @@ end
 * ==============================================================================
 * Published constants of the test decision
 * ==============================================================================
-* In-circuit offset E of each code at VTUNE = 0.6 V, in mV of reading, from
-* this bench at tt (signoff sim, 2026-12-21). The values are set one by one,
-* because compose reads "-4.8 -0.6" as one difference.
+* In-circuit offset E of each code at VTUNE = 0.6 V, in mV of reading, as the
+* datasheet publishes it from the model's record at tt (make model-records,
+* 2026-12-21). The values are set one by one, because compose reads
+* "-4.8 -0.6" as one difference.
 let e_code = vector(8)
-let e_code[0] = -12.9
-let e_code[1] = -10.5
-let e_code[2] = -1.6
-let e_code[3] = -5.0
-let e_code[4] = -6.3
-let e_code[5] = -15.2
-let e_code[6] = -19.9
-let e_code[7] = -7.8
+let e_code[0] = -2.5
+let e_code[1] = 1.0
+let e_code[2] = 3.1
+let e_code[3] = 5.1
+let e_code[4] = 5.5
+let e_code[5] = 5.8
+let e_code[6] = 5.9
+let e_code[7] = 5.9
 
 * Amplitude threshold of each code, in V of differential drain peak, 170 mV
 * below the amplitude of that run at even codes and 170 mV above it at odd ones

@@ -715,6 +715,19 @@ it. The thresholds sit 137 to 194 mV from the amplitudes, because the
 amplitudes rose by 2 to 4% against the fitting run. The sweep draws
 16.99 mW.
 
+4.14 Published offsets from the model
+-------------------------------------
+The selftest first forced VTH with E values taken from one of its own runs,
+while the datasheet publishes the model's E (section 7), which is what a
+tester applies. The two sets differed by up to 25.8 mV (code 6). The deck now
+forces VTH with the model's E at tt (make model-records, 2026-12-21). With
+the circuit of 6.6, the selftest at tt (signoff sim, 2026-12-21, after the
+release run) latched 8 correct bits, the published E missed the run's own by
+at most 12.2 mV against 14.2 mV before, and the smallest margin of 146.9 mV
+(code 4) lies 37.3 mV above the budget of 109.6 mV. The release run of
+commit 58a979b, which the datasheet quotes, still used the earlier values
+and gave 47.2 mV.
+
 5. Buffer and output
 ====================
 
