@@ -400,7 +400,9 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
      - Budget 111.6 mV (50 ohm error 19.8, residual of E 14.2, process spread
        45.2, comparator 28.6, drift 3.8). Smallest margin 158.8 mV, 47.2 mV
        over the budget. The model's E agrees with the transistors' within
-       15.3 mV at the eight codes (model_offset row, tt).
+       15.3 mV at the eight codes (model_offset row, tt). With the model's E
+       forced by the selftest, 146.9 mV against 109.6 mV (design notes
+       4.14).
      - covered, met
    * - DR-21
      - CI prints each run's steps, the weighted sum, the longest run and the

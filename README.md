@@ -54,7 +54,7 @@ estimated wire loads.
 | power | normal-mode power at most 30 mW | 16.76 mW | tt | extracted | met |
 | power_test_mode | test-mode power at most 30 mW | 16.55 mW | tt | extracted | met |
 | selftest | 8 pass bits agree with amplitude against threshold | 8 | tt | extracted | met |
-| decision_margin | smallest margin at the comparator less the decision budget at least 0 | 47.2 mV | tt | extracted | met |
+| decision_margin | smallest margin at the comparator less the decision budget at least 0 | 47.2 mV (37.3 mV with the model's E, design notes 4.14) | tt | extracted | met |
 | rejection | f0 rejection at least 25 dBc, worst of 20 samples | 41.62 dBc (sample 19) | tt | extracted | met |
 | detector | reading error at most 30 mV, worst of 20 samples | 19.79 mV (sample 20) | tt | schematic | met |
 | comparator_offset | comparator input offset, 3 sigma of 20 samples, within 9 mV | -8.53 to +6.20 mV | tt | schematic | met |
@@ -107,7 +107,9 @@ at 0.6 V by the host. E for each code, with its spread over process at the
 test temperature from the model, is tabled in the datasheet. In the selftest
 run at tt every bit matched the drain peak against its threshold, with the
 smallest margin 158.8 mV at the comparator against a decision budget of
-111.6 mV.
+111.6 mV. The selftest now forces VTH with the model's published E, and a
+signoff sim run of it after the release run gave 8 correct bits with the
+smallest margin 146.9 mV against 109.6 mV (design notes 4.14).
 
 The model (`model/`, design notes 7) solves the lower root of the coupled
 two-tank equation with the varactor and gate capacitances averaged over the
