@@ -129,7 +129,8 @@ model-ends: build
 	done; exit $$status
 
 # tuning curves and offsets of the model at every corner for the datasheet,
-# one corner a target so that make -j runs them side by side
+# one corner a target. Each corner's core AC run holds about 7 GB, so five
+# side by side (make -j5) ran out of memory on a 24 GB machine; use -j2.
 model-records: $(MODEL_CORNERS:%=model-record-%)
 
 model-record-%: netlist extracted

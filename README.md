@@ -135,7 +135,7 @@ The commands below run from the project root.
 | `make sim` | the whole VCO at typical with the core extracted: 2f0, output power and supply current at each code and VTUNE end (the tune bench at tt, about 162,000 steps) |
 | `make model CODE=3 VTUNE=0.4 [CORNER=slow_cold]` | the model's 2f0, amplitude, f0 rejection and detector offset at one point, from block benches run at that corner (about a minute) |
 | `make check` | what CI runs: the pytest tests, then `signoff run` of every configuration in `signoff/`, the steps and time of every run with the step budget, and `signoff/pending` |
-| `make -j5 datasheet` | the model's records at five corners side by side (10 to 15 minutes), then `doc/datasheet.rst` and its plots from the last sign-off run in `build/signoff/` |
+| `make -j2 datasheet` | the model's records at five corners, two at a time (each corner's core AC run takes about 7 GB), then `doc/datasheet.rst` and its plots from the last sign-off run in `build/signoff/` |
 | `make flow` | the sequencer through the stock OpenROAD flow alone, about 2 minutes |
 | `make model-records` | the model's tuning curves and offsets at tt, slow_cold, fast_hot, ss_27 and ff_27 (outside CI) |
 | `make model-ends` | the model bench at both VTUNE ends, tt (outside CI) |
