@@ -1390,6 +1390,14 @@ last row, so it was never run. At 1.32 V the last row came back printed as
 1.2198 V. The step now goes in full, the deck's loop allows 0.1 mV, and a
 point within 1 mV of the first or last row takes that row.
 
+7.10 Model records out of memory
+--------------------------------
+``make -j5 model-records`` on the 24 GB machine (2026-12-21) lost fast_hot
+and ss_27 to the kernel's out-of-memory killer, because each corner's
+model_core AC run holds about 7 GB. The records are now one target a corner
+and run with ``make -j2``, which completed all five corners on a fresh clone
+(2026-12-21).
+
 8. Sequencer
 ============
 
