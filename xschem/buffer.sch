@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 160 0 0 {name=l105 lab=EN}
 C {lab_pin.sym} 20 190 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 20 160 0 1 {name=l107 lab=VSS}
 T {Bias from IREF} 400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=M5 l=1.04u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 290 0 1 {name=l108 lab=NREF}
 C {lab_pin.sym} 380 320 0 0 {name=l109 lab=IREF}
 C {lab_pin.sym} 420 350 0 1 {name=l110 lab=VSS}

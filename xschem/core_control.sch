@@ -111,12 +111,12 @@ C {lab_pin.sym} 3020 1770 0 1 {name=l167 lab=SBIAS2}
 C {lab_pin.sym} 2980 1800 0 0 {name=l168 lab=B2}
 C {lab_pin.sym} 3020 1830 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 3020 1800 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MBN w=6u l=0.26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MBN w=24u l=1.04u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1870 0 1 {name=l231 lab=PB}
 C {lab_pin.sym} 780 1900 0 0 {name=l232 lab=IREF}
 C {lab_pin.sym} 820 1930 0 1 {name=l233 lab=VSS}
 C {lab_pin.sym} 820 1900 0 1 {name=l234 lab=VSS}
-T {3 x the reference, 300 uA} 870 1880 0 0 0.2 0.2 {}
+T {3 x the reference unit, 300 uA. Its gate stays on IREF: RF2 and CB filter the feed} 870 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1900 0 0 {name=MBP w=180u l=0.5u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1870 0 1 {name=l235 lab=VDD}
 C {lab_pin.sym} 1180 1900 0 0 {name=l236 lab=PB}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1220 1900 0 1 {name=l238 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1900 0 0 {name=MBP2 w=180u l=0.5u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1870 0 1 {name=l239 lab=VDD}
 C {lab_pin.sym} 1580 1900 0 0 {name=l240 lab=PB}
-C {lab_pin.sym} 1620 1930 0 1 {name=l241 lab=VCB}
+C {lab_pin.sym} 1620 1930 0 1 {name=l241 lab=VCG}
 C {lab_pin.sym} 1620 1900 0 1 {name=l242 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MCD w=120u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1870 0 1 {name=l243 lab=ND}
@@ -134,25 +134,25 @@ C {lab_pin.sym} 2020 1930 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 2020 1900 0 1 {name=l246 lab=VSS}
 T {wide diode in moderate inversion under RT} 2070 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2400 1900 0 0 {name=RT w=1u l=250u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 1870 0 0 {name=l271 lab=VCB}
+C {lab_pin.sym} 2400 1870 0 0 {name=l271 lab=VCG}
 C {lab_pin.sym} 2400 1930 0 0 {name=l272 lab=ND}
 T {rsil, 0.31 %/K like the coil metal: the cascode gate
 rises hot and falls cold, so the tail follows the tank's
 loss and the drain swing stays under the oxide rating
 at -40 C and 1.32 V} 2470 1880 0 0 0.2 0.2 {}
 T {0.5 um PMOS, saturated with 0.2 V at 1.2 V} 1670 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CB w=52u l=52u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2800 1900 0 0 {name=RF2 w=0.5u l=620u m=1 b=0 model=rhigh spiceprefix=X body=VSS}
+C {lab_pin.sym} 2800 1870 0 0 {name=l275 lab=VCG}
+C {lab_pin.sym} 2800 1930 0 0 {name=l276 lab=VCB}
+T {2 Mohm: MBN, MBP, MBP2, MCD and RT lie 40 dB down at 1 MHz} 2870 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3500 0 0 {name=CB w=52u l=52u m=2 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 3470 0 0 {name=l247 lab=VCB}
 C {lab_pin.sym} 0 3530 0 0 {name=l248 lab=VSS}
-T {4 pF, 16x the cascode gate, so the EN edge dips NC by about 6 percent. RT restores it in about 9 ns} 70 3480 0 0 0.2 0.2 {}
+T {8 pF. With RF2 the feed corner is 10 kHz, and CK returns the charge that the cascode gate takes at the EN edge} 70 3480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 3500 0 0 {name=CK w=11u l=11u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 3470 0 0 {name=l273 lab=EN}
 C {lab_pin.sym} 1200 3530 0 0 {name=l274 lab=VCB}
 T {EN edge returns the charge that the cascode gate takes from CB} 1270 3480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 3500 0 0 {name=CG w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 400 3470 0 0 {name=l249 lab=IREF}
-C {lab_pin.sym} 400 3530 0 0 {name=l250 lab=VSS}
-T {2.4 pF holds the mirror gate within 2 percent while segments switch} 470 3480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=Ep w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 1 {name=l251 lab=VDD}
 C {lab_pin.sym} -20 3900 0 0 {name=l252 lab=EN}
@@ -163,13 +163,13 @@ C {lab_pin.sym} 20 4070 0 1 {name=l255 lab=ENB}
 C {lab_pin.sym} -20 4100 0 0 {name=l256 lab=EN}
 C {lab_pin.sym} 20 4130 0 1 {name=l257 lab=VSS}
 C {lab_pin.sym} 20 4100 0 1 {name=l258 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=Tn w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=Tn w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3870 0 1 {name=l259 lab=VCB}
 C {lab_pin.sym} 380 3900 0 0 {name=l260 lab=EN}
 C {lab_pin.sym} 420 3930 0 1 {name=l261 lab=NC}
 C {lab_pin.sym} 420 3900 0 1 {name=l262 lab=VSS}
-T {EN passes the cascode bias. Reference and mirror gate stay biased while EN is low} 470 3880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 4100 0 0 {name=Tp w=8u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {EN passes the cascode bias. Reference and mirror gate stay biased while EN is low. Wide, because its channel noise reaches NC unfiltered} 470 3880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4100 0 0 {name=Tp w=32u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 4070 0 1 {name=l263 lab=VCB}
 C {lab_pin.sym} 380 4100 0 0 {name=l264 lab=ENB}
 C {lab_pin.sym} 420 4130 0 1 {name=l265 lab=NC}

@@ -177,81 +177,58 @@ C {lab_pin.sym} 2620 1770 0 1 {name=l159 lab=G2}
 C {lab_pin.sym} 2580 1800 0 0 {name=l160 lab=N2}
 C {lab_pin.sym} 2620 1830 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 2620 1800 0 1 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MR w=2u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2470 0 1 {name=l171 lab=IREF}
-C {lab_pin.sym} -20 2500 0 0 {name=l172 lab=IREF}
-C {lab_pin.sym} 20 2530 0 1 {name=l173 lab=VSS}
-C {lab_pin.sym} 20 2500 0 1 {name=l174 lab=VSS}
-T {one 2u finger at 100 uA} 70 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=144u l=0.26u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2470 0 1 {name=l175 lab=TX}
-C {lab_pin.sym} 380 2500 0 0 {name=l176 lab=IREF}
-C {lab_pin.sym} 420 2530 0 1 {name=l177 lab=VSS}
-C {lab_pin.sym} 420 2500 0 1 {name=l178 lab=VSS}
-T {72 fingers always on, 5 mA at code 0} 470 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=MT0 w=4u l=0.26u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2470 0 1 {name=l179 lab=TX}
-C {lab_pin.sym} 780 2500 0 0 {name=l180 lab=GS0}
-C {lab_pin.sym} 820 2530 0 1 {name=l181 lab=VSS}
-C {lab_pin.sym} 820 2500 0 1 {name=l182 lab=VSS}
-T {segments add current with the bank bits, which keeps the swing flat over codes} 870 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=MT1 w=8u l=0.26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2470 0 1 {name=l183 lab=TX}
-C {lab_pin.sym} 1180 2500 0 0 {name=l184 lab=GS1}
-C {lab_pin.sym} 1220 2530 0 1 {name=l185 lab=VSS}
-C {lab_pin.sym} 1220 2500 0 1 {name=l186 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=MT2 w=16u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2470 0 1 {name=l187 lab=TX}
-C {lab_pin.sym} 1580 2500 0 0 {name=l188 lab=GS2}
-C {lab_pin.sym} 1620 2530 0 1 {name=l189 lab=VSS}
-C {lab_pin.sym} 1620 2500 0 1 {name=l190 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=Q0n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2770 0 1 {name=l191 lab=IREF}
-C {lab_pin.sym} 780 2800 0 0 {name=l192 lab=G0}
-C {lab_pin.sym} 820 2830 0 1 {name=l193 lab=GS0}
-C {lab_pin.sym} 820 2800 0 1 {name=l194 lab=VSS}
-T {segment gate to the mirror gate} 870 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=Q0p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2970 0 1 {name=l195 lab=IREF}
-C {lab_pin.sym} 780 3000 0 0 {name=l196 lab=N0}
-C {lab_pin.sym} 820 3030 0 1 {name=l197 lab=GS0}
-C {lab_pin.sym} 820 3000 0 1 {name=l198 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=Q0d w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 3170 0 1 {name=l199 lab=GS0}
-C {lab_pin.sym} 780 3200 0 0 {name=l200 lab=N0}
-C {lab_pin.sym} 820 3230 0 1 {name=l201 lab=VSS}
-C {lab_pin.sym} 820 3200 0 1 {name=l202 lab=VSS}
-T {segment off to VSS} 870 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=Q1n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2770 0 1 {name=l203 lab=IREF}
-C {lab_pin.sym} 1180 2800 0 0 {name=l204 lab=G1}
-C {lab_pin.sym} 1220 2830 0 1 {name=l205 lab=GS1}
-C {lab_pin.sym} 1220 2800 0 1 {name=l206 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=Q1p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2970 0 1 {name=l207 lab=IREF}
-C {lab_pin.sym} 1180 3000 0 0 {name=l208 lab=N1}
-C {lab_pin.sym} 1220 3030 0 1 {name=l209 lab=GS1}
-C {lab_pin.sym} 1220 3000 0 1 {name=l210 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=Q1d w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3170 0 1 {name=l211 lab=GS1}
-C {lab_pin.sym} 1180 3200 0 0 {name=l212 lab=N1}
-C {lab_pin.sym} 1220 3230 0 1 {name=l213 lab=VSS}
-C {lab_pin.sym} 1220 3200 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=Q2n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2770 0 1 {name=l215 lab=IREF}
-C {lab_pin.sym} 1580 2800 0 0 {name=l216 lab=G2}
-C {lab_pin.sym} 1620 2830 0 1 {name=l217 lab=GS2}
-C {lab_pin.sym} 1620 2800 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3000 0 0 {name=Q2p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2970 0 1 {name=l219 lab=IREF}
-C {lab_pin.sym} 1580 3000 0 0 {name=l220 lab=N2}
-C {lab_pin.sym} 1620 3030 0 1 {name=l221 lab=GS2}
-C {lab_pin.sym} 1620 3000 0 1 {name=l222 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3200 0 0 {name=Q2d w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 3170 0 1 {name=l223 lab=GS2}
-C {lab_pin.sym} 1580 3200 0 0 {name=l224 lab=N2}
-C {lab_pin.sym} 1620 3230 0 1 {name=l225 lab=VSS}
-C {lab_pin.sym} 1620 3200 0 1 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MR w=8u l=1.04u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=l_mr_d lab=IREF}
+C {lab_pin.sym} -20 2500 0 0 {name=l_mr_g lab=IREF}
+C {lab_pin.sym} 20 2530 0 1 {name=l_mr_s lab=VSS}
+C {lab_pin.sym} 20 2500 0 1 {name=l_mr_b lab=VSS}
+T {one mirror unit at 100 uA} 70 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2800 0 0 {name=RF w=0.5u l=200u m=1 b=0 model=rhigh spiceprefix=X body=VSS}
+C {lab_pin.sym} 0 2770 0 0 {name=l_rf_p lab=IREF}
+C {lab_pin.sym} 0 2830 0 0 {name=l_rf_m lab=NF}
+T {650k with CF and the mirror gates, corner near 13 kHz. Larger R moves the tail by the gates' leakage, 1.3 percent at fast_hot} 70 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3100 0 0 {name=CF w=35u l=35u m=8 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 3070 0 0 {name=l_cf_p lab=NF}
+C {lab_pin.sym} 0 3130 0 0 {name=l_cf_m lab=VSS}
+T {14.6 pF MIM over the tail, bottom plate on VSS. MIM leaks nothing, unlike a thin-oxide gate} 70 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=440u l=1.04u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2470 0 1 {name=l_mt_d lab=TX}
+C {lab_pin.sym} 380 2500 0 0 {name=l_mt_g lab=NF}
+C {lab_pin.sym} 420 2530 0 1 {name=l_mt_s lab=VSS}
+C {lab_pin.sym} 420 2500 0 1 {name=l_mt_b lab=VSS}
+T {55 units always on. 1.04u for 9 dB less flicker than 0.26u at the same W/L} 470 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=MT0 w=16u l=1.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2470 0 1 {name=l_mt0_d lab=TD0}
+C {lab_pin.sym} 780 2500 0 0 {name=l_mt0_g lab=NF}
+C {lab_pin.sym} 820 2530 0 1 {name=l_mt0_s lab=VSS}
+C {lab_pin.sym} 820 2500 0 1 {name=l_mt0_b lab=VSS}
+T {segments stay on the filtered gate and switch in the drain} 870 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=W0 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2770 0 1 {name=l_w0_d lab=TX}
+C {lab_pin.sym} 780 2800 0 0 {name=l_w0_g lab=G0}
+C {lab_pin.sym} 820 2830 0 1 {name=l_w0_s lab=TD0}
+C {lab_pin.sym} 820 2800 0 1 {name=l_w0_b lab=VSS}
+T {6u a unit, under 20 mV at slow_cold} 870 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=MT1 w=24u l=1.04u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2470 0 1 {name=l_mt1_d lab=TD1}
+C {lab_pin.sym} 1180 2500 0 0 {name=l_mt1_g lab=NF}
+C {lab_pin.sym} 1220 2530 0 1 {name=l_mt1_s lab=VSS}
+C {lab_pin.sym} 1220 2500 0 1 {name=l_mt1_b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=W1 w=18u l=0.13u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 1 {name=l_w1_d lab=TX}
+C {lab_pin.sym} 1180 2800 0 0 {name=l_w1_g lab=G1}
+C {lab_pin.sym} 1220 2830 0 1 {name=l_w1_s lab=TD1}
+C {lab_pin.sym} 1220 2800 0 1 {name=l_w1_b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=MT2 w=48u l=1.04u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2470 0 1 {name=l_mt2_d lab=TD2}
+C {lab_pin.sym} 1580 2500 0 0 {name=l_mt2_g lab=NF}
+C {lab_pin.sym} 1620 2530 0 1 {name=l_mt2_s lab=VSS}
+C {lab_pin.sym} 1620 2500 0 1 {name=l_mt2_b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=W2 w=36u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2770 0 1 {name=l_w2_d lab=TX}
+C {lab_pin.sym} 1580 2800 0 0 {name=l_w2_g lab=G2}
+C {lab_pin.sym} 1620 2830 0 1 {name=l_w2_s lab=TD2}
+C {lab_pin.sym} 1620 2800 0 1 {name=l_w2_b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MC w=128u l=0.13u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2170 0 1 {name=l227 lab=CS}
 C {lab_pin.sym} 380 2200 0 0 {name=l228 lab=NC}
