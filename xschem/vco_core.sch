@@ -191,12 +191,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 3100 0 0 {name=CF w=35u l=35u m=8 model=cap_cmim sp
 C {lab_pin.sym} 0 3070 0 0 {name=l_cf_p lab=NF}
 C {lab_pin.sym} 0 3130 0 0 {name=l_cf_m lab=VSS}
 T {14.6 pF MIM over the tail, bottom plate on VSS. MIM leaks nothing, unlike a thin-oxide gate} 70 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=440u l=1.04u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=512u l=1.04u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2470 0 1 {name=l_mt_d lab=TX}
 C {lab_pin.sym} 380 2500 0 0 {name=l_mt_g lab=NF}
 C {lab_pin.sym} 420 2530 0 1 {name=l_mt_s lab=VSS}
 C {lab_pin.sym} 420 2500 0 1 {name=l_mt_b lab=VSS}
-T {55 units always on. 1.04u for 9 dB less flicker than 0.26u at the same W/L} 470 2480 0 0 0.2 0.2 {}
+T {64 units always on. 1.04u for 9 dB less flicker than 0.26u at the same W/L} 470 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=MT0 w=16u l=1.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2470 0 1 {name=l_mt0_d lab=TD0}
 C {lab_pin.sym} 780 2500 0 0 {name=l_mt0_g lab=NF}
@@ -209,22 +209,22 @@ C {lab_pin.sym} 780 2800 0 0 {name=l_w0_g lab=G0}
 C {lab_pin.sym} 820 2830 0 1 {name=l_w0_s lab=TD0}
 C {lab_pin.sym} 820 2800 0 1 {name=l_w0_b lab=VSS}
 T {6u a unit, under 20 mV at slow_cold} 870 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=MT1 w=24u l=1.04u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=MT1 w=32u l=1.04u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2470 0 1 {name=l_mt1_d lab=TD1}
 C {lab_pin.sym} 1180 2500 0 0 {name=l_mt1_g lab=NF}
 C {lab_pin.sym} 1220 2530 0 1 {name=l_mt1_s lab=VSS}
 C {lab_pin.sym} 1220 2500 0 1 {name=l_mt1_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=W1 w=18u l=0.13u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=W1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2770 0 1 {name=l_w1_d lab=TX}
 C {lab_pin.sym} 1180 2800 0 0 {name=l_w1_g lab=G1}
 C {lab_pin.sym} 1220 2830 0 1 {name=l_w1_s lab=TD1}
 C {lab_pin.sym} 1220 2800 0 1 {name=l_w1_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=MT2 w=48u l=1.04u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=MT2 w=56u l=1.04u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2470 0 1 {name=l_mt2_d lab=TD2}
 C {lab_pin.sym} 1580 2500 0 0 {name=l_mt2_g lab=NF}
 C {lab_pin.sym} 1620 2530 0 1 {name=l_mt2_s lab=VSS}
 C {lab_pin.sym} 1620 2500 0 1 {name=l_mt2_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=W2 w=36u l=0.13u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=W2 w=42u l=0.13u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2770 0 1 {name=l_w2_d lab=TX}
 C {lab_pin.sym} 1580 2800 0 0 {name=l_w2_g lab=G2}
 C {lab_pin.sym} 1620 2830 0 1 {name=l_w2_s lab=TD2}
