@@ -1,6 +1,6 @@
-pnoise  tank loss, noise and amplitude for the Leeson estimate
+pnoise  tank loss, noise, pushing and amplitude for the Leeson estimate
 * ------------------------------------------------------------------------------
-* pnoise.sp   tank loss, noise and amplitude for the Leeson estimate
+* pnoise.sp   tank loss, noise, pushing and amplitude for the Leeson estimate
 * ------------------------------------------------------------------------------
 .include spice/transformer.spice
 .include spice/choke.spice
@@ -21,20 +21,18 @@ XCCS     cts      0      cap_cmim w=25u l=25u m=16
 * ==============================================================================
 * Drive
 * ==============================================================================
-* The transient holds code 3, code 3 with 0.3 mA more tail current, code 0
-* and code 7 at VTUNE = 0.6 V (the test voltage), each window the last 3 ns
-* of 4 ns. The first two windows give the frequency pushing. Code 3 is set at
-* the operating point, because the tail bias creeps for tens of ns after a
-* code change. The small-signal runs set the bits and EN through the dc
-* values.
-Iref     vdd      iref   100u
+* Every code runs its own transient from its operating point at VTUNE = 0.6 V
+* (the test voltage), so no window follows a code change. The bits and EN are
+* set through the dc values.
+Iref     vdd      iref   dc 100u ac 0
 Riref    vdd      iref   1meg
 Ven_s    en_s     0      dc {vdd}
 Ren      en_s     en     100
-Vb01_s   b01_s    0      dc {vdd} pwl(0n {vdd} 8.5n {vdd} 8.55n 0 12.5n 0 12.55n {vdd})
-Vb2_s    b2_s     0      dc 0 pwl(0n 0 12.5n 0 12.55n {vdd})
-Rb0      b01_s    b0     100
-Rb1      b01_s    b1     100
+Vb0_s    b0_s     0      dc 0
+Vb1_s    b1_s     0      dc 0
+Vb2_s    b2_s     0      dc 0
+Rb0      b0_s     b0     100
+Rb1      b1_s     b1     100
 Rb2      b2_s     b2     100
 Vt_s     vt_s     0      0.6
 Rt       vt_s     vtune  50
@@ -74,9 +72,9 @@ Cw_top_cs  cs      0  3f
 * probe across the tank for the impedance and the input-referred noise
 Iprobe   dp       dn     dc 0 ac 1
 
-* extra tail current drawn from CS, for the pushing and as the input of the
-* CS noise, which then reads as the tail current noise
-Ipush    cs       0      dc 0 ac 0 pwl(0n 0 4.5n 0 4.55n 0.3m 8.5n 0.3m 8.55n 0)
+* Extra tail current drawn from CS: a 0.3 mA step for the pushing, and the
+* input of the CS noise, which then reads as the tail current noise.
+Ipush    cs       0      dc 0 ac 0 pwl(0n 0 3.2n 0 3.25n 0.3m)
 
 * start-up kick, as in the reject bench
 .param kick_sigma = 4.9u
@@ -96,16 +94,9 @@ Irhigh   0  n_rhigh  dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale
-
-* ------------------------------------------------------------------------------
-* amplitude and pushing: codes 3, 3 pushed, 0 and 7 at VTUNE = 0.6 V
-* ------------------------------------------------------------------------------
-save dp dn vdd b0 b1 b2
-tran 1p 16.5n 0 1p
-let steps = length(time)
-echo "steps = $&steps"
-wrdata pnoise_tran.dat v(dp) v(dn) v(b0) v(b1) v(b2) v(vdd)
-reset
+compose bit0 values 0 1 0 1 0 1 0 1
+compose bit1 values 0 0 1 1 0 0 1 1
+compose bit2 values 0 0 0 0 1 1 1 1
 
 * ------------------------------------------------------------------------------
 * poly resistors: noise against the real part of their own impedance
@@ -115,43 +106,82 @@ foreach name rppd rsil rhigh
   ac lin 1 100meg 100meg
   let re_ohm = real(v(n_$name))
   echo "$name re_ohm $&re_ohm" >> pnoise_resistors.txt
-  setplot const
+  destroy all
   noise v(n_$name) i$name lin 2 100meg 101meg
   setplot previous
   let noise_v = onoise_spectrum[0]
   echo "$name noise_v_rthz $&noise_v" >> pnoise_resistors.txt
-  setplot const
+  destroy all
 end
 
 * ------------------------------------------------------------------------------
-* tank at each code: impedance with the pair on and off, noise with it on
+* each code: amplitude, pushing, tank, noise and the tail's noise sources
 * ------------------------------------------------------------------------------
-* The pair-on sweep gives the lower root and the susceptance slope, the
-* pair-off sweep (EN low) the loss conductance there, and the noise with the
-* pair on the current density across the drains. The noise of CS from 1 kHz,
-* referred to a current drawn from CS, gives the low-frequency noise of the
-* tail that pushing turns into phase noise.
-foreach code 0 3 7
-  let bit01 = ($code gt 0) * supply
-  let bit2 = ($code gt 3) * supply
-  alter vb01_s dc = $&bit01
-  alter vb2_s dc = $&bit2
+* The transient's first window gives the amplitude and supply power, the
+* second the frequency with 0.3 mA more tail current. The pair-on sweep gives
+* the lower root and the susceptance slope, the pair-off sweep (EN low) the
+* loss conductance there, and the noise with the pair on the current density
+* across the drains. The noise of CS, referred to a current drawn from CS, is
+* the tail's low-frequency noise, and its single point at 1 MHz lists each
+* device's part. The 1 MHz AC runs give the current gain from IREF into the
+* tail. A second transient in one session starts from the first one's state,
+* so every code begins with a reset, which also undoes the alter lines.
+foreach code 0 1 2 3 4 5 6 7
+  reset
+  let level0 = bit0[$code] * supply
+  let level1 = bit1[$code] * supply
+  let level2 = bit2[$code] * supply
+  alter vb0_s dc = $&level0
+  alter vb1_s dc = $&level1
+  alter vb2_s dc = $&level2
   alter ven_s dc = $&supply
+
+  save dp dn b0 b1 b2 vdd vdd#branch
+  tran 1p 6.2n 0 1p
+  let steps = length(time)
+  echo "steps = $&steps"
+  wrdata pnoise_tran_$code v(dp) v(dn) v(b0) v(b1) v(b2) v(vdd) i(vdd)
+  destroy all
+  save all
+
   ac lin 801 11g 17g
   wrdata pnoise_ac_on_$code real(v(dp)-v(dn)) imag(v(dp)-v(dn))
-  setplot const
+  destroy all
   noise v(dp, dn) iprobe lin 121 11g 17g
   setplot previous
   wrdata pnoise_noise_$code inoise_spectrum onoise_spectrum
-  setplot const
+  destroy all
   noise v(cs) ipush dec 10 1k 10g
   setplot previous
   wrdata pnoise_flicker_$code inoise_spectrum onoise_spectrum
-  setplot const
+  destroy all
+
+  set sqrnoise
+  noise v(cs) ipush lin 1 1meg 1meg 1
+  print all > pnoise_sources_$code
+  destroy all
+  unset sqrnoise
+
+  alter @iprobe[acmag] = 0
+  alter @ipush[acmag] = 1
+  ac lin 1 1meg 1meg
+  let gain = abs(v(cs))
+  echo "push $&gain" > pnoise_iref_$code
+  destroy all
+  alter @ipush[acmag] = 0
+  alter @iref[acmag] = 1
+  ac lin 1 1meg 1meg
+  let gain = abs(v(cs))
+  echo "iref $&gain" >> pnoise_iref_$code
+  destroy all
+  alter @iref[acmag] = 0
+  alter @iprobe[acmag] = 1
+
   alter ven_s dc = 0
   ac lin 801 11g 17g
   wrdata pnoise_ac_off_$code real(v(dp)-v(dn)) imag(v(dp)-v(dn))
-  setplot const
+  destroy all
 end
+rusage space
 .endc
 .end

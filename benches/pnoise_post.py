@@ -17,19 +17,18 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spectrum  # noqa: E402
-from tune_post import WINDOW, crossing_frequency, window_end, window_of  # noqa: E402
+from tune_post import crossing_frequency, window_end  # noqa: E402
 
 BOLTZMANN      = 1.380649e-23
 OFFSET_HZ      = 1e6
 DOUBLING_DB    = 20.0 * math.log10(2.0)
 
-# schedule of benches/pnoise.sp: the second window repeats code 3 with more tail
-CODES          = (0, 3, 7)
-WINDOWS        = (3, 3, 0, 7)
-PUSHED         = 1
+# schedule of benches/pnoise.sp: one transient a code, the second window with
+# 0.3 mA more tail current
+CODES          = tuple(range(8))
 PUSH_A         = 0.3e-3
-FIRST_END      = 4.5e-9
-POINT_STEP     = 4e-9
+BASE_WINDOW    = (1.2e-9, 3.2e-9)
+PUSHED_WINDOW  = (4.2e-9, 6.2e-9)
 VTUNE_V        = 0.6
 
 # Thermal noise of a poly resistor must reach the noise analysis, or the
@@ -40,6 +39,20 @@ RESISTOR_RATIO = (0.8, 1.25)
 # CS noise: white floor and the point that gives the flicker corner
 WHITE_BAND_HZ  = (0.5e9, 2e9)
 FLICKER_AT_HZ  = 100e3
+
+# The tail's noise sources, and the share of each at 2f0, 1 MHz, tt that the
+# phase-noise budget allows (dBc/Hz).
+SOURCES        = ("reference", "filter", "feed", "mirror", "pair", "other")
+SOURCE_TITLES  = {"reference": "reference diode and IREF, through the filter",
+                  "filter":    "filter resistor",
+                  "feed":      "cascode bias feed",
+                  "mirror":    "mirror, segments and cascode",
+                  "pair":      "pair",
+                  "other":     "other devices"}
+BUDGET_DBC_HZ  = {"reference": -110.0, "filter": -108.0, "feed": -108.0, "mirror": -101.5,
+                  "pair": -102.0, "tail": -97.6}
+SHARE_SUM_TOL  = 0.02
+DEGRADE_DB     = 1.0
 
 
 # ==============================================================================
@@ -160,33 +173,42 @@ def estimate(code, f0_hz, slope, conductance, noise_a_rthz, amplitude_v, flicker
 # ==============================================================================
 # Records of one run
 # ==============================================================================
-def windows(path):
-    """The f0 fit of the drains in each window of the transient."""
+def code_of(wave, window):
+    """The band code that the bit levels hold over a window."""
+    _, _, b0, b1, b2, vdd, _ = wave.values
+    inside = (wave.time >= window[0]) & (wave.time <= window[1])
+    level = float(np.mean(vdd[inside]))
+    return sum((1 << bit) for bit, vector in enumerate((b0, b1, b2)) if np.mean(vector[inside]) > level / 2)
+
+
+def transient(path, code):
+    """f0 fits of the base and pushed windows, and the mean supply power of the base window."""
     wave = spectrum.read_wrdata(path)
-    if len(wave.values) != 6:
-        raise spectrum.WaveformError(f"{path}: {len(wave.values)} vectors, expected 6")
-    dp, dn, b0, b1, b2, vdd = wave.values
-    time = wave.time
+    if len(wave.values) != 7:
+        raise spectrum.WaveformError(f"{path}: {len(wave.values)} vectors, expected 7")
+    dp, dn, _, _, _, vdd, idd = wave.values
+    drain = dp - dn
     fits = []
-    for index, expected in enumerate(WINDOWS):
-        t_end = window_end(time, FIRST_END + index * POINT_STEP, f"window {index}")
-        inside = window_of(time, t_end)
-        level = float(np.mean(vdd[inside]))
-        code = sum((1 << bit) for bit, vector in enumerate((b0, b1, b2))
-                   if np.mean(vector[inside]) > level / 2)
-        if code != expected:
-            raise spectrum.WaveformError(f"window {index} holds code {code}, expected {expected}")
-        drain = dp - dn
-        guess = crossing_frequency(time[inside], drain[inside])
+    for window in (BASE_WINDOW, PUSHED_WINDOW):
+        held = code_of(wave, window)
+        if held != code:
+            raise spectrum.WaveformError(f"{path}: window holds code {held}, expected {code}")
+        t_end = window_end(wave.time, window[1], f"the window of code {code}")
+        inside = (wave.time >= window[0]) & (wave.time <= t_end)
+        guess = crossing_frequency(wave.time[inside], drain[inside])
         if guess <= 0:
-            raise spectrum.WaveformError(f"code {code} does not oscillate in window {index}")
-        fits.append(spectrum.fit_harmonics(time, drain, guess, window=WINDOW, t_end=t_end))
-    return fits
+            raise spectrum.WaveformError(f"code {code} does not oscillate in {path}")
+        fits.append(spectrum.fit_harmonics(wave.time, drain, guess, window=window[1] - window[0], t_end=t_end))
+    inside = (wave.time >= BASE_WINDOW[0]) & (wave.time <= BASE_WINDOW[1])
+    power = -float(np.mean(vdd[inside] * idd[inside]))
+    if not power > 0:
+        raise spectrum.WaveformError(f"{path}: the supply delivers no power")
+    return fits, power
 
 
 def pushing(fits):
-    """df0/dI of the tail at code 3, in Hz/A, from the pushed window."""
-    return (fits[PUSHED].f0_hz - fits[0].f0_hz) / PUSH_A
+    """df0/dI of the tail, in Hz/A, from the pushed window."""
+    return (fits[1].f0_hz - fits[0].f0_hz) / PUSH_A
 
 
 def flicker_dbc_hz(push_hz_per_a, current_a_rthz, offset_hz):
@@ -210,17 +232,159 @@ def worst_of(results):
     return max(results, key=lambda result: result["l1m_dbc_hz"])
 
 
+def read_noise_list(path):
+    """Every 'name = value' line of an ngspice 'print all' listing."""
+    values = {}
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            if " = " not in line:
+                continue
+            name, _, value = line.strip().rpartition(" = ")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise spectrum.WaveformError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    return values
+
+
+def device_powers(values):
+    """Output noise power of each device: the onoise names that no other name extends."""
+    names = [name for name in values
+             if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total")]
+    totals = {}
+    for name in names:
+        if any(name.startswith(other + "_") for other in names if other != name):
+            continue
+        totals[name[len("onoise_"):]] = values[name]
+    return totals
+
+
+def subcircuit_instances(text, name):
+    """Instance name to terminal nets of one .subckt in a SPICE text, lower case."""
+    instances = {}
+    inside = False
+    logical = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            logical.append(line)
+    for line in logical:
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == name
+            continue
+        if tokens[0] == ".ends":
+            inside = False
+            continue
+        if inside and tokens[0][0] in "xmrc":
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            instances[tokens[0]] = {"model": nodes[-1], "nets": nodes[:-1]}
+    if not instances:
+        raise spectrum.WaveformError(f"no instances of {name} in the cells of the run")
+    return instances
+
+
+def core_source(instance):
+    """Which tail noise source a device of the core is, from its model and nets."""
+    model, nets = instance["model"], instance["nets"]
+    if model.startswith("sg13_") and len(nets) >= 3:
+        drain, gate, source = nets[:3]
+        ends = {drain, source}
+        if ends in ({"cs", "dp"}, {"cs", "dn"}):
+            return "pair"
+        if gate == "iref" and "iref" in ends:
+            return "reference"
+        if gate == "nf" or (gate == "nc" and "cs" in ends) or ("tx" in ends and any(n.startswith("td") for n in ends)):
+            return "mirror"
+    if model in ("rhigh", "rppd", "rsil") and set(nets[:2]) == {"iref", "nf"}:
+        return "filter"
+    return "other"
+
+
+def source_of(device, core):
+    """Tail noise source of a device named as in the noise listing (n.xcore.x3.nsg13_lv_nmos)."""
+    path = device.split(".")
+    if len(path) == 1:
+        return "reference" if path[0] == "riref" else "other"
+    top = path[1]
+    if top == "xcore":
+        if len(path) < 3 or path[2] not in core:
+            raise spectrum.WaveformError(f"noise source {device} is not an instance of the core")
+        return core_source(core[path[2]])
+    if top == "xctl":
+        return "feed"
+    return "other"
+
+
+def source_shares(path, cells_text):
+    """Tail noise power at 1 MHz and the fraction of it from each source."""
+    values = read_noise_list(path)
+    if "onoise_spectrum" not in values or "inoise_spectrum" not in values:
+        raise spectrum.WaveformError(f"{path}: no noise totals")
+    total = values["onoise_spectrum"]
+    devices = device_powers(values)
+    if total <= 0 or not devices:
+        raise spectrum.WaveformError(f"{path}: no device noise listed")
+    if abs(sum(devices.values()) / total - 1.0) > SHARE_SUM_TOL:
+        raise spectrum.WaveformError(f"{path}: the devices' noise does not add up to the total")
+    core = subcircuit_instances(cells_text, "vco_core")
+    fractions = dict.fromkeys(SOURCES, 0.0)
+    for device, power in devices.items():
+        fractions[source_of(device, core)] += power / total
+    for source in ("reference", "filter", "mirror", "pair"):
+        if fractions[source] <= 0:
+            raise spectrum.WaveformError(f"{path}: no noise from the {SOURCE_TITLES[source]}")
+    return values["inoise_spectrum"], fractions
+
+
+def read_gains(path):
+    """|v(cs)| at 1 MHz for a unit current into the tail (push) and into IREF (iref)."""
+    gains = {}
+    with open(path, encoding="ascii") as handle:
+        for number, line in enumerate(handle, start=1):
+            tokens = line.split()
+            if len(tokens) != 2 or tokens[0] not in ("push", "iref"):
+                raise spectrum.WaveformError(f"{path}:{number}: expected 'push' or 'iref' and a value")
+            try:
+                gains[tokens[0]] = float(tokens[1])
+            except ValueError:
+                raise spectrum.WaveformError(f"{path}:{number}: not a number") from None
+    if set(gains) != {"push", "iref"} or gains["push"] <= 0:
+        raise spectrum.WaveformError(f"{path}: needs both gains")
+    return gains["iref"] / gains["push"]
+
+
+def iref_tolerance(total_dbc_hz, push_hz_per_a, current_gain, offset_hz, degrade_db=DEGRADE_DB):
+    """IREF noise density (A/rtHz) that raises the 2f0 estimate by degrade_db."""
+    if current_gain <= 0 or push_hz_per_a == 0:
+        raise ValueError("IREF gain and pushing must be non-zero")
+    added = 10.0 ** (total_dbc_hz / 10.0) * (10.0 ** (degrade_db / 10.0) - 1.0)
+    added_f0 = added / 10.0 ** (DOUBLING_DB / 10.0)
+    tail = math.sqrt(added_f0 * 2.0 * offset_hz ** 2) / abs(push_hz_per_a)
+    return tail / current_gain
+
+
+def figure_of_merit(l1m_dbc_hz, f2_hz, power_w, offset_hz=OFFSET_HZ):
+    """PN - 20 log(f/offset) + 10 log(P/1 mW), at the output frequency."""
+    if f2_hz <= 0 or power_w <= 0:
+        raise ValueError("frequency and power must be positive")
+    return l1m_dbc_hz - 20.0 * math.log10(f2_hz / offset_hz) + 10.0 * math.log10(power_w / 1e-3)
+
+
 def measure(folder, temp_c):
     temp_k = temp_c + 273.15
     path = lambda name: os.path.join(folder, name)  # noqa: E731
 
     ratios = noise_ratios(read_resistors(path("pnoise_resistors.txt")), temp_k)
+    with open(path("cells.spice"), encoding="ascii", errors="replace") as handle:
+        cells_text = handle.read()
 
-    fits = windows(path("pnoise_tran.dat"))
-    amplitude = {code: fits[WINDOWS.index(code)].a1_v for code in CODES}
-    push = pushing(fits)
     results = []
     for code in CODES:
+        fits, power = transient(path(f"pnoise_tran_{code}"), code)
+        push = pushing(fits)
         freq, impedance = read_impedance(path(f"pnoise_ac_on_{code}"))
         f0, slope = lower_root(freq, impedance)
         freq_off, impedance_off = read_impedance(path(f"pnoise_ac_off_{code}"))
@@ -236,20 +400,37 @@ def measure(folder, temp_c):
             raise spectrum.WaveformError(f"code {code}: CS noise sweep misses the offset")
         tail = float(np.exp(np.interp(math.log(OFFSET_HZ), np.log(freq_cs), np.log(tail_noise))))
         flicker = flicker_dbc_hz(push, tail, OFFSET_HZ)
-        result = estimate(code, f0, slope, conductance, noise, amplitude[code], flicker, temp_k)
-        result["q_tail_off"] = q_off
-        result["tail_noise_pa_rthz"] = 1e12 * tail
-        result["flicker_corner_mhz"] = 1e-6 * flicker_corner(freq_cs, cs_noise)
-        result["pushing_mhz_per_ma"] = 1e-9 * push
+        result = estimate(code, f0, slope, conductance, noise, fits[0].a1_v, flicker, temp_k)
+        tail_power, fractions = source_shares(path(f"pnoise_sources_{code}"), cells_text)
+        result.update(q_tail_off=q_off, tail_noise_pa_rthz=1e12 * tail,
+                      flicker_corner_mhz=1e-6 * flicker_corner(freq_cs, cs_noise),
+                      pushing_mhz_per_ma=1e-9 * push, power_mw=1e3 * power,
+                      fom_dbc_hz=figure_of_merit(result["l1m_dbc_hz"], 2.0 * fits[0].f0_hz, power),
+                      shares=fractions, share_tail_pa_rthz=1e12 * math.sqrt(tail_power),
+                      iref_gain=read_gains(path(f"pnoise_iref_{code}")))
+        result["iref_noise_1db_pa_rthz"] = 1e12 * iref_tolerance(
+            result["l1m_dbc_hz"], push, result["iref_gain"], OFFSET_HZ)
         results.append(result)
     return results, ratios
 
 
+def source_table(result):
+    """Each source's noise current at 1 MHz and its phase noise at 2f0 through the code's pushing."""
+    push = result["pushing_mhz_per_ma"] * 1e9
+    tail = result["share_tail_pa_rthz"] * 1e-12
+    rows = []
+    for source in SOURCES:
+        current = tail * math.sqrt(result["shares"][source])
+        level = flicker_dbc_hz(push, current, OFFSET_HZ) + DOUBLING_DB if current > 0 else -math.inf
+        rows.append((source, result["shares"][source], current, level))
+    return rows
+
+
 COLUMNS = (("code", "%4d"), ("f0_ghz", "%7.3f"), ("loaded_q", "%6.2f"), ("q_tail_off", "%6.2f"),
            ("loss_ohm", "%7.1f"), ("noise_pa_rthz", "%8.2f"), ("noise_factor", "%6.2f"),
-           ("amplitude_v", "%6.3f"), ("signal_dbm", "%6.2f"), ("flicker_corner_mhz", "%7.1f"),
+           ("amplitude_v", "%6.3f"), ("signal_dbm", "%6.2f"), ("pushing_mhz_per_ma", "%7.1f"),
            ("tail_noise_pa_rthz", "%8.1f"), ("l1m_white_dbc_hz", "%8.2f"), ("l1m_flicker_dbc_hz", "%8.2f"),
-           ("l1m_f0_dbc_hz", "%8.2f"), ("l1m_dbc_hz", "%8.2f"))
+           ("l1m_dbc_hz", "%8.2f"), ("power_mw", "%6.2f"), ("fom_dbc_hz", "%8.2f"))
 
 
 def main(argv=None):
@@ -268,21 +449,36 @@ def main(argv=None):
     print("estimate: Leeson, from .noise and AC at the operating point and the transient amplitude,"
           f" VTUNE = {VTUNE_V} V, offset 1 MHz")
     print("estimate: 2f0 figure = f0 figure + %.2f dB for the frequency doubling" % DOUBLING_DB)
-    print("estimate: the tail's noise current at 1 MHz, referred from CS, times the pushing of code 3"
+    print("estimate: each code's tail noise current at 1 MHz, referred from CS, times its own pushing"
           " gives the flicker part, which adds to the white part")
     print("  ".join(name for name, _ in COLUMNS))
     for result in results:
         print("  ".join(form % result[name] for name, form in COLUMNS))
 
     worst = worst_of(results)
+    print("tail noise sources at code %d, 1 MHz, through its pushing of %.1f MHz/mA:"
+          % (worst["code"], worst["pushing_mhz_per_ma"]))
+    print("%-46s  %6s  %9s  %9s  %9s" % ("source", "share", "pA/rtHz", "dBc/Hz", "budget"))
+    for source, share, current, level in source_table(worst):
+        budget = "%9.1f" % BUDGET_DBC_HZ[source] if source in BUDGET_DBC_HZ else "%9s" % "-"
+        print("%-46s  %6.3f  %9.1f  %9.2f  %s" % (SOURCE_TITLES[source], share, 1e12 * current, level, budget))
+    print("%-46s  %6.3f  %9.1f  %9.2f  %9.1f" % ("tail part in all", 1.0, worst["share_tail_pa_rthz"],
+                                                  worst["l1m_flicker_dbc_hz"], BUDGET_DBC_HZ["tail"]))
+
     for name in RESISTORS:
         print("%s_noise_ratio = %.4f" % (name, ratios[name]))
-    print("pushing_mhz_per_ma = %.4f" % worst["pushing_mhz_per_ma"])
+    for result in results:
+        print("pushing_code%d_mhz_per_ma = %.3f" % (result["code"], result["pushing_mhz_per_ma"]))
+    print("pushing_max_mhz_per_ma = %.3f" % max(abs(r["pushing_mhz_per_ma"]) for r in results))
     print("worst_code = %d" % worst["code"])
-    for name in ("loaded_q", "noise_factor", "amplitude_v", "signal_dbm", "flicker_corner_mhz",
-                 "tail_noise_pa_rthz", "l1m_white_dbc_hz", "l1m_flicker_dbc_hz", "l1m_f0_dbc_hz",
-                 "l1m_dbc_hz"):
+    for name in ("pushing_mhz_per_ma", "loaded_q", "noise_factor", "amplitude_v", "signal_dbm",
+                 "flicker_corner_mhz", "tail_noise_pa_rthz", "l1m_white_dbc_hz", "l1m_flicker_dbc_hz",
+                 "l1m_f0_dbc_hz", "l1m_dbc_hz", "power_mw", "fom_dbc_hz", "iref_gain", "iref_noise_1db_pa_rthz"):
         print("%s = %.4f" % (name, worst[name]))
+    for source, share, current, level in source_table(worst):
+        print("source_%s_pa_rthz = %.3f" % (source, 1e12 * current))
+        if level > -math.inf:
+            print("source_%s_dbc_hz = %.3f" % (source, level))
     return 0
 
 

@@ -181,9 +181,129 @@ def test_missing_run_folder_fails(tmp_path):
 
 
 # ==============================================================================
+# Tail noise sources
+# ==============================================================================
+CELLS = """* cells of a run
+.subckt vco_core VDD VSS DP DN GP GN CS VTUNE IREF VBV NC
+X1 DP GP CS VSS sg13_lv_nmos w=2u l=0.13u m=32
+X2 CS GN DN VSS sg13_lv_nmos w=2u l=0.13u m=32
+X3 IREF IREF VSS VSS sg13_lv_nmos w=8u l=1.04u m=1
+X4 IREF NF VSS rhigh w=0.5u l=200u m=1 b=0
+X5 tx NF VSS VSS sg13_lv_nmos w=8u l=1.04u m=64
+X6 CS NC tx VSS sg13_lv_nmos w=2u l=0.13u m=64
+X7 tx g2 td2 VSS sg13_lv_nmos w=2u l=0.13u m=21
+X8 NF VSS cap_cmim w=35u l=35u m=8
+X9 VG1 VBV VSS rppd w=1u l=7.5u m=1 b=0
+.ends
+.subckt core_control VDD VSS VTUNE IREF EN
+XMBN PB IREF VSS VSS sg13_lv_nmos w=24u l=1.04u ng=3 m=1
+.ends
+"""
+
+# output noise power of each device, and the source it belongs to
+DEVICES = {"n.xcore.x1.nsg13_lv_nmos": ("pair", 4.0), "n.xcore.x2.nsg13_lv_nmos": ("pair", 4.0),
+           "n.xcore.x3.nsg13_lv_nmos": ("reference", 0.25), "n.xcore.x4.nr1": ("filter", 1.0),
+           "n.xcore.x5.nsg13_lv_nmos": ("mirror", 0.5), "n.xcore.x6.nsg13_lv_nmos": ("mirror", 0.25),
+           "n.xcore.x7.nsg13_lv_nmos": ("mirror", 0.25), "n.xctl.xmbn.nsg13_lv_nmos": ("feed", 0.5),
+           "n.xcore.x9.nr1": ("other", 0.125), "riref": ("reference", 0.125)}
+SOURCE_TOTAL = sum(power for _, power in DEVICES.values())
+
+
+def write_sources(path, scale=1e-20, tail_power=1e-20, drop=None):
+    lines = ["frequency = 1.000000e+06", f"inoise_spectrum = {tail_power:e}",
+             f"onoise_spectrum = {SOURCE_TOTAL * scale:e}"]
+    for device, (_, power) in DEVICES.items():
+        if device == drop:
+            continue
+        lines.append(f"onoise_{device} = {power * scale:e}")
+        lines.append(f"onoise_{device}_flicker = 0.000000e+00")
+        lines.append(f"onoise_{device}_flicker = {0.75 * power * scale:e}")
+        lines.append(f"onoise_{device}_body thermal noise = {0.25 * power * scale:e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sources_known_answer(tmp_path):
+    write_sources(tmp_path / "s")
+    tail, fractions = pnoise_post.source_shares(str(tmp_path / "s"), CELLS)
+    assert tail == pytest.approx(1e-20)
+    expected = {}
+    for source, power in DEVICES.values():
+        expected[source] = expected.get(source, 0.0) + power / SOURCE_TOTAL
+    for source in pnoise_post.SOURCES:
+        assert fractions[source] == pytest.approx(expected.get(source, 0.0), rel=1e-6)
+    assert fractions["pair"] == pytest.approx(8.0 / 7.0 / SOURCE_TOTAL * 7.0, rel=1e-6)
+
+
+def test_pair_found_with_drain_and_source_swapped():
+    core = pnoise_post.subcircuit_instances(CELLS, "vco_core")
+    assert pnoise_post.core_source(core["x1"]) == "pair"
+    assert pnoise_post.core_source(core["x2"]) == "pair"
+    assert pnoise_post.core_source(core["x6"]) == "mirror"
+    assert pnoise_post.core_source(core["x9"]) == "other"
+
+
+def test_sources_that_do_not_add_up_fail(tmp_path):
+    write_sources(tmp_path / "s", drop="n.xcore.x1.nsg13_lv_nmos")
+    with pytest.raises(spectrum.WaveformError, match="add up"):
+        pnoise_post.source_shares(str(tmp_path / "s"), CELLS)
+
+
+def test_missing_pair_fails(tmp_path):
+    write_sources(tmp_path / "s")
+    cells = CELLS.replace("X1 DP GP CS", "X1 DP GP CSX").replace("X2 CS GN DN", "X2 CSX GN DN")
+    with pytest.raises(spectrum.WaveformError, match="pair"):
+        pnoise_post.source_shares(str(tmp_path / "s"), cells)
+
+
+def test_unknown_core_instance_fails(tmp_path):
+    write_sources(tmp_path / "s")
+    with pytest.raises(spectrum.WaveformError, match="not an instance"):
+        pnoise_post.source_shares(str(tmp_path / "s"), CELLS.replace("X5 tx NF", "X15 tx NF"))
+
+
+def test_garbled_source_listing_fails(tmp_path):
+    (tmp_path / "s").write_text("onoise_spectrum = lots\n")
+    with pytest.raises(spectrum.WaveformError):
+        pnoise_post.source_shares(str(tmp_path / "s"), CELLS)
+
+
+def test_iref_tolerance_known_answer():
+    # -100 dBc/Hz at 2f0 rises by 1 dB with 10^-10 * 0.2589 more, which is a
+    # quarter of that at f0, and (K i)^2 / (2 fm^2) of it is tail noise
+    added_f0 = 1e-10 * (10 ** 0.1 - 1) / 10 ** (pnoise_post.DOUBLING_DB / 10)
+    tail = math.sqrt(added_f0 * 2e12) / 1e10
+    assert pnoise_post.iref_tolerance(-100.0, 1e10, 1.0, 1e6) == pytest.approx(tail, rel=1e-9)
+    assert pnoise_post.iref_tolerance(-100.0, -1e10, 0.5, 1e6) == pytest.approx(2 * tail, rel=1e-9)
+    assert pnoise_post.iref_tolerance(-103.0, 1e10, 1.0, 1e6) == pytest.approx(tail / 10 ** (3 / 20), rel=1e-9)
+
+
+def test_figure_of_merit_known_answer():
+    assert pnoise_post.figure_of_merit(-100.0, 28e9, 10e-3) == pytest.approx(
+        -100.0 - 20 * math.log10(28e3) + 10.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        pnoise_post.figure_of_merit(-100.0, 28e9, 0.0)
+
+
+def test_gains_known_answer_and_garbled(tmp_path):
+    (tmp_path / "g").write_text("push 20\niref 15\n")
+    assert pnoise_post.read_gains(str(tmp_path / "g")) == pytest.approx(0.75)
+    (tmp_path / "g").write_text("push 20\n")
+    with pytest.raises(spectrum.WaveformError, match="both"):
+        pnoise_post.read_gains(str(tmp_path / "g"))
+    (tmp_path / "g").write_text("push twenty\niref 15\n")
+    with pytest.raises(spectrum.WaveformError):
+        pnoise_post.read_gains(str(tmp_path / "g"))
+
+
+# ==============================================================================
 # Whole run folder
 # ==============================================================================
-def write_run(folder, amplitude=0.9, noise_factor=4.0, temp=300.15, push_hz=3e6, tail=1e-10):
+def push_of(code):
+    """Pushing of each code in the synthetic run, Hz/A: unequal, both signs."""
+    return (3.2e6 - 1e6 * code) / 0.3e-3
+
+
+def write_run(folder, amplitude=0.9, noise_factor=4.0, temp=300.15, tail=1e-10, power=12e-3, dead=None):
     resistance, capacitance, f0 = 300.0, 0.5e-12, 14e9
     inductance = 1 / ((2 * math.pi * f0) ** 2 * capacitance)
     freq = np.linspace(11e9, 17e9, 801)
@@ -201,14 +321,18 @@ def write_run(folder, amplitude=0.9, noise_factor=4.0, temp=300.15, push_hz=3e6,
         np.savetxt(folder / f"pnoise_flicker_{code}",
                    np.column_stack((flicker_freq, tail * np.sqrt(1e6 / flicker_freq),
                                     0.8e-9 * np.sqrt(1 + 2e6 / flicker_freq))))
-    time = np.arange(0, 16.5e-9 + 0.5e-12, 1e-12)
-    pushed = (time > 4.5e-9) & (time <= 8.5e-9)
-    drain = amplitude * np.sin(2 * math.pi * (f0 + push_hz * pushed) * time)
-    bit01 = np.where((time <= 8.5e-9) | (time > 12.5e-9), 1.2, 0.0)
-    bit2 = np.where(time > 12.5e-9, 1.2, 0.0)
-    np.savetxt(folder / "pnoise_tran.dat",
-               np.column_stack((time, 0.6 + drain / 2, 0.6 - drain / 2, bit01, bit01, bit2,
-                                np.full_like(time, 1.2))))
+        time = np.arange(0, 6.2e-9 + 0.5e-12, 1e-12)
+        pushed = time > 3.2e-9
+        drain = amplitude * np.sin(2 * math.pi * (f0 + push_of(code) * 0.3e-3 * pushed) * time)
+        if code == dead:
+            drain = np.zeros_like(time)
+        bits = [np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(3)]
+        np.savetxt(folder / f"pnoise_tran_{code}",
+                   np.column_stack((time, 0.6 + drain / 2, 0.6 - drain / 2, *bits,
+                                    np.full_like(time, 1.2), np.full_like(time, -power / 1.2))))
+        write_sources(folder / f"pnoise_sources_{code}", tail_power=tail ** 2)
+        (folder / f"pnoise_iref_{code}").write_text("push 20\niref 10\n")
+    (folder / "cells.spice").write_text(CELLS)
     write_resistors(folder / "pnoise_resistors.txt", resistor_lines(temp=temp))
     return resistance, capacitance, f0
 
@@ -220,28 +344,38 @@ def test_run_folder_known_answer(tmp_path):
     quality = 2 * math.pi * f0 * capacitance * resistance
     signal = 0.5 * 0.9 ** 2 / resistance
     white = 10 * math.log10(2 * 4.0 * BOLTZMANN * 300.15 / signal * (1 + (f0 / (2 * quality * 1e6)) ** 2))
-    flicker = 10 * math.log10((3e6 / 0.3e-3 * 1e-10) ** 2 / 2e12)
     for result in results:
+        push = push_of(result["code"])
+        flicker = 10 * math.log10((push * 1e-10) ** 2 / 2e12)
         assert result["loaded_q"] == pytest.approx(quality, rel=2e-3)
         assert result["noise_factor"] == pytest.approx(4.0, rel=1e-3)
         assert result["amplitude_v"] == pytest.approx(0.9, rel=1e-3)
-        assert result["pushing_mhz_per_ma"] == pytest.approx(10.0, rel=1e-3)
+        assert result["pushing_mhz_per_ma"] == pytest.approx(1e-9 * push, rel=1e-3)
         assert result["tail_noise_pa_rthz"] == pytest.approx(100.0, rel=1e-3)
-        assert result["flicker_corner_mhz"] == pytest.approx(2.0, rel=0.02)
-        assert result["l1m_white_dbc_hz"] == pytest.approx(white + 6.02, abs=0.05)
-        assert result["l1m_flicker_dbc_hz"] == pytest.approx(flicker + 6.02, abs=0.05)
+        assert result["power_mw"] == pytest.approx(12.0, rel=1e-6)
+        assert result["iref_gain"] == pytest.approx(0.5)
         total = 10 * math.log10(10 ** (white / 10) + 10 ** (flicker / 10))
-        assert result["l1m_f0_dbc_hz"] == pytest.approx(total, abs=0.05)
         assert result["l1m_dbc_hz"] == pytest.approx(total + 6.02, abs=0.05)
+        assert result["fom_dbc_hz"] == pytest.approx(
+            total + 6.02 - 20 * math.log10(2 * f0 / 1e6) + 10 * math.log10(12.0), abs=0.05)
     assert ratios["rppd"] == pytest.approx(1.0, rel=1e-6)
 
 
-def test_pushing_sign_does_not_matter(tmp_path):
-    write_run(tmp_path, push_hz=-3e6)
+def test_worst_code_has_the_largest_pushing(tmp_path):
+    write_run(tmp_path)
     results, _ = pnoise_post.measure(str(tmp_path), 27.0)
-    assert results[1]["pushing_mhz_per_ma"] == pytest.approx(-10.0, rel=1e-3)
-    assert results[1]["l1m_flicker_dbc_hz"] == pytest.approx(
-        10 * math.log10((1e10 * 1e-10) ** 2 / 2e12) + 6.02, abs=0.05)
+    # pushing runs from +10.7 to -12.7 MHz/mA, so code 7 is the worst and code 3 the best
+    assert pnoise_post.worst_of(results)["code"] == 7
+    assert min(results, key=lambda r: r["l1m_dbc_hz"])["code"] == 3
+
+
+def test_source_table_adds_up_to_the_tail_part(tmp_path):
+    write_run(tmp_path)
+    results, _ = pnoise_post.measure(str(tmp_path), 27.0)
+    worst = pnoise_post.worst_of(results)
+    rows = pnoise_post.source_table(worst)
+    total = 10 * math.log10(sum(10 ** (level / 10) for _, _, _, level in rows))
+    assert total == pytest.approx(worst["l1m_flicker_dbc_hz"], abs=0.01)
 
 
 def test_run_folder_with_a_record_missing_fails(tmp_path):
@@ -251,11 +385,23 @@ def test_run_folder_with_a_record_missing_fails(tmp_path):
         pnoise_post.measure(str(tmp_path), 27.0)
 
 
-def test_run_folder_with_a_dead_code_fails(tmp_path):
+def test_run_folder_without_cells_fails(tmp_path):
     write_run(tmp_path)
-    data = np.loadtxt(tmp_path / "pnoise_tran.dat")
-    late = data[:, 0] > 12.5e-9
-    data[late, 1] = data[late, 2] = 0.6
-    np.savetxt(tmp_path / "pnoise_tran.dat", data)
-    with pytest.raises(spectrum.WaveformError, match="code 7"):
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(OSError):
+        pnoise_post.measure(str(tmp_path), 27.0)
+
+
+def test_run_folder_with_a_dead_code_fails(tmp_path):
+    write_run(tmp_path, dead=5)
+    with pytest.raises(spectrum.WaveformError, match="code 5"):
+        pnoise_post.measure(str(tmp_path), 27.0)
+
+
+def test_window_with_the_wrong_code_fails(tmp_path):
+    write_run(tmp_path)
+    data = np.loadtxt(tmp_path / "pnoise_tran_6")
+    data[:, 3] = 1.2
+    np.savetxt(tmp_path / "pnoise_tran_6", data)
+    with pytest.raises(spectrum.WaveformError, match="expected 6"):
         pnoise_post.measure(str(tmp_path), 27.0)
