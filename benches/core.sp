@@ -69,5 +69,8 @@ tran 1p 13n 0 1p
 let steps = length(time)
 echo "steps = $&steps"
 wrdata core.dat v(dp) v(dn) v(en) i(vdd) v(vdd)
+
+* peak memory
+rusage space
 .endc
 .end

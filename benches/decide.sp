@@ -131,5 +131,8 @@ let correct = correct + (out_l gt half) + (out_h gt half)
 echo "decisions_correct = $&correct"
 let steps = length(time)
 echo "steps = $&steps"
+
+* peak memory
+rusage space
 .endc
 .end

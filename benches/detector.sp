@@ -160,5 +160,8 @@ echo comparator_offset_mv = $&offset_mv
 
 let steps = $steps_first + length(time)
 echo steps = $&steps
+
+* peak memory
+rusage space
 .endc
 .end

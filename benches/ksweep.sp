@@ -143,5 +143,8 @@ foreach point c7_low c7_high c0_low c0_high
   let index = index + 1
 end
 echo "steps = $&total"
+
+* peak memory
+rusage space
 .endc
 .end

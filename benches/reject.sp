@@ -74,5 +74,8 @@ let steps = length(time)
 echo "steps = $&steps"
 wrdata reject.dat v(xtop.dp) v(xtop.dn) v(rfout) v(xtop.code0) v(xtop.code1)
 +      v(xtop.code2) v(vdd)
+
+* peak memory
+rusage space
 .endc
 .end

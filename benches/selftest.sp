@@ -234,5 +234,8 @@ meas tran supply avg i(vdd) from=20n to=970n > /dev/null
 let power_mw = -1e3 * supply * level
 echo "bits_correct = $&bits_correct"
 echo "power_mw = $&power_mw"
+
+* peak memory
+rusage space
 .endc
 .end

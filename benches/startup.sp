@@ -58,5 +58,8 @@ tran 1p 20n 0 1p
 let steps = length(time)
 echo "steps = $&steps"
 wrdata startup.dat v(xtop.dp) v(xtop.dn) v(en) i(vdd) v(vdd)
+
+* peak memory
+rusage space
 .endc
 .end

@@ -76,5 +76,8 @@ while k lt 8
   end
   let k = k + 1
 end
+
+* peak memory
+rusage space
 .endc
 .end

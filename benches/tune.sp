@@ -104,5 +104,8 @@ end
 source replay.sp
 let steps = $steps_tune + replay_steps
 echo "steps = $&steps"
+
+* peak memory
+rusage space
 .endc
 .end

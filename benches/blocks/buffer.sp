@@ -178,5 +178,8 @@ end
 setplot const
 let total = total + $count_run
 echo "steps = $&total"
+
+* peak memory
+rusage space
 .endc
 .end

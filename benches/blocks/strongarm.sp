@@ -102,5 +102,8 @@ foreach value $offsets
 end
 echo offset_mv = $&worst
 echo steps = $steps_so_far
+
+* peak memory
+rusage space
 .endc
 .end
