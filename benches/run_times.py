@@ -2,7 +2,8 @@
 # ------------------------------------------------------------------------------
 # run_times.py   steps, time and step budget of the sign-off runs
 # ------------------------------------------------------------------------------
-"""Prints the transient steps and wall time of every run under sign-off folders.
+"""Prints the transient steps, peak memory and wall time of every run under
+sign-off folders.
 
 A run folder (spec/BENCH/RUN, also inside a planted fault's copy) holds the
 deck that the sign-off tool wrote (run.sp, with the cells in cells.spice) and
@@ -11,6 +12,10 @@ log. A block run's steps count by its device count against the whole
 circuit's, the largest count among the runs. The builds are the project's own
 build time plus every sign-off check that is not a simulation, from each
 folder's report.json.
+
+A deck's peak memory is ngspice's own figure from `rusage space`. A command
+bench prints peak_memory_mb, the largest of the runs that it started. Every
+run must print one and stay within 2 GB.
 """
 
 import argparse
@@ -21,12 +26,17 @@ import sys
 
 STEPS = re.compile(r"^steps = (\d+)\s*$", re.M)
 TRAN = re.compile(r"^\s*tran\s", re.M | re.I)
+PEAK_LINE = re.compile(r"^\s*(Maximum ngspice program size|peak_memory_mb)\b(.*)$", re.M)
+NGSPICE_PEAK = re.compile(r"\s*=\s*(\d+(?:\.\d*)?)\s*(bytes|kB|MB|GB)\.?\s*$")
+COMMAND_PEAK = re.compile(r"\s*=\s*(\d+(?:\.\d*)?)\s*$")
 
 STEP_LIMIT    = 1_800_000
 LONGEST_LIMIT = 550_000
 MINUTES_LIMIT = 100.0
+MEMORY_LIMIT  = 2048.0
 RATE          = 190.0
 SIMULATIONS   = ("spec", "faults")
+MEGABYTES     = {"bytes": 1.0 / 1048576.0, "kB": 1.0 / 1024.0, "MB": 1.0, "GB": 1024.0}
 
 
 class RunError(ValueError):
@@ -109,6 +119,40 @@ def count_devices(texts):
 
 
 # ==============================================================================
+# Peak memory
+# ==============================================================================
+def peak_memory(text):
+    """Largest peak memory in MB that a log prints.
+
+    ngspice's MB, like its kB, are binary units. Every peak line must read as
+    a positive number, so that a garbled one cannot pass as a small peak.
+    """
+    peaks = []
+    for match in PEAK_LINE.finditer(text):
+        kind, rest = match.groups()
+        if kind == "peak_memory_mb":
+            found = COMMAND_PEAK.match(rest)
+            value = float(found.group(1)) if found else 0.0
+        else:
+            found = NGSPICE_PEAK.match(rest)
+            value = float(found.group(1)) * MEGABYTES[found.group(2)] if found else 0.0
+        if not value > 0.0:
+            raise RunError(f"unreadable peak memory line '{match.group(0).strip()}'")
+        peaks.append(value)
+    if not peaks:
+        raise RunError("its log prints no peak memory (rusage space or peak_memory_mb)")
+    return max(peaks)
+
+
+def read_peak(log):
+    """Peak memory of one run, or the reason that it cannot be read."""
+    try:
+        return peak_memory(log.read_text(errors="replace")), None
+    except RunError as error:
+        return None, str(error)
+
+
+# ==============================================================================
 # Runs
 # ==============================================================================
 def read_run(folder):
@@ -126,9 +170,12 @@ def read_run(folder):
     if TRAN.search(deck_text) and not steps:
         raise RunError(f"{folder}: the deck runs a transient but its log prints no steps")
     seconds = log.stat().st_mtime - deck.stat().st_mtime
+    peak, problem = read_peak(log)
     return {"steps": sum(steps) if steps else None,
             "devices": count_devices(texts),
             "seconds": seconds,
+            "peak_mb": peak,
+            "memory_problem": problem,
             "command": False}
 
 
@@ -143,9 +190,12 @@ def read_command(folder):
     if not started.exists():
         raise RunError(f"{folder}: command.log without its command line command.log.cmd")
     steps = [int(value) for value in STEPS.findall(log.read_text(errors="replace"))]
+    peak, problem = read_peak(log)
     return {"steps": sum(steps) if steps else None,
             "devices": 0,
             "seconds": log.stat().st_mtime - started.stat().st_mtime,
+            "peak_mb": peak,
+            "memory_problem": problem,
             "command": True}
 
 
@@ -201,6 +251,20 @@ def budget(runs, builds_seconds, rate=RATE):
             "two_core_minutes": minutes}
 
 
+def memory(runs, limit=MEMORY_LIMIT):
+    """The run of the largest peak, and a line for each run that fails the limit."""
+    failures = []
+    for run in runs:
+        if run["memory_problem"]:
+            failures.append(f"{run['name']}: {run['memory_problem']}")
+        elif run["peak_mb"] > limit:
+            failures.append(f"{run['name']}: peak memory {run['peak_mb']:.0f} MB is over "
+                            f"the {limit:.0f} MB limit")
+    read = [run for run in runs if run["peak_mb"] is not None]
+    largest = max(read, key=lambda run: run["peak_mb"]) if read else None
+    return largest, failures
+
+
 # ==============================================================================
 # Report
 # ==============================================================================
@@ -219,18 +283,20 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print("%-44s %8s %7s %10s %10s %9s %9s" % ("run", "devices", "weight", "steps", "counted",
-                                                "seconds", "steps/s"))
+    print("%-44s %8s %7s %10s %10s %8s %9s %9s" % ("run", "devices", "weight", "steps", "counted",
+                                                     "peak_mb", "seconds", "steps/s"))
     for run in runs:
+        peak = "-" if run["peak_mb"] is None else "%.0f" % run["peak_mb"]
         if run["steps"] is None:
             devices = "-" if run["command"] else str(run["devices"])
-            print("%-44s %8s %7s %10s %10s %9.1f %9s" % (run["name"], devices, "-", "-", "-",
-                                                        run["seconds"], "-"))
+            print("%-44s %8s %7s %10s %10s %8s %9.1f %9s" % (run["name"], devices, "-", "-", "-", peak,
+                                                             run["seconds"], "-"))
             continue
         rate = run["steps"] / run["seconds"] if run["seconds"] > 0 else float("nan")
-        print("%-44s %8d %7.3f %10d %10.0f %9.1f %9.0f" % (run["name"], run["devices"], run["weight"],
-                                                          run["steps"], run["weighted"],
-                                                          run["seconds"], rate))
+        print("%-44s %8d %7.3f %10d %10.0f %8s %9.1f %9.0f" % (run["name"], run["devices"],
+                                                               run["weight"], run["steps"],
+                                                               run["weighted"], peak,
+                                                               run["seconds"], rate))
 
     whole = [run for run in runs if run["steps"] is not None and run["weight"] == 1.0]
     measured = sum(run["steps"] for run in whole) / max(sum(run["seconds"] for run in whole), 1e-9)
@@ -242,6 +308,10 @@ def main(argv=None):
           % (args.builds + checks, args.builds, checks))
     print("two_core_minutes = %.1f at %.0f steps a second (limit %.0f)" % (figures["two_core_minutes"],
                                                                             args.rate, MINUTES_LIMIT))
+    largest, failures = memory(runs)
+    if largest:
+        print("peak_memory_mb = %.0f, %s (limit %.0f)" % (largest["peak_mb"], largest["name"],
+                                                           MEMORY_LIMIT))
     over = []
     if figures["total_steps"] > STEP_LIMIT:
         over.append("step total")
@@ -249,6 +319,10 @@ def main(argv=None):
         over.append("longest run")
     if figures["two_core_minutes"] > MINUTES_LIMIT:
         over.append("2-core time")
+    for line in failures:
+        print("memory: " + line)
+    if failures:
+        over.append("memory")
     if over:
         print("over budget: " + ", ".join(over))
         return 1

@@ -50,6 +50,10 @@ def make_report(top, seconds):
     (top / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": checks}))
 
 
+def ngspice_peak(size):
+    return f"Total DRAM available = 24103.805 MB.\nMaximum ngspice program size =  {size}.\n"
+
+
 def make_run(folder, deck, log, seconds):
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
@@ -166,13 +170,15 @@ def test_over_budget_fails(tmp_path, capsys):
 
 def test_within_budget_passes(tmp_path, capsys):
     top = tmp_path / "signoff"
-    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 150000\n", 600.0)
+    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 150000\n" + ngspice_peak("312.400 MB"),
+             600.0)
     make_report(top, {"lock": 0.0, "drc": 30.0, "spec": 600.0})
     assert run_times.main([str(top), "--builds", "120"]) == 0
     out = capsys.readouterr().out
     assert "steps_total = 150000" in out
     assert "250 steps a second measured here" in out
     assert "builds_s = 150" in out
+    assert "peak_memory_mb = 312, signoff/spec/tune/tt" in out
 
 
 def test_command_steps_count_as_whole_circuit(tmp_path):
@@ -197,3 +203,81 @@ def test_command_without_its_command_line_fails(tmp_path):
     (folder / "command.log").write_text("steps = 10\n")
     with pytest.raises(run_times.RunError):
         run_times.collect([tmp_path / "signoff"])
+
+
+# ==============================================================================
+# Peak memory
+# ==============================================================================
+def test_peak_memory_known_answer(tmp_path):
+    top = tmp_path / "signoff"
+    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 10\n" + ngspice_peak("1234.567 MB"), 1.0)
+    make_command(top / "spec" / "model" / "tt", "steps = 10\npeak_memory_mb = 812.5\n", 1.0)
+    runs = {run["name"].split("/")[2]: run for run in run_times.collect([top])}
+    assert runs["tune"]["peak_mb"] == pytest.approx(1234.567)
+    assert runs["model"]["peak_mb"] == pytest.approx(812.5)
+
+
+def test_peak_memory_in_kilobytes():
+    assert run_times.peak_memory(ngspice_peak("2048.000 kB")) == pytest.approx(2.0)
+
+
+def test_peak_over_two_gigabytes_fails(tmp_path, capsys):
+    top = tmp_path / "signoff"
+    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 1000\n" + ngspice_peak("7168.250 MB"), 10.0)
+    make_run(top / "spec" / "detector" / "tt", BLOCK_DECK, "steps = 500\n" + ngspice_peak("300.000 MB"),
+             10.0)
+    make_report(top, {"spec": 20.0})
+    assert run_times.main([str(top), "--builds", "0"]) == 1
+    out = capsys.readouterr().out
+    assert "memory: signoff/spec/tune/tt: peak memory 7168 MB is over the 2048 MB limit" in out
+    assert "signoff/spec/detector/tt:" not in out
+    assert "over budget: memory" in out
+
+
+@pytest.mark.parametrize("log", [
+    "steps = 1000\n",
+    "steps = 1000\nMaximum ngspice program size = lots MB.\n",
+    "steps = 1000\nMaximum ngspice program size =\n",
+    "steps = 1000\nMaximum ngspice program size =    0.000 MB.\n",
+    "steps = 1000\n" + ngspice_peak("300.000 MB") + "Maximum ngspice program size = 12..5 MB.\n",
+    "steps = 1000\npeak_memory_mb = 12x\n",
+])
+def test_peak_missing_or_garbled_fails(tmp_path, capsys, log):
+    top = tmp_path / "signoff"
+    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, log, 10.0)
+    make_report(top, {"spec": 10.0})
+    with pytest.raises(run_times.RunError):
+        run_times.peak_memory(log)
+    assert run_times.main([str(top), "--builds", "0"]) == 1
+    out = capsys.readouterr().out
+    assert "memory: signoff/spec/tune/tt: " in out
+    assert "over budget: memory" in out
+
+
+def test_command_without_peak_fails(tmp_path, capsys):
+    top = tmp_path / "signoff"
+    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 1000\n" + ngspice_peak("300.000 MB"), 10.0)
+    make_command(top / "spec" / "sequencer_bench" / "tt", "failures = 0\n", 3.0)
+    make_report(top, {"spec": 10.0})
+    assert run_times.main([str(top), "--builds", "0"]) == 1
+    assert "memory: signoff/spec/sequencer_bench/tt: its log prints no peak memory" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [("1900.5 MB", "85.25 MB"), ("85.25 MB", "1900.5 MB")])
+def test_largest_peak_of_a_log_in_either_order(order):
+    log = "".join(ngspice_peak(size) for size in order)
+    assert run_times.peak_memory(log) == pytest.approx(1900.5)
+
+
+@pytest.mark.parametrize("order", [(1500.0, 200.0), (200.0, 1500.0)])
+def test_largest_peak_of_the_runs_in_either_order(tmp_path, capsys, order):
+    top = tmp_path / "signoff"
+    make_run(top / "spec" / "tune" / "tt", WHOLE_DECK, "steps = 1000\n" + ngspice_peak("300.000 MB"), 10.0)
+    for index, peak in enumerate(order):
+        make_command(top / "spec" / f"model{index}" / "tt", f"steps = 100\npeak_memory_mb = {peak}\n", 1.0)
+    make_report(top, {"spec": 10.0})
+    largest, failures = run_times.memory(run_times.collect([top]))
+    assert largest["peak_mb"] == 1500.0 and failures == []
+    assert largest["name"] == f"signoff/spec/model{order.index(1500.0)}/tt"
+    assert run_times.main([str(top), "--builds", "0"]) == 0
+    assert f"peak_memory_mb = 1500, signoff/spec/model{order.index(1500.0)}/tt" in capsys.readouterr().out
