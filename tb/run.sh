@@ -5,6 +5,11 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+
+# The run starts again under the peak-memory watch, which prints
+# peak_memory_mb for the run-time report once the run ends.
+[[ -n ${PEAK_MEMORY_WATCHED:-} ]] || exec python3 "$root/benches/peak_memory.py" "$0" "$@"
+
 prefix=
 if [[ ${1:-} == --prefix ]]; then
   prefix=$2
