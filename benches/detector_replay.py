@@ -211,12 +211,14 @@ def replay_deck(points, header, gain, offset):
     # The hold node is preset a little above its expected level, so that it
     # settles downwards on the sink current. An upward settle of the last
     # millivolts takes 5 to 8 ns.
-    control = [".control", "set num_threads=1", "op"]
+    control = [".control", "set num_threads=1",
+               f"save {' '.join(f'v(vrep{i})' for i in range(len(points)))}", "op"]
     for index, point in enumerate(points):
         rise = (point["peak"] - offset) / gain + PRESET_HIGH
         control += [f"let level = v(vrep{index}) + {rise:.6f}",
                     f"alterparam preset{index} = $&level"]
-    control += ["reset", f"save {' '.join(f'v(vpk{i}) v(vrep{i})' for i in range(len(points)))}",
+    control += ["destroy", "reset",
+                f"save {' '.join(f'v(vpk{i}) v(vrep{i})' for i in range(len(points)))}",
                 f"tran {MAX_STEP:.3g} {SETTLE:.3g} 0 {MAX_STEP:.3g}",
                 "let replay_steps = length(time)",
                 "echo \"replay_steps = $&replay_steps\""]
@@ -233,7 +235,10 @@ def replay_deck(points, header, gain, offset):
             f"let e = 1e3 * ({gain:.6g} * reading + {offset:.6g} - {point['peak']:.6f})",
             f"echo \"{name} = $&e\"",
         ]
-    control += [".endc", ".end"]
+
+    # The transient's plot stays, because the tune deck sources this circuit
+    # and reads replay_steps from it afterwards.
+    control += ["rusage space", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 

@@ -85,5 +85,9 @@ wrdata model.dat v(xtop.dp) v(xtop.dn) v(xtop.gp) v(xtop.gn) v(xtop.cs) v(rfout)
 
 let steps = $steps_model
 echo "steps = $&steps"
+destroy all
+
+* peak memory
+rusage space
 .endc
 .end

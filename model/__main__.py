@@ -327,10 +327,15 @@ def main(argv=None):
     records.set_defaults(run=command_records)
     args = parser.parse_args(argv)
     try:
-        return args.run(args)
+        status = args.run(args)
     except ParameterError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+
+    # largest ngspice run, for the run-time report
+    if blocks.peaks:
+        print(f"peak_memory_mb = {max(peak for _, peak in blocks.peaks):.1f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 
@@ -14,6 +15,12 @@ from model.siapush_model import ParameterError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TANK_DECK = os.path.join(ROOT, "benches", "blocks", "model_tank.sp")
 CORE_DECK = os.path.join(ROOT, "benches", "blocks", "model_core.sp")
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import run_times  # noqa: E402
+
+# peak memory in MB of every ngspice run of this process, by deck name
+peaks = []
 
 
 # ==============================================================================
@@ -85,6 +92,10 @@ def run_deck(text, folder, name):
     for line in (output + messages).splitlines():
         if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
             raise ParameterError(f"{name}: {line.strip()} (see {log})")
+    try:
+        peaks.append((name, run_times.peak_memory(output)))
+    except run_times.RunError as error:
+        raise ParameterError(f"{name}: {error} (see {log})") from error
     return output
 
 

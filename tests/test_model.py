@@ -181,6 +181,29 @@ def test_garbled_bench_rows_fail():
         blocks.parse_pair("phase 0.3 0.4 0.13 1e-3\n")
 
 
+def fake_ngspice(folder, output):
+    """An ngspice on PATH that prints output and exits 0."""
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat <<'EOF'\n" + output + "EOF\n")
+    script.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def test_deck_run_records_its_peak_memory(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "bias 0.9\nMaximum ngspice program size =  412.250 MB.\n"))
+    monkeypatch.setattr(blocks, "peaks", [])
+    assert blocks.run_deck("title\n.end\n", str(tmp_path), "model_tank").startswith("bias 0.9")
+    assert blocks.peaks == [("model_tank", pytest.approx(412.25))]
+
+
+@pytest.mark.parametrize("output", ["bias 0.9\n", "bias 0.9\nMaximum ngspice program size = many MB.\n"])
+def test_deck_run_without_a_peak_memory_fails(tmp_path, monkeypatch, output):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, output))
+    monkeypatch.setattr(blocks, "peaks", [])
+    with pytest.raises(ParameterError, match="model_core"):
+        blocks.run_deck("title\n.end\n", str(tmp_path), "model_core")
+
+
 def test_pair_area_from_a_netlist():
     assert blocks.pair_area(os.path.join(CASES, "model_core.spice")) == pytest.approx(8.32)
 

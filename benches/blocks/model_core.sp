@@ -49,6 +49,8 @@ Cw_cs    cs       0  3f
 
 .control
 set num_threads=1
+* vectors that the rows read, saved for every analysis below
+save vbv cs rfout i(vv1) i(vgp) i(vgn) i(vdp) i(vdn) i(vcs)
 let w = 2 * pi * fref
 
 * The held nodes load the VBV divider, which is linear in them, so two
@@ -60,12 +62,14 @@ op
 let level = v(vbv)
 set vbv_at_zero = "$&level"
 setplot const
+destroy all
 alter vv1 dc = $&supply
 alter vv2 dc = $&supply
 op
 let level = v(vbv)
 set vbv_at_supply = "$&level"
 setplot const
+destroy all
 let slope = ($vbv_at_supply - $vbv_at_zero) / supply
 let held = $vbv_at_zero / (1 - slope)
 set vbv0 = "$&held"
@@ -76,6 +80,7 @@ let level = v(vbv)
 let tail = i(vdp) + i(vdn)
 echo "bias $vbv0 $&level $&tail"
 setplot const
+destroy all
 
 * ------------------------------------------------------------------------------
 * varactor C-V: VG1 forced over a grid at each VTUNE, GP held
@@ -96,6 +101,7 @@ while vt le vt_last + 1e-4
     let ygi = imag(yg)
     echo "varactor $&vt $&u $&yvr $&yvi $&ygi"
     setplot const
+    destroy all
     let u = u + 0.05
   end
   let vt = vt + vt_step
@@ -135,6 +141,7 @@ while k lt 8
     let i2 = imag(isd)
     echo "ydrain $&k $&ven_dc | $&frequency | $&r1 | $&i1 | $&r2 | $&i2"
     setplot const
+    destroy all
     alter vdp acmag = 0
     alter vdn acmag = 0
     * gates driven differentially, GN as the positive end
@@ -150,6 +157,7 @@ while k lt 8
     let i2 = imag(iss)
     echo "ygate $&k $&ven_dc | $&frequency | $&r1 | $&i1 | $&r2 | $&i2"
     setplot const
+    destroy all
     alter vgn acmag = 0
     alter vgp acmag = 0
     alter vgp acphase = 0
@@ -174,6 +182,7 @@ let r1 = real(ycm)
 let i1 = imag(ycm)
 echo "ycommon | $&frequency | $&r1 | $&i1"
 setplot const
+destroy all
 alter vdp acmag = 0
 alter vdn acmag = 0
 
@@ -184,6 +193,7 @@ op
 let level = v(cs)
 set cs0 = "$&level"
 setplot const
+destroy all
 alter vcs dc = $cs0
 alter rcs resistance = 0.01
 alter vcs acmag = 1
@@ -200,7 +210,11 @@ while gates lt 2
   let i2 = imag(v(rfout))
   echo "ysource $&vg_dc | $&frequency | $&r1 | $&i1 | $&r2 | $&i2"
   setplot const
+  destroy all
   let gates = gates + 1
 end
+
+* peak memory
+rusage space
 .endc
 .end

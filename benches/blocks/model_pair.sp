@@ -33,6 +33,8 @@ Xctl     vdd 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2  core
 
 .control
 set num_threads=1
+* vectors that the rows read, saved for every operating point below
+save i(vdp) i(vdn) cs
 let bit0 = code - 2 * floor(code / 2)
 let bit1 = floor(code / 2) - 2 * floor(code / 4)
 let bit2 = floor(code / 4)
@@ -67,9 +69,13 @@ while ia lt swings
     let vcs = v(cs)
     echo "phase $&ad $&ag $&theta $&idp $&idn $&vcs"
     setplot const
+    destroy all
     let ip = ip + 1
   end
   let ia = ia + 1
 end
+
+* peak memory
+rusage space
 .endc
 .end

@@ -24,6 +24,8 @@ Icm2     0        p2  dc 0 ac 0
 
 .control
 set num_threads=1
+* vectors that the rows read, saved for every analysis below
+save p1 p2 s1 s2
 
 * One point well below resonance gives the series L and R, the band from f0
 * to above 3f0 gives the coil capacitance and the drains' harmonic load.
@@ -43,6 +45,7 @@ while band lt 2
   let i2 = imag(zsp)
   echo "zprimary | $&frequency | $&r1 | $&i1 | $&r2 | $&i2"
   setplot const
+  destroy all
   alter ip acmag = 0
   alter is acmag = 1
   if band eq 0
@@ -58,6 +61,7 @@ while band lt 2
   let i2 = imag(zss)
   echo "zsecondary | $&frequency | $&r1 | $&i1 | $&r2 | $&i2"
   setplot const
+  destroy all
   alter is acmag = 0
   let band = band + 1
 end
@@ -71,5 +75,9 @@ let r1 = real(zc)
 let i1 = imag(zc)
 echo "zcommon | $&frequency | $&r1 | $&i1"
 setplot const
+destroy all
+
+* peak memory
+rusage space
 .endc
 .end
