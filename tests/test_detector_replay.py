@@ -21,10 +21,6 @@ import synthetic        # noqa: E402
 F0 = 13.7e9
 
 
-def ragged_time(stop, seed=5):
-    return synthetic.ragged_time(stop, 0.1e-12, 0.6e-12, seed)
-
-
 def drain(time, dc=1.2, a1=0.4, a2=0.08, phase2=0.7, a3=-0.03):
     phase = 2.0 * math.pi * F0 * time
     return dc + a1 * np.sin(phase) + a2 * np.cos(2.0 * phase + phase2) + a3 * np.sin(3.0 * phase)
@@ -48,7 +44,7 @@ def evaluate_stack(lines, time):
 # Drain fit and its sources
 # ==============================================================================
 def test_fit_known_answer():
-    time = ragged_time(4e-9)
+    time = synthetic.ragged_time(4e-9, seed=5)
     value = drain(time)
     t_end = 3.9e-9
     coefficients = detector_replay.fit_drain(time, value, F0, t_end, window=3e-9)
@@ -66,7 +62,7 @@ def test_fit_known_answer():
 
 
 def test_sources_rebuild_the_drain_with_its_sign_and_phase():
-    time = ragged_time(4e-9)
+    time = synthetic.ragged_time(4e-9, seed=5)
     value = drain(time)
     t_end = 3.9e-9
     coefficients = detector_replay.fit_drain(time, value, F0, t_end, window=3e-9)
@@ -84,7 +80,7 @@ def test_sources_rebuild_the_drain_with_its_sign_and_phase():
 
 
 def test_fit_outside_the_record_fails():
-    time = ragged_time(2e-9)
+    time = synthetic.ragged_time(2e-9, seed=5)
     with pytest.raises(spectrum.WaveformError):
         detector_replay.fit_drain(time, drain(time), F0, 3.5e-9, window=3e-9)
 

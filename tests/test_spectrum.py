@@ -29,11 +29,6 @@ PHASE2 = 1.1
 # ==============================================================================
 # Signals
 # ==============================================================================
-def ragged_time(stop, seed=7):
-    # steps of 0.05 to 0.5 ps, as ngspice writes them under a 0.5 ps cap
-    return synthetic.ragged_time(stop, 0.05e-12, 0.5e-12, seed)
-
-
 def known_signal(time, a2=A2):
     phase = 2.0 * math.pi * F0 * time
     return (DC + A1 * np.cos(phase + PHASE1) + a2 * np.sin(2.0 * phase + PHASE2)
@@ -51,7 +46,7 @@ def write_pairs(path, time, *vectors):
 # Fit
 # ==============================================================================
 def test_known_answer(tmp_path):
-    time = ragged_time(6e-9)
+    time = synthetic.ragged_time(6e-9, seed=7)
     path = tmp_path / "known.txt"
     write_pairs(path, time, np.zeros_like(time), known_signal(time))
     waves = spectrum.read_wrdata(path)
@@ -76,7 +71,7 @@ def test_known_answer(tmp_path):
 
 
 def test_window_ends_at_given_time():
-    time = ragged_time(10e-9)
+    time = synthetic.ragged_time(10e-9, seed=7)
     value = np.where(time < 5e-9, known_signal(time, a2=0.1), known_signal(time))
 
     early = spectrum.fit_harmonics(time, value, F0, t_end=4.5e-9)
@@ -93,7 +88,7 @@ def test_dbm_into_50_ohm():
 
 
 def test_window_longer_than_record():
-    time = ragged_time(2e-9)
+    time = synthetic.ragged_time(2e-9, seed=7)
     with pytest.raises(spectrum.WaveformError):
         spectrum.fit_harmonics(time, known_signal(time), F0)
 
@@ -132,7 +127,7 @@ def test_command_line_fails_on_garbled_file():
 
 
 def test_command_line_figures(tmp_path):
-    time = ragged_time(6e-9)
+    time = synthetic.ragged_time(6e-9, seed=7)
     path = tmp_path / "known.txt"
     write_pairs(path, time, known_signal(time))
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "spectrum.py"),
