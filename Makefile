@@ -129,8 +129,9 @@ model-ends: build
 	done; exit $$status
 
 # tuning curves and offsets of the model at every corner for the datasheet,
-# one corner a target. Each corner's core AC run holds about 7 GB, so five
-# side by side (make -j5) ran out of memory on a 24 GB machine; use -j2.
+# one corner a target, so that make -j5 runs the five side by side. The
+# largest ngspice run of a corner held 30.8 MB (model_records at tt,
+# 2026-12-21, design notes 7.10).
 model-records: $(MODEL_CORNERS:%=model-record-%)
 
 model-record-%: netlist extracted

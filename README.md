@@ -134,8 +134,8 @@ The commands below run from the project root.
 | `make build` | netlists the leaves, builds the sequencer for d_cosim, draws the core in Magic and extracts it with its fingers merged |
 | `make sim` | the whole VCO at typical with the core extracted: 2f0, output power and supply current at each code and VTUNE end (the tune bench at tt, about 162,000 steps) |
 | `make model CODE=3 VTUNE=0.4 [CORNER=slow_cold]` | the model's 2f0, amplitude, f0 rejection and detector offset at one point, from block benches run at that corner (about a minute) |
-| `make check` | what CI runs: the pytest tests, then `signoff run` of every configuration in `signoff/`, the steps and time of every run with the step budget, and `signoff/pending` |
-| `make -j2 datasheet` | the model's records at five corners, two at a time (each corner's core AC run takes about 7 GB), then `doc/datasheet.rst` and its plots from the last sign-off run in `build/signoff/` |
+| `make check` | what CI runs: the pytest tests, then `signoff run` of every configuration in `signoff/`, the steps, peak memory and time of every run with the step budget, and `signoff/pending` |
+| `make -j5 datasheet` | the model's records at five corners side by side (the largest ngspice run of a corner held 30.8 MB at tt, design notes 7.10), then `doc/datasheet.rst` and its plots from the last sign-off run in `build/signoff/` |
 | `make flow` | the sequencer through the stock OpenROAD flow alone, about 2 minutes |
 | `make model-records` | the model's tuning curves and offsets at tt, slow_cold, fast_hot, ss_27 and ff_27 (outside CI) |
 | `make model-ends` | the model bench at both VTUNE ends, tt (outside CI) |
@@ -199,11 +199,14 @@ sign-off applies to a copy, and each was caught in the runs of 2026-12-21.
 
 ## 6. Run time
 
-CI prints the transient steps and wall time of every run, with a block
-bench's steps counted by its device count against the whole circuit's and a
-command bench's printed steps counted as whole-circuit steps
-(`benches/run_times.py`). The following table gives them for the
-clean-clone run of `.ci/run` on commit 58a979b, 2026-12-21 (8 cores, with
+CI prints the transient steps, peak memory and wall time of every run, with a
+block bench's steps counted by its device count against the whole circuit's
+and a command bench's printed steps counted as whole-circuit steps
+(`benches/run_times.py`). A deck's peak memory is ngspice's own figure from
+`rusage space`, and a command bench prints `peak_memory_mb`, the largest of
+the runs that it started. A run over 2 GB, or one whose log prints no peak
+memory, fails the report. The following table gives the steps and time of
+the clean-clone run of `.ci/run` on commit 58a979b, 2026-12-21 (8 cores, with
 the release run on the machine at the same time).
 
 | Bench | Runs | Steps a run | Weight | Wall time a run |
