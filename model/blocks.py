@@ -19,7 +19,7 @@ CORE_DECK = os.path.join(ROOT, "benches", "blocks", "model_core.sp")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import run_times  # noqa: E402
 
-# peak memory in MB of every ngspice run of this process, by deck name
+# deck name and peak memory in MB of each ngspice run in this process
 peaks = []
 
 
