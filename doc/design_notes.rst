@@ -214,6 +214,30 @@ of the tester flow that the selftest row judges. The clean-clone CI runs of
 58a979b, with the release run on the machine at the same time), and the
 landing run of the same day 37 minutes (2,203 s).
 
+2.13 Command benches without a peak memory
+------------------------------------------
+The run-time report reads each run's peak memory from its log, and a command
+bench's log (command.log) holds only what the command prints. The model's
+ngspice runs write their logs beside it in the run folder, where the report
+does not read them, so the model now takes ngspice's figure from each of its
+runs and prints the largest as peak_memory_mb. The sequencer's testbench runs
+Icarus, which prints no such figure, and the report refused its run
+(``signoff sim signoff/siapush.toml sequencer_bench``, 2026-12-21). The
+testbench and flow scripts now start again under ``benches/peak_memory.py``,
+which prints the largest resident size of their processes. The testbench
+printed 13.5 MB and the flow 612.3 MB (``signoff sim signoff/siapush.toml
+sequencer_bench`` and ``sequencer_flow``, 2026-12-21), with the same figures
+as before.
+
+2.14 Phase-noise run without a peak memory
+------------------------------------------
+Every deck of the sign-off benches now ends with ``rusage space`` except
+``benches/pnoise.sp``, whose deck is being rewritten. Its run prints no peak
+memory, so the run-time report fails on it (``signoff sim
+signoff/siapush.toml pnoise --corner tt``, 2026-12-21, with the report run on
+that folder) until the deck ends with the same line. The other runs of that
+day read 14 to 612 MB, the largest being the sequencer flow.
+
 3. Layout
 =========
 
@@ -1394,9 +1418,42 @@ point within 1 mV of the first or last row takes that row.
 --------------------------------
 ``make -j5 model-records`` on the 24 GB machine (2026-12-21) lost fast_hot
 and ss_27 to the kernel's out-of-memory killer, because each corner's
-model_core AC run holds about 7 GB. The records are now one target a corner
-and run with ``make -j2``, which completed all five corners on a fresh clone
-(2026-12-21).
+model_core AC run held about 7 GB. Every operating point and AC analysis of
+the block benches kept its plot with every node and branch current of the
+circuit, and the core bench runs about 750 of them at the records' eleven
+C-V rows. The records were then run with ``make -j2``, which completed all
+five corners on a fresh clone (2026-12-21).
+
+The model's decks (the block benches, the whole-circuit deck and the detector
+replay) now save only the vectors that they read, destroy each plot once its
+rows are printed and end with ``rusage space``. The model stops when a run
+prints no peak memory, and prints the largest as peak_memory_mb. The table
+gives each command at tt before (commit 19eebf9) and after (commit 023a38a),
+all on 2026-12-21. A peak before the change is GNU time's maximum resident
+set size of the whole command, because the decks did not print ngspice's own
+figure then, and the run that held it was not recorded. In the records run
+before the change the model_core run alone held 6,340 MB eight minutes in.
+
+=============================================================  =======  =========  ==============  =========
+Command                                                        Commit   Peak (MB)  Largest run     Wall time
+=============================================================  =======  =========  ==============  =========
+``signoff sim benches/model.toml model_records --corner tt``   19eebf9  7,192      -               18.9 min
+``signoff sim benches/model.toml model_records --corner tt``   023a38a  30.8       model_detector  12.1 min
+``signoff sim signoff/siapush.toml model_blocks --corner tt``  19eebf9  1,599      -               4.3 min
+``signoff sim signoff/siapush.toml model_blocks --corner tt``  023a38a  27.8       model_core      2.5 min
+``signoff sim signoff/siapush.toml model --corner tt``         19eebf9  978        -               11.3 min
+``signoff sim signoff/siapush.toml model --corner tt``         023a38a  133.1      model_whole     11.4 min
+=============================================================  =======  =========  ==============  =========
+
+Both records runs wrote the same tuning.csv and offset.csv byte for byte, and
+the block benches wrote the same parameter file. model_blocks printed the same
+band and overlap (23.866 to 29.997 GHz, 1134.9 MHz), and the model bench the
+same errors (0.8556% at code 0, 15.34 mV at code 7) and the same waveform
+record. The tune bench, which sources the same replay, printed the same
+figures and record before and after (``signoff sim signoff/siapush.toml tune
+--corner tt``, peak 175.2 MB after). With about 31 MB for the largest run at
+tt, five corners side by side stay far inside the 24 GB machine, so the
+records now run with ``make -j5``.
 
 8. Sequencer
 ============
