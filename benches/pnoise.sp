@@ -124,8 +124,9 @@ end
 * across the drains. The noise of CS, referred to a current drawn from CS, is
 * the tail's low-frequency noise, and its single point at 1 MHz lists each
 * device's part. The 1 MHz AC runs give the current gain from IREF into the
-* tail. A second transient in one session starts from the first one's state,
-* so every code begins with a reset, which also undoes the alter lines.
+* tail. Every analysis after a transient in one session starts from the
+* transient's last state, so every code begins with a reset and the small-
+* signal runs follow another one. A reset also undoes the alter lines.
 foreach code 0 1 2 3 4 5 6 7
   reset
   let level0 = bit0[$code] * supply
@@ -143,6 +144,11 @@ foreach code 0 1 2 3 4 5 6 7
   wrdata pnoise_tran_$code v(dp) v(dn) v(b0) v(b1) v(b2) v(vdd) i(vdd)
   destroy all
   save all
+  reset
+  alter vb0_s dc = $&level0
+  alter vb1_s dc = $&level1
+  alter vb2_s dc = $&level2
+  alter ven_s dc = $&supply
 
   ac lin 801 11g 17g
   wrdata pnoise_ac_on_$code real(v(dp)-v(dn)) imag(v(dp)-v(dn))
