@@ -19,9 +19,16 @@ set bank_units  {1 2 4}   ;# 7.4 um cmim units and 18-finger switch units per bi
 set bank_cap    7.4
 set pull_fingers {1 2 4}
 set res_segments {4 9.5}  ;# bank bias rppd, 0.5 um wide, 38 um in all
-set tail_order  {T T T T 2 T T T T T R 1 T T T T T 2 T T T T}
-set tail_order2 {T T T T 2 T T T T T 1 0 T T T T T 2 T T T T}
 set casc_units  8         ;# 8-finger cascode units, 128 um
+set mirror_w    8         ;# one-finger mirror unit, 8 um by 1.04 um
+set mirror_l    1.04
+# mirror slots from the cascode outwards, P row then N row (R reference,
+# T main mirror, 0 to 2 segments, D dummy)
+set tail_order  {T T T T T 2 T T T T T 1 T T T T R 0 T 2 T T 1 T T T T T 2 T T T T T}
+set tail_order2 {T T T T T T T T T 2 T T T T 2 D 0 1 T T T T T T 2 T T T T T T T T T}
+set switch_fingers {6 9 18}  ;# drain switches W0 to W2, 2 um fingers
+set filter_res  {10 20}   ;# RF rhigh, 0.5 um wide, 200 um in all
+set filter_cap  35        ;# CF cmim side, eight units
 
 # ==============================================================================
 # Drawing helpers
@@ -212,12 +219,12 @@ proc gate_pad {unit x sign to} {
     return $yc
 }
 
-# rppd folded from straight segments joined end to end in Metal1, both ends
-# facing the axis; returns the first end's x, the last end's x and their y
-proc folded {x near sign segments pitch} {
+# resistor folded from straight segments joined end to end in Metal1, both
+# ends facing the axis; returns the first end's x, the last end's x and their y
+proc folded {device x near sign segments pitch} {
     global top
     lassign $segments count length
-    set res [cell rppd w 0.5 l $length bar 0 guard 0 vias 0]
+    set res [cell $device w 0.5 l $length bar 0 guard 0 vias 0]
     set upper [label_at $res R1]
     set lower [label_at $res R2]
     load $top
@@ -491,7 +498,7 @@ foreach bit {2 1 0} xb $bank_x {
         # folded bias resistor, SA end to the plates, SBIAS end down to the axis
         set seg_pitch 1.5
         set rx [expr {$row_end - 3 * $seg_pitch - 0.6}]
-        lassign [folded $rx $res_y $sign $res_segments $seg_pitch] sa_x sb_x end_y
+        lassign [folded rppd $rx $res_y $sign $res_segments $seg_pitch] sa_x sb_x end_y
         stack $sa_x $end_y 1 5
         rect m5 [expr {min($cap_end - 0.6, $sa_x - 0.3)}] [expr {$sign * ($cap_y + $cap_size - 1.0)}] \
                 [expr {$sa_x + 0.3}] [expr {$end_y + $sign * 0.3}]
@@ -513,25 +520,39 @@ tap $ring_x2 -[lindex $ring_y 0] $bank_end -[lindex $ring_y 1]
 # ==============================================================================
 # Tail: cascode and mirror
 # ==============================================================================
-# The cascode rows continue the pair's CS bars. The mirror rows carry the
-# reference device, the main mirror and its three segments interleaved, with
-# a dummy at each end; every gate net has a track on each side of the axis,
-# and the two are joined beyond the left end.
-set tail_pitch 2.2
-set tail_x0    -22.5
-set tail_count [expr {[llength $tail_order] + 2}]
-set tail_x1    [expr {$tail_x0 - $tail_count * $tail_pitch}]
-set tail_tap   [expr {$tail_x1 - 1.3}]
-set tail_track [dict create NC {5.0 5.6} IREF {5.0 5.6} GS0 {6.0 6.6} GS1 {7.0 7.6} GS2 {8.0 8.6}]
-set join_x     [dict create NC -1.0 IREF [expr {$tail_tap - 0.6}] GS0 [expr {$tail_tap - 1.2}] \
-                    GS1 [expr {$tail_tap - 1.8}] GS2 [expr {$tail_tap - 2.4}]]
-set gate_net   [dict create T IREF R IREF 0 GS0 1 GS1 2 GS2]
+# The cascode rows continue the pair's CS bars. Each mirror row holds one
+# unit a slot, as listed in tail_order, between two dummies, and its sources,
+# TX drains and TD drains reach Metal2 bars that cross the whole row. Every
+# gate goes up to the NF track over its row; the reference device is tied as
+# a diode in Metal1 instead.
+set tail_pitch  2.34
+set tail_x0     -22.5
+set tail_count  [expr {[llength $tail_order] + 2}]
+set tail_x1     [expr {$tail_x0 - $tail_count * $tail_pitch}]
+set tail_tap    [expr {$tail_x1 - 1.3}]
+set mirror_near 2.2
+set mirror_bar  [dict create TX {2.6 3.2} TD0 {3.7 4.3} TD1 {4.8 5.4} TD2 {5.9 6.5} VSS {7.0 7.6}]
+set mirror_ring {11.4 12.02}
+set tail_track  [dict create NC {5.0 5.6} NF {8.5 9.1}]
+set drain_net   [dict create T TX 0 TD0 1 TD1 2 TD2]
+set tx_jog      -22.6
+set nc_join     -1.0
+set nf_join     [expr {$tail_tap - 0.6}]
+set ring_x0     [expr {$casc_x0 - 0.6}]
+set cf_x1       $ring_x0
+set nf_x        [expr {$casc_x0 + 0.5}]
 
 proc to_track {x y net sign} {
     global tail_track
     set ty [expr {$sign * [mid [dict get $tail_track $net]]}]
     wire m3 0.3 $x $y $x $ty
     stack $x $ty 3 4
+}
+
+proc bar_y {net sign} {
+    global mirror_bar
+    lassign [dict get $mirror_bar $net] ya yb
+    return [list [expr {$sign * $ya}] [expr {$sign * $yb}]]
 }
 
 foreach sign {1 -1} {
@@ -549,97 +570,201 @@ foreach sign {1 -1} {
 
     # mirror
     set order [expr {$sign > 0 ? $tail_order : $tail_order2}]
+    set ring_edge [expr {$sign * [mid $mirror_ring]}]
+    foreach net {TX TD0 TD1 TD2 VSS} { set drains($net,$sign) {} }
     for {set i 0} {$i < $tail_count} {incr i} {
         set x [expr {$tail_x0 - ($i + 1) * $tail_pitch}]
-        if {$i == 0 || $i == $tail_count - 1} {
-            set unit [mos_side sg13_lv_nmos 2 0.26 2 $sign $x $pair_near]
+        set unit [mos_side sg13_lv_nmos $mirror_w $mirror_l 1 $sign $x $mirror_near]
+        lassign [dict get $unit strips] drain source
+        set kind D
+        if {$i > 0 && $i < $tail_count - 1} { set kind [lindex $order [expr {$i - 1}]] }
+
+        # dummies: Metal1 over the whole unit, up to the substrate strip
+        if {$kind eq "D"} {
             set y0 [dict get $unit y]
             set y1 [expr {$y0 + [dict get $unit height]}]
-            if {$i == 0} {
-                rect m1 $x [expr {$sign > 0 ? $y0 : $y1}] [expr {$x + [dict get $unit width]}] [expr {$sign * 3.8}]
-            } else {
-                rect m1 [expr {$tail_tap + 0.2}] $y0 [expr {$x + [dict get $unit width]}] $y1
-            }
+            rect m1 $x [expr {$sign > 0 ? $y0 : $y1}] [expr {$x + [dict get $unit width]}] $ring_edge
             continue
         }
-        set kind [lindex $order [expr {$i - 1}]]
+
+        strap $unit {1} {*}[bar_y VSS $sign]
+        lappend drains(VSS,$sign) $source
         if {$kind eq "R"} {
-            # reference device, diode-connected in Metal1
-            set unit [mos_side sg13_lv_nmos 2 0.26 1 $sign $x $pair_near]
-            set drain [lindex [dict get $unit strips] 0]
             set gy [dict get $unit gy]
             rect m1 [expr {$drain - 0.13}] [dict get $unit y2] [expr {$drain + 0.13}] [expr {$gy + 0.08}]
             rect m1 [expr {$drain - 0.13}] [expr {$gy - 0.08}] [dict get $unit gx2] [expr {$gy + 0.08}]
-            strap $unit {1} [expr {$sign * [lindex $cs_bar 0]}] [expr {$sign * [lindex $cs_bar 1]}]
-        } else {
-            set unit [mos_side sg13_lv_nmos 2 0.26 2 $sign $x $pair_near]
-            strap $unit {0 2} [expr {$sign * [lindex $cs_bar 0]}] [expr {$sign * [lindex $cs_bar 1]}]
-            strap $unit {1} [expr {$sign * [lindex $far_bar 0]}] [expr {$sign * [lindex $far_bar 1]}]
+            set iref_x $drain
+            set iref_y [expr {$sign * 9.6}]
+            stack $iref_x $iref_y 1 3
+            continue
         }
+        set net [dict get $drain_net $kind]
+        strap $unit {0} {*}[bar_y $net $sign]
+        lappend drains($net,$sign) $drain
         set gx [expr {([dict get $unit gx1] + [dict get $unit gx2]) / 2.0}]
-        to_track $gx [gate_pad $unit $gx $sign 3] [dict get $gate_net $kind] $sign
+        to_track $gx [gate_pad $unit $gx $sign 3] NF $sign
     }
 
-    # VSS bars to the left tap, TX from the cascode to the mirror
-    rect m2 [expr {$tail_tap + 0.15}] [expr {$sign * [lindex $cs_bar 0]}] \
-            [expr {$tail_x0 - $tail_pitch + 1.58}] [expr {$sign * [lindex $cs_bar 1]}]
-    stack [expr {$tail_tap + 0.31}] [expr {$sign * [mid $cs_bar]}] 1 2
-    rect m2 [expr {$tail_x1 + $tail_pitch}] [expr {$sign * [lindex $far_bar 0]}] \
+    # sources to the left strip, TX on to the cascode's far bar
+    lassign [bar_y VSS $sign] ya yb
+    rect m2 [expr {$tail_tap + 0.15}] $ya [expr {[tcl::mathfunc::max {*}$drains(VSS,$sign)] + 0.15}] $yb
+    stack [expr {$tail_tap + 0.31}] [expr {$sign * [mid [dict get $mirror_bar VSS]]}] 1 2
+    lassign [bar_y TX $sign] ya yb
+    rect m2 [expr {[tcl::mathfunc::min {*}$drains(TX,$sign)] - 0.15}] $ya [expr {$tx_jog + 0.3}] $yb
+    rect m2 [expr {$tx_jog - 0.3}] [expr {$sign * [lindex $far_bar 0]}] [expr {$tx_jog + 0.3}] $yb
+    rect m2 [expr {$tx_jog - 0.3}] [expr {$sign * [lindex $far_bar 0]}] \
             -1.6 [expr {$sign * [lindex $far_bar 1]}]
 
+    # substrate strip beyond the gates, down to the cascode's strip at its right end
+    tap $tail_tap [expr {$sign * [lindex $mirror_ring 0]}] $ring_x0 [expr {$sign * [lindex $mirror_ring 1]}]
+    tap [expr {$ring_x0 - 0.62}] [expr {$sign * [lindex $ring_y 0]}] $ring_x0 [expr {$sign * [lindex $mirror_ring 1]}]
+
     # gate tracks
-    foreach net {IREF GS0 GS1 GS2} {
-        lassign [dict get $tail_track $net] ya yb
-        rect m4 [expr {[dict get $join_x $net] - 0.3}] [expr {$sign * $ya}] $tail_x0 [expr {$sign * $yb}]
-    }
+    lassign [dict get $tail_track NF] ya yb
+    rect m4 [expr {$nf_join - 0.3}] [expr {$sign * $ya}] [expr {$nf_x + 0.15}] [expr {$sign * $yb}]
     lassign [dict get $tail_track NC] ya yb
     rect m4 $casc_x0 [expr {$sign * $ya}] -0.7 [expr {$sign * $yb}]
 }
-# TX of the two rows joined over the axis in Metal3
-for {set i 1} {$i < $tail_count} {incr i 4} {
-    set x [expr {$tail_x0 - $i * $tail_pitch - 0.31}]
-    stack $x [mid $far_bar] 2 3
-    stack $x -[mid $far_bar] 2 3
-    wire m3 0.3 $x [mid $far_bar] $x -[mid $far_bar]
-}
+
+# TX of the two cascode rows joined over the axis in Metal3
 for {set j 1} {$j < $casc_units / 2} {incr j} {
     set x [expr {-1.6 - $j * $casc_pitch + 0.3}]
     stack $x [mid $far_bar] 2 3
     stack $x -[mid $far_bar] 2 3
     wire m3 0.3 $x [mid $far_bar] $x -[mid $far_bar]
 }
-foreach net {NC IREF GS0 GS1 GS2} {
-    set x [dict get $join_x $net]
+foreach {net x} [list NC $nc_join NF $nf_join] {
     set y [mid [dict get $tail_track $net]]
     stack $x $y 3 4
     stack $x -$y 3 4
     wire m3 0.3 $x $y $x -$y
 }
 
-# substrate strips along the tail, closed by a strip at its left end
-tap $tail_tap [lindex $ring_y 0] 0 [lindex $ring_y 1]
-tap $tail_tap -[lindex $ring_y 0] 0 -[lindex $ring_y 1]
-tap $tail_tap -[lindex $ring_y 1] [expr {$tail_tap + 0.62}] [lindex $ring_y 1]
+# substrate strips along the cascode and down the left end of the mirror
+tap [expr {$ring_x0 - 0.62}] [lindex $ring_y 0] 0 [lindex $ring_y 1]
+tap [expr {$ring_x0 - 0.62}] -[lindex $ring_y 0] 0 -[lindex $ring_y 1]
+tap $tail_tap -[lindex $mirror_ring 1] [expr {$tail_tap + 0.62}] [lindex $mirror_ring 1]
 
 # ==============================================================================
-# Switch drivers and segment switches
+# Drain switches
+# ==============================================================================
+# W2, W0 and W1 sit on the axis under the middle of the mirror rows, TX strips
+# up and TD strips down, each gate on its G line. Each switch has a TD riser
+# and a TX riser in Metal3 that join its bars to those of both mirror rows.
+set sw_cells {}
+foreach bit {2 0 1} {
+    set name [mos_cell sg13_lv_nmos 2 0.13 [lindex $switch_fingers $bit] 1 1]
+    lassign [size_of $name] width height
+    dict set sw_cells $bit [list $width $height]
+}
+set sw_gap 1.2
+set row_mid [expr {$tail_x0 - ($tail_count + 1) / 2.0 * $tail_pitch \
+                       + [lindex [size_of [mos_cell sg13_lv_nmos $mirror_w $mirror_l 1 1]] 0] / 2.0}]
+lassign [dict get $sw_cells 0] w0_width
+lassign [dict get $sw_cells 2] w2_width
+set x [expr {$row_mid - $w0_width / 2.0 - $sw_gap - $w2_width}]
+set sw_x0 $x
+foreach bit {2 0 1} {
+    lassign [dict get $sw_cells $bit] width height
+    set fingers [lindex $switch_fingers $bit]
+    set unit [mos sg13_lv_nmos 2 0.13 $fingers 1 $x [expr {-$height / 2.0}] 1]
+    set even {}
+    set odd {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        if {$i % 2} { lappend odd $i } else { lappend even $i }
+    }
+    strap $unit $even [lindex $sw_bar 0] [lindex $sw_bar 1]
+    strap $unit $odd -[lindex $sw_bar 1] -[lindex $sw_bar 0]
+
+    set gx [expr {$x + $width / 2.0}]
+    set top_y [gate_pad $unit $gx 1 3]
+    dict set unit gy [expr {-[dict get $unit gy]}]
+    set bottom_y [gate_pad $unit $gx -1 3]
+    wire m3 0.3 $gx $top_y $gx $bottom_y
+    stack $gx [lindex $gate_line $bit] 3 4
+
+    # risers to both mirror rows
+    set td_x [expr {$gx - 0.75}]
+    set tx_x [expr {$gx + 0.75}]
+    foreach {net rx bar} [list TD$bit $td_x -[mid $sw_bar] TX $tx_x [mid $sw_bar]] {
+        stack $rx $bar 2 3
+        foreach sign {1 -1} {
+            set ry [expr {$sign * [mid [dict get $mirror_bar $net]]}]
+            stack $rx $ry 2 3
+            if {$net ne "TX"} {
+                set xs [concat $drains($net,$sign) $rx]
+                lassign [bar_y $net $sign] ya yb
+                rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ya [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $yb
+            }
+        }
+        wire m3 0.3 $rx [mid [dict get $mirror_bar $net]] $rx -[mid [dict get $mirror_bar $net]]
+    }
+    set x [expr {$x + $width + $sw_gap}]
+}
+rect m2 $sw_x0 [lindex $sw_bar 0] [expr {$x - $sw_gap}] [lindex $sw_bar 1]
+
+# ==============================================================================
+# Mirror gate filter
+# ==============================================================================
+# RF is folded above the P mirror row, from the reference drain to the NF
+# track. CF's eight units lie in two rows over the tail and the drivers, their
+# Metal5 bottom plates on VSS, so that they shield the devices below. Their
+# top plates are joined across the axis and come down to the NF tracks beside
+# the cascode.
+set rf_pitch 1.5
+lassign [folded rhigh [expr {$iref_x - 0.25}] [expr {[lindex $mirror_ring 1] + 0.6}] 1 \
+             $filter_res $rf_pitch] rf_iref rf_nf rf_y
+stack $rf_iref $rf_y 1 3
+wire m3 0.3 $iref_x $iref_y $iref_x $rf_y
+stack $rf_nf $rf_y 1 3
+to_track $rf_nf $rf_y NF 1
+
+set cf_y    0.3
+set cf_cell [cell cap_cmim w $filter_cap l $filter_cap]
+set cf_size [lindex [size_of $cf_cell] 0]
+set cf_x0   [expr {$cf_x1 - 4 * $cf_size}]
+
+foreach sign {1 -1} {
+    for {set col 0} {$col < 4} {incr col} {
+        place $cf_cell [expr {$cf_x0 + $col * $cf_size}] [expr {$sign > 0 ? $cf_y : -$cf_y - $cf_size}]
+    }
+    rect m6 [expr {$cf_x0 + 0.8}] [expr {$sign * ($cf_y + 0.8)}] \
+            [expr {$cf_x1 - 0.8}] [expr {$sign * ($cf_y + $cf_size - 0.8)}]
+
+    # top plates to the NF track
+    set ny [expr {$sign * [mid [dict get $tail_track NF]]}]
+    stack $nf_x $ny 4 6
+    rect m6 [expr {$cf_x1 - 1.0}] [expr {$ny - 0.95}] [expr {$nf_x + 0.95}] [expr {$ny + 0.95}]
+
+    # bottom plates down to the substrate strips, clear of RF's risers
+    set sy [expr {$sign * [mid $mirror_ring]}]
+    for {set i 3} {$i < $tail_count} {incr i 6} {
+        set vx [expr {$tail_x0 - $i * $tail_pitch - 0.31}]
+        if {abs($vx - $rf_iref) < 1.0 || abs($vx - $rf_nf) < 1.0} { continue }
+        stack $vx $sy 1 5
+    }
+    stack [expr {$tail_tap + 0.31}] [expr {$sign * 4.5}] 1 5
+}
+for {set col 0} {$col < 4} {incr col} {
+    set cx [expr {$cf_x0 + ($col + 0.5) * $cf_size}]
+    rect m6 [expr {$cx - 2.5}] [expr {-$cf_y - 1.8}] [expr {$cx + 2.5}] [expr {$cf_y + 1.8}]
+}
+
+# ==============================================================================
+# Switch drivers
 # ==============================================================================
 # One row left of the tail, the PMOS in a well under the VDD strip and the
 # NMOS under a VSS strip. Terminals on other nets drop by Metal3 to a channel
 # of Metal4 tracks under the row; the G tracks run on along the axis to the
-# bank.
+# drain switches and the bank.
 set drive_x1 [expr {$tail_tap - 3.5}]
 set drive_y  5.5
 set rail_y   {9.0 9.62}
-set channel  [dict create G0 -0.6 G1 0.0 G2 0.6 N0 1.4 N1 2.2 N2 3.0 \
-                  GS0 -1.4 GS1 -2.2 GS2 -3.0 IREF 3.8]
+set channel  [dict create G0 -0.6 G1 0.0 G2 0.6 N0 1.4 N1 2.2 N2 3.0]
 set drivers {
     {sg13_lv_pmos 2 8 VDD G2 N2}   {sg13_lv_pmos 2 4 VDD G1 N1}   {sg13_lv_pmos 2 2 VDD G0 N0}
-    {sg13_lv_pmos 1 1 IREF GS2 N2} {sg13_lv_pmos 1 1 IREF GS1 N1} {sg13_lv_pmos 1 1 IREF GS0 N0}
     {gap}
     {sg13_lv_nmos 2 4 VSS G2 N2}   {sg13_lv_nmos 2 2 VSS G1 N1}   {sg13_lv_nmos 2 1 G0 VSS N0}
-    {sg13_lv_nmos 1 1 IREF GS2 G2} {sg13_lv_nmos 1 1 IREF GS1 G1} {sg13_lv_nmos 1 1 IREF GS0 G0}
-    {sg13_lv_nmos 1 1 GS2 VSS N2}  {sg13_lv_nmos 1 1 GS1 VSS N1}  {sg13_lv_nmos 1 1 GS0 VSS N0}
 }
 
 proc terminal {x y net} {
@@ -708,13 +833,8 @@ rect m2 [expr {$drive_x1 - 0.65}] [expr {[mid $rail_y] - 0.15}] [expr {$vx + 0.1
 rect m2 [expr {$vx - 0.15}] [mid $ring_y] [expr {$vx + 0.15}] [mid $rail_y]
 stack $vx [mid $ring_y] 1 2
 dict for {net y} $channel {
-    switch -glob $net {
-        G?      { set end $bank_end }
-        N?      { set end $drive_x1 }
-        default { set end [dict get $join_x $net] }
-    }
+    set end [expr {[string match G? $net] ? $bank_end : $drive_x1}]
     wire m4 0.3 [expr {$drive_x0 - 0.5}] $y [expr {$end + 0.15}] $y
-    if {[string match GS? $net] || $net eq "IREF"} { stack $end $y 3 4 }
 }
 
 # ==============================================================================
@@ -731,13 +851,9 @@ foreach net {DP DN GP GN} {
 }
 lappend pins [list CS m2 [expr {$pair_x1 - 0.5}] [lindex $cs_bar 0] [expr {$pair_x1 - 0.2}] [lindex $cs_bar 1]]
 lappend pins [list VTUNE m3 [expr {$vtune_x - 0.3}] -0.3 [expr {$vtune_x + 0.3}] 0.3]
-foreach net {IREF} {
-    set x [dict get $join_x $net]
-    lappend pins [list $net m3 [expr {$x - 0.15}] -4.5 [expr {$x + 0.15}] -4.0]
-}
+lappend pins [list IREF m3 [expr {$iref_x - 0.15}] [expr {$iref_y + 0.5}] [expr {$iref_x + 0.15}] [expr {$iref_y + 1.0}]]
 lappend pins [list VBV m3 [expr {$vbv_x - 0.3}] -0.3 [expr {$vbv_x + 0.3}] 0.3]
-set x [dict get $join_x NC]
-lappend pins [list NC m3 [expr {$x - 0.15}] -4.5 [expr {$x + 0.15}] -4.0]
+lappend pins [list NC m3 [expr {$nc_join - 0.15}] -4.5 [expr {$nc_join + 0.15}] -4.0]
 foreach net {N0 N1 N2} {
     set y [dict get $channel $net]
     lappend pins [list $net m4 [expr {$drive_x0 - 0.5}] [expr {$y - 0.15}] $drive_x0 [expr {$y + 0.15}]]
