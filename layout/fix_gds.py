@@ -3,30 +3,42 @@
 # ------------------------------------------------------------------------------
 # Run as: klayout -b -r layout/fix_gds.py -rd input=IN.gds -rd output=OUT.gds
 #
-# Magic writes rppd resistors without EXTBlock, so neither the kit's deck nor a
-# second extraction takes them for resistors. Each rppd cell gets EXTBlock over
-# its pSD, as the kit's own PCell draws it.
+# Magic writes rppd and rhigh resistors without EXTBlock, and rhigh without
+# nSD, so neither the kit's deck nor a second extraction takes them for the
+# right resistors. Each such cell gets the missing layers over its pSD, as the
+# kit's own PCells draw them.
 
 import pya
 
 PSD      = (14, 0)
+NSD      = (7, 0)
 EXTBLOCK = (111, 0)
+
+# cell name prefix and the layers added over its pSD
+MISSING = {
+    "rppd_":  [EXTBLOCK],
+    "rhigh_": [EXTBLOCK, NSD],
+}
 
 layout = pya.Layout()
 layout.read(input)
 psd = layout.find_layer(*PSD)
-block = layout.layer(*EXTBLOCK)
 
-fixed = 0
+fixed = dict.fromkeys(MISSING, 0)
 for cell in layout.each_cell():
-    if not cell.name.startswith("rppd_"):
+    prefix = next((name for name in MISSING if cell.name.startswith(name)), None)
+    if prefix is None:
         continue
     if psd is None or cell.shapes(psd).is_empty():
         raise RuntimeError(f"fix_gds: {cell.name} has no pSD to cover")
-    cell.shapes(block).insert(pya.Region(cell.shapes(psd)).merged())
-    fixed += 1
-if fixed == 0:
-    raise RuntimeError(f"fix_gds: no rppd cell in {input}")
+    cover = pya.Region(cell.shapes(psd)).merged()
+    for layer in MISSING[prefix]:
+        cell.shapes(layout.layer(*layer)).insert(cover)
+    fixed[prefix] += 1
+
+for prefix, count in fixed.items():
+    if count == 0:
+        raise RuntimeError(f"fix_gds: no {prefix.rstrip('_')} cell in {input}")
 
 layout.write(output)
-print(f"fix_gds: EXTBlock added to {fixed} rppd cells")
+print("fix_gds: layers added to " + " and ".join(f"{count} {prefix.rstrip('_')}" for prefix, count in fixed.items()) + " cells")
