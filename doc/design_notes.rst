@@ -221,11 +221,11 @@ The core is drawn by ``layout/vco_core.tcl`` with the kit's Magic device
 generators, and ``make layout`` writes ``build/layout/vco_core.gds``. It holds
 the pair, the varactors with their coupling capacitors and rppd bias, the
 3-bit bank with its switches, pull-downs and switch drivers, and the cascoded
-tail mirror with its segments and their switches. The bias dividers, the VTUNE
-and bias decoupling, the cascode bias, the EN gates and the first inverter of
-each bank bit form the schematic leaf ``core_control``, which is not drawn.
-The nets that the benches probe (``vg1``, ``vg2``, ``sa2``, ``sb2``, ``g2``)
-stay inside the drawn core.
+tail mirror with its segments, their drain switches and the RC filter of the
+mirror gate (RF and CF). The bias dividers, the VTUNE and bias decoupling, the
+cascode bias, the EN gates and the first inverter of each bank bit form the
+schematic leaf ``core_control``, which is not drawn. The nets that the benches
+probe (``vg1``, ``vg2``, ``sa2``, ``sb2``, ``g2``) stay inside the drawn core.
 
 Every P-side item lies above the core's axis, and its N-side twin is drawn by
 the same code with y turned over. The pair is two rows of 4-finger units in a
@@ -235,43 +235,70 @@ ring around both rows. Drains and gates reach Metal4 tracks by Metal3 stubs,
 each net in a slot of its own, so the stubs that cross the axis never meet and
 DP, DN, GP and GN are equal in length. The varactors, the coupling capacitors
 and the two halves of each bank bit are mirrored about the axis, with each
-bit's switch on the axis. The tail mirror is one row of 2-finger units on each
-side of the axis, with the reference device, the main mirror and its three
-segments interleaved between two dummies. The drivers and segment switches sit
-at the left end, and their G lines run along the axis to the bank. After the
-retune of section 6 the core measures 17,173 um2 (figure
-``vco_core.area_um2``). Its picture is ``doc/vco_core_layout.png``, drawn by
-``make layout-png``.
+bit's switch on the axis.
 
-The extracted wiring capacitance of the tank and output nets of the retuned
-core is given in the following table, from Magic's C extraction in ``make
-extracted``. The schematic's estimated wire loads (core group and top-level
-wires) are given beside it, and the core as first drawn is given in 3.6.
+The tail mirror is one row of 8 um by 1.04 um single-finger units on each side
+of the axis, left of the cascode. The reference device, the 55 units of the
+main mirror and the 2, 3 and 6 units of the segments are interleaved, so that
+the centroids of the main mirror and of each segment lie within a sixth of a
+unit pitch of the rows' middle, with the reference unit beside it. A dummy
+closes each row end, and the N row, which carries one device less than the P
+row, holds a further dummy near its middle. Sources, TX drains and
+the three TD drains reach Metal2 bars that cross each row, and every gate but
+the diode-connected reference's rises to an NF track in Metal4 over its row.
+The drain switches W0 to W2 sit on the axis under the middle of the rows,
+where one Metal3 riser for each net joins a switch to the matching bars of
+both rows, and they take their gates from the G lines that run along the axis
+from the drivers at the left end to the bank. RF is folded above the P row
+from ten straight rhigh segments of 20 um joined end to end in Metal1. CF's
+eight 35 um units lie in two rows over the mirror and the drivers, with their
+Metal5 bottom plates on VSS as a shield over the devices below, and they stop
+short of the cascode, so that no tank net runs under them. With the redrawn
+tail the core measures 21,436 um2 (figure ``vco_core.area_um2``), where the
+retune of section 6 left 17,173 um2. Its picture is
+``doc/vco_core_layout.png``, drawn by ``make layout-png``.
 
-====  ==========  ===========================================  =============
-Net   Total (fF)  Largest parts (fF)                           Estimate (fF)
-====  ==========  ===========================================  =============
-DP    53.1        VSS 13.9, CS 11.5, SA2 7.1, GP 5.0, GN 4.8   8 + 4
-DN    53.1        VSS 13.9, CS 11.5, SB2 7.1, GN 5.0, GP 4.8   8 + 4
-GP    27.3        VSS 10.0, DP 5.0, DN 4.8, VG1 3.5, CS 2.3    5
-GN    27.3        VSS 10.0, DN 5.0, DP 4.8, VG2 3.5, CS 2.3    5
-CS    62.2        TX 24.6, DP 11.5, DN 11.5, VSS 5.5, NC 3.0   6 + 3
-====  ==========  ===========================================  =============
+The extracted wiring capacitance of the tank and tail nets is given in the
+following table, from Magic's C extraction in ``make extracted`` with the
+redrawn tail (2026-12-21). The totals with the former tail, the schematic's
+estimated wire loads (core group and top-level wires) and, in 3.6, the core
+as first drawn are given for comparison.
+
+====  ==========  ============================================  ===========  =============
+Net   Total (fF)  Largest parts (fF)                            Former tail  Estimate (fF)
+                                                                (fF)
+====  ==========  ============================================  ===========  =============
+DP    53.1        VSS 13.9, CS 11.5, SA2 7.1, GP 5.0, GN 4.8    53.1         8 + 4
+DN    53.1        VSS 13.9, CS 11.5, SB2 7.1, GN 5.0, GP 4.8    53.1         8 + 4
+GP    27.3        VSS 10.0, DP 5.0, DN 4.8, VG1 3.5, CS 2.3     27.3         5
+GN    27.3        VSS 10.0, DN 5.0, DP 4.8, VG2 3.5, CS 2.3     27.3         5
+CS    62.3        TX 24.6, DP 11.5, DN 11.5, VSS 5.6, NC 3.0    62.2         6 + 3
+TX    130.2       VSS 58.9, CS 24.6, NF 19.0, TD2 9.4, TD1 5.0  74.5         none
+NF    205.4       VSS 176.7, TX 19.0, TD2 3.7, TD1 1.5, G2 1.2  no net       none
+====  ==========  ============================================  ===========  =============
+
+The tank nets keep their capacitance within 0.1 fF. TX and NF stay inside
+the tail, and NF's wiring adds 1.4% to CF's 14.6 pF. The G lines, which now
+run under CF and reach the drain switches, gain 7 to 13 fF each (G0 76.1 fF,
+G1 117.3 fF, G2 103.3 fF).
 
 The core bench (``benches/core.sp``) runs the core alone with its
 transformer, centre-tap decoupling, control leaf and buffer, at code 7 and
 VTUNE = 0.1 V, with the EN edge at 1 ns and 13 ns in all. Its start-up times
 with the core extracted by signoff are given in the following table, for the
-core as first drawn and as retuned (``signoff run signoff/vco_core.toml``,
-2026-12-21). The retuned pair is a third narrower, so it starts later.
+core as first drawn, as retuned and with the redrawn tail (``signoff run
+signoff/vco_core.toml``, 2026-12-21). The retuned pair is a third narrower,
+so it starts later. The final peak and the steps are those of the redrawn
+tail, and every t90 is within the 5 ns of the bench's row.
 
-==========  ===============  ===========  ==================  ===========
-Corner      t90 first drawn  t90 retuned  Final peak retuned  Steps
-==========  ===============  ===========  ==================  ===========
-tt          1.74 ns          2.12 ns      0.93 V              17,937
-slow_cold   2.00 ns          2.48 ns      0.90 V              17,218
-fast_hot    1.73 ns          2.01 ns      0.84 V              17,442
-==========  ===============  ===========  ==================  ===========
+==========  ===============  ===========  ==============  ==============  ===========
+Corner      t90 first drawn  t90 retuned  t90 redrawn     Final peak      Steps
+                                          tail            redrawn tail
+==========  ===============  ===========  ==============  ==============  ===========
+tt          1.74 ns          2.12 ns      2.19 ns         0.88 V          17,653
+slow_cold   2.00 ns          2.48 ns      2.46 ns         0.84 V          17,182
+fast_hot    1.73 ns          2.01 ns      2.31 ns         0.72 V          17,165
+==========  ===============  ===========  ==============  ==============  ===========
 
 Before the retune of section 6, the tune bench at tt gave the following
 figures on the schematic and with the core extracted (2026-12-21, one run
@@ -415,6 +442,29 @@ to 25.75 GHz with the m form, while the tune bench at tt gave 23.90 to
 26.69 GHz with the m form, within 0.2% of the extracted column above. The
 small-signal roots moved by 8 to 12% and the large-signal band hardly at all,
 so the retune of section 6 uses the roots for direction only.
+
+3.8 Tail ground joined only through the substrate
+-------------------------------------------------
+The first run of the redrawn tail (``signoff run signoff/vco_core.toml``,
+2026-12-21) matched the netlists, but LVS failed because the N-row unit at
+(-103.54, -6.38) reached the rest of its net only through the substrate. The
+former tail's substrate strip ran along the rows at the height of the pair's
+ring and on into it. The 8 um units now cover that height, so the strips lie
+beyond the gates and the ring strip stops at the cascode. The mirror sources,
+the new strips, the drivers' VSS strip and CF's bottom plates were then one
+net that met the pair's VSS only through the substrate. The strip above each
+mirror row now turns down beside the cascode onto the cascode's strip, which
+runs on into the pair's ring, and LVS passes.
+
+3.9 Filter resistor extracted as rppd
+-------------------------------------
+Magic writes rhigh without nSD and EXTBlock, as it writes rppd without
+EXTBlock (3.2). A trial extraction of the redrawn core with the nSD taken out
+of the RF cell again (``signoff extract layout/extract.toml vco_core``,
+2026-12-21) took RF for a ninth rppd, found no rhigh and left NF unmatched.
+``layout/fix_gds.py`` now adds nSD and EXTBlock over the pSD of every rhigh
+cell, as the kit's PCell draws them, and stops with an error when a resistor
+cell has no pSD or when the GDS holds no rppd or no rhigh cell.
 
 4. Detector and comparator
 ==========================
