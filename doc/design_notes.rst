@@ -262,12 +262,11 @@ and the two halves of each bank bit are mirrored about the axis, with each
 bit's switch on the axis.
 
 The tail mirror is one row of 8 um by 1.04 um single-finger units on each side
-of the axis, left of the cascode. The reference device, the 55 units of the
-main mirror and the 2, 3 and 6 units of the segments are interleaved, so that
-the centroids of the main mirror and of each segment lie within a sixth of a
-unit pitch of the rows' middle, with the reference unit beside it. A dummy
-closes each row end, and the N row, which carries one device less than the P
-row, holds a further dummy near its middle. Sources, TX drains and
+of the axis, left of the cascode. The reference device, the 64 units of the
+main mirror and the 2, 4 and 7 units of the segments are interleaved in two
+rows of 39 units, the segment units spread along both rows and the reference
+unit near the middle of the P row. A dummy closes each row end. Sources, TX
+drains and
 the three TD drains reach Metal2 bars that cross each row, and every gate but
 the diode-connected reference's rises to an NF track in Metal4 over its row.
 The drain switches W0 to W2 sit on the axis under the middle of the rows,
@@ -297,14 +296,14 @@ DN    53.1        VSS 13.9, CS 11.5, SB2 7.1, GN 5.0, GP 4.8    53.1         8 +
 GP    27.3        VSS 10.0, DP 5.0, DN 4.8, VG1 3.5, CS 2.3     27.3         5
 GN    27.3        VSS 10.0, DN 5.0, DP 4.8, VG2 3.5, CS 2.3     27.3         5
 CS    62.3        TX 24.6, DP 11.5, DN 11.5, VSS 5.6, NC 3.0    62.2         6 + 3
-TX    130.2       VSS 58.9, CS 24.6, NF 19.0, TD2 9.4, TD1 5.0  74.5         none
-NF    205.4       VSS 176.7, TX 19.0, TD2 3.7, TD1 1.5, G2 1.2  no net       none
+TX    147.1       VSS 66.6, CS 24.6, NF 21.9, TD2 11.3, TD1 8.6 74.5         none
+NF    230.9       VSS 196.5, TX 21.9, TD2 4.6, TD1 2.9, G2 1.4  no net       none
 ====  ==========  ============================================  ===========  =============
 
 The tank nets keep their capacitance within 0.1 fF. TX and NF stay inside
-the tail, and NF's wiring adds 1.4% to CF's 14.6 pF. The G lines, which now
-run under CF and reach the drain switches, gain 7 to 13 fF each (G0 76.1 fF,
-G1 117.3 fF, G2 103.3 fF).
+the tail, and NF's wiring adds 1.6% to CF's 14.6 pF. The G lines, which now
+run under CF and reach the drain switches, gain 10 to 17 fF each (G0 79.2 fF,
+G1 122.8 fF, G2 107.3 fF).
 
 The core bench (``benches/core.sp``) runs the core alone with its
 transformer, centre-tap decoupling, control leaf and buffer, at code 7 and
@@ -319,9 +318,9 @@ tail, and every t90 is within the 5 ns of the bench's row.
 Corner      t90 first drawn  t90 retuned  t90 redrawn     Final peak      Steps
                                           tail            redrawn tail
 ==========  ===============  ===========  ==============  ==============  ===========
-tt          1.74 ns          2.12 ns      2.19 ns         0.88 V          17,653
-slow_cold   2.00 ns          2.48 ns      2.46 ns         0.84 V          17,182
-fast_hot    1.73 ns          2.01 ns      2.31 ns         0.72 V          17,165
+tt          1.74 ns          2.12 ns      2.02 ns         0.97 V          18,041
+slow_cold   2.00 ns          2.48 ns      2.30 ns         0.91 V          17,210
+fast_hot    1.73 ns          2.01 ns      2.15 ns         0.80 V          17,388
 ==========  ===============  ===========  ==============  ==============  ===========
 
 Before the retune of section 6, the tune bench at tt gave the following
