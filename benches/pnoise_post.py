@@ -286,7 +286,31 @@ def subcircuit_instances(text, name):
     return instances
 
 
-def core_source(instance):
+RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
+
+
+def filter_resistors(core):
+    """The resistors of the core that form the path from IREF to NF, in one piece or in
+    segments joined end to end."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    resistors = {name: inst["nets"][:2] for name, inst in core.items()
+                 if inst["model"] in RESISTOR_MODELS and len(inst["nets"]) >= 2}
+    for first, second in resistors.values():
+        parent[find(first)] = find(second)
+    if "iref" not in parent or "nf" not in parent or find("iref") != find("nf"):
+        return set()
+    return {name for name, (first, _) in resistors.items() if find(first) == find("iref")}
+
+
+def core_source(instance, filter_names=frozenset(), name=None):
     """Which tail noise source a device of the core is, from its model and nets."""
     model, nets = instance["model"], instance["nets"]
     if model.startswith("sg13_") and len(nets) >= 3:
@@ -298,12 +322,12 @@ def core_source(instance):
             return "reference"
         if gate == "nf" or (gate == "nc" and "cs" in ends) or ("tx" in ends and any(n.startswith("td") for n in ends)):
             return "mirror"
-    if model in ("rhigh", "rppd", "rsil") and set(nets[:2]) == {"iref", "nf"}:
+    if name in filter_names:
         return "filter"
     return "other"
 
 
-def source_of(device, core):
+def source_of(device, core, filter_names=frozenset()):
     """Tail noise source of a device named as in the noise listing (n.xcore.x3.nsg13_lv_nmos)."""
     path = device.split(".")
     if len(path) == 1:
@@ -312,7 +336,7 @@ def source_of(device, core):
     if top == "xcore":
         if len(path) < 3 or path[2] not in core:
             raise spectrum.WaveformError(f"noise source {device} is not an instance of the core")
-        return core_source(core[path[2]])
+        return core_source(core[path[2]], filter_names, path[2])
     if top == "xctl":
         return "feed"
     return "other"
@@ -330,9 +354,10 @@ def source_shares(path, cells_text):
     if abs(sum(devices.values()) / total - 1.0) > SHARE_SUM_TOL:
         raise spectrum.WaveformError(f"{path}: the devices' noise does not add up to the total")
     core = subcircuit_instances(cells_text, "vco_core")
+    filter_names = filter_resistors(core)
     fractions = dict.fromkeys(SOURCES, 0.0)
     for device, power in devices.items():
-        fractions[source_of(device, core)] += power / total
+        fractions[source_of(device, core, filter_names)] += power / total
     for source in ("reference", "filter", "mirror", "pair"):
         if fractions[source] <= 0:
             raise spectrum.WaveformError(f"{path}: no noise from the {SOURCE_TITLES[source]}")

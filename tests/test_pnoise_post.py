@@ -234,6 +234,24 @@ def test_sources_known_answer(tmp_path):
     assert fractions["pair"] == pytest.approx(8.0 / 7.0 / SOURCE_TOTAL * 7.0, rel=1e-6)
 
 
+def test_filter_resistor_in_segments(tmp_path):
+    cells = CELLS.replace("X4 IREF NF VSS rhigh w=0.5u l=200u m=1 b=0",
+                          "X4 IREF n1 VSS rhigh w=0.5u l=100u m=1 b=0\n"
+                          "X10 n1 NF VSS rhigh w=0.5u l=100u m=1 b=0\n"
+                          "X11 n1 n2 VSS rhigh w=0.5u l=10u m=1 b=0")
+    core = pnoise_post.subcircuit_instances(cells, "vco_core")
+    assert pnoise_post.filter_resistors(core) == {"x4", "x10", "x11"}
+    assert pnoise_post.filter_resistors(pnoise_post.subcircuit_instances(CELLS, "vco_core")) == {"x4", "x9"} - {"x9"}
+    lone = pnoise_post.subcircuit_instances(CELLS.replace("X4 IREF NF", "X4 IREF n3"), "vco_core")
+    assert pnoise_post.filter_resistors(lone) == set()
+
+
+def test_missing_filter_resistor_fails(tmp_path):
+    write_sources(tmp_path / "s")
+    with pytest.raises(spectrum.WaveformError, match="filter resistor"):
+        pnoise_post.source_shares(str(tmp_path / "s"), CELLS.replace("X4 IREF NF", "X4 IREF n3"))
+
+
 def test_pair_found_with_drain_and_source_swapped():
     core = pnoise_post.subcircuit_instances(CELLS, "vco_core")
     assert pnoise_post.core_source(core["x1"]) == "pair"
