@@ -79,7 +79,7 @@ end
 save xtop.dp xtop.dn xtop.gp xtop.gn xtop.cs rfout xtop.col vtune i(vdd)
 +    xtop.xcore.vg1 xtop.xcore.vg2 xtop.code0 xtop.code1 xtop.code2 vdd
 +    xtop.xcore.sa2 xtop.xcore.sb2 xtop.xcore.g2
-tran 0.5p 68n 0 0.5p
+tran 1p 68n 0 1p
 let steps_tune = length(time)
 set steps_tune = $&steps_tune
 wrdata tune.dat v(xtop.dp) v(xtop.dn) v(xtop.gp) v(xtop.gn) v(xtop.cs) v(rfout)

@@ -231,12 +231,25 @@ as before.
 
 2.14 Phase-noise run without a peak memory
 ------------------------------------------
-Every deck of the sign-off benches now ends with ``rusage space`` except
-``benches/pnoise.sp``, whose deck is being rewritten. Its run prints no peak
-memory, so the run-time report fails on it (``signoff sim
-signoff/siapush.toml pnoise --corner tt``, 2026-12-21, with the report run on
-that folder) until the deck ends with the same line. The other runs of that
-day read 14 to 612 MB, the largest being the sequencer flow.
+Every deck of the sign-off benches ends with ``rusage space``. The pnoise
+deck was the last to get the line, because it was rewritten for the quiet
+tail (section 10), and until then the run-time report failed on its run.
+The rewritten deck prints 42.7 MB at tt (``signoff sim signoff/siapush.toml
+pnoise --corner tt``, 2026-12-21).
+
+2.15 Tune bench step
+--------------------
+The tune bench ran with a 0.5 ps maximum step, 162,310 steps a corner, and
+its three corners took 486,000 of CI's 1.8 million weighted steps. The new
+pnoise bench (section 10) and its planted fault cost about 98,000 more. The
+maximum step is now 1 ps. On the circuit of section 10 at tt (``signoff sim
+signoff/siapush.toml tune --corner tt``, core extracted, 2026-12-21, one
+run with each step) the run fell from 162,310 to 104,779 steps. Every 2f0
+moved down by 20 to 28 MHz (0.1%), every drain peak by at most 0.5%, every
+output power by at most 0.17 dB, and no supply current by more than
+0.02 mA. The band moved from 23.956 to 29.721 GHz to 23.934 to 29.696 GHz,
+the smallest overlap from 1059 to 1055 MHz and the lowest output power from
+-5.66 to -5.58 dBm.
 
 3. Layout
 =========
