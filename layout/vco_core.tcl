@@ -24,8 +24,8 @@ set mirror_w    8         ;# one-finger mirror unit, 8 um by 1.04 um
 set mirror_l    1.04
 # mirror slots from the cascode outwards, P row then N row (R reference,
 # T main mirror, 0 to 2 segments, D dummy)
-set tail_order  {T T T 2 T T T T 1 T T T T 2 T T T T 0 R T T T T T 2 T T T T 1 T T T T 2 T T T}
-set tail_order2 {T T T T T T 2 T T T T 1 T T T T T T T 2 0 T T T T T T 1 T T T T 2 T T T T T T}
+set tail_order  {T T T 2 T T T 1 T T T 2 T T 0 R T T T 2 T T T 1 T T T 2 T T T}
+set tail_order2 {T T T T T 2 T T T 1 T T T T T 2 0 T T T T 1 T T T 2 T T T T T}
 set switch_fingers {6 12 21}  ;# drain switches W0 to W2, 2 um fingers
 set filter_res  {10 20}   ;# RF rhigh, 0.5 um wide, 200 um in all
 set filter_cap  35        ;# CF cmim side, eight units

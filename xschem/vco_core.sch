@@ -191,12 +191,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 3100 0 0 {name=CF w=35u l=35u m=8 model=cap_cmim sp
 C {lab_pin.sym} 0 3070 0 0 {name=l_cf_p lab=NF}
 C {lab_pin.sym} 0 3130 0 0 {name=l_cf_m lab=VSS}
 T {14.6 pF MIM over the tail, bottom plate on VSS. MIM leaks nothing, unlike a thin-oxide gate} 70 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=512u l=1.04u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=384u l=1.04u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2470 0 1 {name=l_mt_d lab=TX}
 C {lab_pin.sym} 380 2500 0 0 {name=l_mt_g lab=NF}
 C {lab_pin.sym} 420 2530 0 1 {name=l_mt_s lab=VSS}
 C {lab_pin.sym} 420 2500 0 1 {name=l_mt_b lab=VSS}
-T {64 units always on. 1.04u for 9 dB less flicker than 0.26u at the same W/L} 470 2480 0 0 0.2 0.2 {}
+T {48 units always on. 1.04u for 9 dB less flicker than 0.26u at the same W/L} 470 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=MT0 w=16u l=1.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2470 0 1 {name=l_mt0_d lab=TD0}
 C {lab_pin.sym} 780 2500 0 0 {name=l_mt0_g lab=NF}
