@@ -144,7 +144,7 @@ model-record-%: netlist extracted
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
 # ------------------------------------------------------------------------------
-.PHONY: crossings ksweep buffer-crossings selfheat
+.PHONY: crossings ksweep buffer-crossings selfheat code-step
 
 KVALUES   := 0.40 0.47 0.538 0.61 0.68
 CROSSINGS := tt slow_cold fast_hot ss_bcs ff_wcs slow_hot fast_hot_low fast_cold_high
@@ -182,3 +182,15 @@ selfheat: netlist cosim extracted
 	sed -i 's/selft=0 dtemp=[0-9.]*/selft=1 dtemp=0/' $(BUILD)/selfheat/buffer.spice
 	@grep -q 'selft=1' $(BUILD)/selfheat/buffer.spice || { echo "no HBT in the buffer netlist"; exit 1; }
 	signoff sim benches/selfheat.toml tune --corner tt --out $(BUILD)/buffer/selfheat
+
+# f0 at the code-7 points of the tune bench, reached through the code steps,
+# against the same deck with code 7 held from the operating point, tt
+code-step: build
+	@status=0; \
+	  signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/code-step/stepped & stepped=$$!; \
+	  signoff sim benches/records.toml tune_held --corner tt --at band_held=1 \
+	    --out $(BUILD)/code-step/held & held=$$!; \
+	  wait $$stepped || status=1; wait $$held || status=1; \
+	  python3 benches/code_step.py $(BUILD)/code-step/stepped/spec/tune/tt/tune.dat \
+	    $(BUILD)/code-step/held/spec/tune_held/tt_band_held_1.0/tune.dat || status=1; \
+	  exit $$status
