@@ -144,7 +144,7 @@ model-record-%: netlist extracted
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
 # ------------------------------------------------------------------------------
-.PHONY: crossings ksweep buffer-crossings selfheat code-step
+.PHONY: crossings ksweep buffer-crossings selfheat code-step modulation
 
 KVALUES   := 0.40 0.47 0.538 0.61 0.68
 CROSSINGS := tt slow_cold fast_hot ss_bcs ff_wcs slow_hot fast_hot_low fast_cold_high
@@ -193,4 +193,12 @@ code-step: build
 	  wait $$stepped || status=1; wait $$held || status=1; \
 	  python3 benches/code_step.py $(BUILD)/code-step/stepped/spec/tune/tt/tune.dat \
 	    $(BUILD)/code-step/held/spec/tune_held/tt_band_held_1.0/tune.dat || status=1; \
+	  exit $$status
+
+# pushing of code 3 at 100 MHz against the static pushing of the pnoise bench, tt
+modulation: build
+	@status=0; \
+	  signoff sim benches/records.toml modulation pnoise --corner tt -j 2 --out $(BUILD)/modulation || status=1; \
+	  python3 benches/modulation_post.py $(BUILD)/modulation/spec/modulation/tt/modulation.dat \
+	    --static $(BUILD)/modulation/spec/pnoise/tt/post.log || status=1; \
 	  exit $$status
