@@ -144,7 +144,7 @@ model-record-%: netlist extracted
 # ------------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
 # ------------------------------------------------------------------------------
-.PHONY: crossings ksweep buffer-crossings selfheat code-step modulation
+.PHONY: crossings ksweep buffer-crossings selfheat code-step modulation pnoise-corners
 
 KVALUES   := 0.40 0.47 0.538 0.61 0.68
 CROSSINGS := tt slow_cold fast_hot ss_bcs ff_wcs slow_hot fast_hot_low fast_cold_high
@@ -202,3 +202,7 @@ modulation: build
 	  python3 benches/modulation_post.py $(BUILD)/modulation/spec/modulation/tt/modulation.dat \
 	    --static $(BUILD)/modulation/spec/pnoise/tt/post.log || status=1; \
 	  exit $$status
+
+# phase-noise estimate at the two extreme corners, side by side
+pnoise-corners: build
+	signoff sim signoff/siapush.toml pnoise --corner slow_cold,fast_hot -j 2 --out $(BUILD)/pnoise/corners
