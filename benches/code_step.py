@@ -16,8 +16,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spectrum   # noqa: E402
 import tune_post  # noqa: E402
 
-CODE   = 7
-POINTS = (14, 15)
+CODE    = 7
+POINTS  = (14, 15)
+
+# The sequencer's outputs sit at code 0 at the operating point and follow
+# BAND about 0.13 ns later, so the held record may reach code 7 up to the EN
+# edge of the tune deck.
+HELD_BY = 0.2e-9
 
 
 def read_record(path):
@@ -36,13 +41,23 @@ def codes(wave):
     return code
 
 
+def code_from(wave):
+    """Time from which the record holds code 7 to its end."""
+    other = np.nonzero(codes(wave) != CODE)[0]
+    if len(other) == 0:
+        return float(wave.time[0])
+    if other[-1] == len(wave.time) - 1:
+        raise spectrum.WaveformError(f"the record ends at code {codes(wave)[-1]}, not {CODE}")
+    return float(wave.time[other[-1] + 1])
+
+
 def compare(stepped, held):
     """f0 of both records at each code-7 point and their difference."""
-    held_codes = codes(held)
-    if np.any(held_codes != CODE):
-        raise spectrum.WaveformError(f"the held record leaves code {CODE} at {held.time[np.argmax(held_codes != CODE)]:.3e} s")
-    if codes(stepped)[0] == CODE:
-        raise spectrum.WaveformError(f"the stepped record starts at code {CODE}, so no code step precedes it")
+    held_from = code_from(held)
+    if held_from > HELD_BY:
+        raise spectrum.WaveformError(f"the held record reaches code {CODE} only at {held_from:.3e} s")
+    if code_from(stepped) <= HELD_BY:
+        raise spectrum.WaveformError(f"the stepped record holds code {CODE} from its start, so no code step precedes it")
     rows = []
     for index in POINTS:
         step = tune_post.measure_point(stepped, index)
@@ -53,7 +68,7 @@ def compare(stepped, held):
         rows.append({"point": index, "vtune": step["vtune"],
                      "stepped_f2_ghz": step["f2_ghz"], "held_f2_ghz": hold["f2_ghz"],
                      "f0_step_mhz": 1e3 * (step["f2_ghz"] - hold["f2_ghz"]) / 2.0})
-    return rows
+    return rows, held_from
 
 
 def main(argv=None):
@@ -61,7 +76,7 @@ def main(argv=None):
     parser.add_argument("stepped", help="tune.dat of the tune bench as it runs")
     parser.add_argument("held", help="tune.dat of the tune bench with band_held = 1")
     args = parser.parse_args(argv)
-    rows = compare(read_record(args.stepped), read_record(args.held))
+    rows, held_from = compare(read_record(args.stepped), read_record(args.held))
 
     print("point  vtune_v  stepped_f2_ghz  held_f2_ghz  stepped_f0_ghz  held_f0_ghz  f0_step_mhz")
     for row in rows:
@@ -71,6 +86,7 @@ def main(argv=None):
     for row, end in zip(rows, ("low", "high")):
         print("f0_step_%s_mhz = %.4f" % (end, row["f0_step_mhz"]))
     print("f0_step_max_mhz = %.4f" % max(abs(row["f0_step_mhz"]) for row in rows))
+    print("held_code_from_ns = %.4f" % (1e9 * held_from))
     return 0
 
 

@@ -20,14 +20,14 @@ F0_LOW  = 12.0e9
 F0_HIGH = 12.7e9
 
 
-def tune_record(path, shift_hz=0.0, held=False, start=59.5e-9):
-    """The last two tune points, code 7 from 60.05 ns on unless held, each
-    VTUNE end at its own f0, shifted by shift_hz."""
-    time = np.linspace(start, 68e-9, int(round((68e-9 - start) / 1e-12)) + 1)
+def tune_record(path, shift_hz=0.0, held=False, held_from=0.13e-9):
+    """The last two tune points, code 7 from 60.05 ns on, or from held_from if
+    held, each VTUNE end at its own f0, shifted by shift_hz."""
+    time = np.concatenate((np.linspace(0.0, 59e-9, 591), np.linspace(59.5e-9, 68e-9, 8501)))
     high = time > 64.05e-9
     f0 = np.where(high, F0_HIGH, F0_LOW) + shift_hz
     phase = 2 * math.pi * np.cumsum(np.concatenate(([0.0], f0[1:] * np.diff(time))))
-    code = np.where(held | (time > 60.05e-9), 7, 6)
+    code = np.where(time > (held_from if held else 60.05e-9), 7, 6)
     drain = 0.45 * np.sin(phase)
     gate = -0.6 * np.sin(phase)
     vectors = {"dp": 1.2 + drain, "dn": 1.2 - drain, "gp": 0.6 + gate, "gn": 0.6 - gate,
@@ -65,10 +65,29 @@ def test_same_records_give_no_step(tmp_path, capsys):
     assert float(printed(capsys)["f0_step_max_mhz"]) < 0.02
 
 
-def test_held_record_that_steps_fails(tmp_path):
+def test_held_record_from_the_operating_point(tmp_path, capsys):
     stepped = tune_record(tmp_path / "stepped.dat")
+    held = tune_record(tmp_path / "held.dat", held=True, held_from=-1.0)
+    assert code_step.main([stepped, held]) == 0
+    assert float(printed(capsys)["held_code_from_ns"]) == 0.0
+
+
+@pytest.mark.parametrize("held_from", [0.5e-9, 30e-9])
+def test_held_record_that_steps_late_fails(tmp_path, held_from):
+    stepped = tune_record(tmp_path / "stepped.dat")
+    held = tune_record(tmp_path / "held.dat", held=True, held_from=held_from)
     with pytest.raises(spectrum.WaveformError):
-        code_step.main([stepped, tune_record(tmp_path / "held.dat")])
+        code_step.main([stepped, held])
+
+
+def test_held_record_that_leaves_code_7_fails(tmp_path):
+    stepped = tune_record(tmp_path / "stepped.dat")
+    held = tune_record(tmp_path / "held.dat", held=True)
+    data = np.loadtxt(held)
+    data[-5:, 2 * tune_post.VECTORS.index("code1") + 1] = 0.0
+    np.savetxt(held, data, fmt="%.12e")
+    with pytest.raises(spectrum.WaveformError):
+        code_step.main([stepped, held])
 
 
 def test_records_swapped_fail(tmp_path):
