@@ -10,9 +10,9 @@ modulation  tail current modulated at 100 MHz, code 3
 * ==============================================================================
 * Tester and loop-filter drive
 * ==============================================================================
-* Code 3 and VTUNE = 0.6 V hold from the operating point, so no code change
-* precedes the record. EN is high from the operating point and a short kick
-* starts the tank.
+* BAND = 3 and VTUNE = 0.6 V hold from the operating point. The sequencer's
+* outputs start low and follow BAND about 0.13 ns later, ahead of the kick.
+* EN is high from the operating point and a short kick starts the tank.
 Vdd      vdd      0  {vdd}
 Iref     vdd      iref  100u
 Riref    vdd      iref  1meg

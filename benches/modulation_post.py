@@ -63,25 +63,26 @@ def uniform(time, value, start, end):
     return grid, np.interp(grid, time[keep], value[keep])
 
 
-def held_code(wave):
-    """Code held over the whole record, from its first point on."""
+def code_from(wave):
+    """Code at the end of the record and the time from which it holds."""
     _, _, _, code0, code1, code2, vdd = wave.values
     threshold = 0.5 * float(np.mean(vdd))
-    code = 0
+    code = np.zeros(len(wave.time), dtype=int)
     for bit, vector in enumerate((code0, code1, code2)):
-        high = vector > threshold
-        if not (np.all(high) or not np.any(high)):
-            raise spectrum.WaveformError(f"code bit {bit} changes during the record")
-        code |= int(high[0]) << bit
-    return code
+        code |= (vector > threshold).astype(int) << bit
+    other = np.nonzero(code != code[-1])[0]
+    start = wave.time[other[-1] + 1] if len(other) else wave.time[0]
+    return int(code[-1]), float(start)
 
 
 def demodulate(wave):
     """FM and AM of the drains and the modulating current at MOD_HZ."""
-    code = held_code(wave)
+    code, code_start = code_from(wave)
     if code != CODE:
-        raise spectrum.WaveformError(f"the record holds code {code}, expected {CODE}")
+        raise spectrum.WaveformError(f"the record ends at code {code}, expected {CODE}")
     time = wave.time
+    if code_start > WINDOW[0]:
+        raise spectrum.WaveformError(f"code {CODE} holds only from {code_start:.3e} s, inside the window")
     if time[0] > WINDOW[0] or time[-1] < WINDOW[1] - 1e-12:
         raise spectrum.WaveformError(
             f"record {time[0]:.3e} to {time[-1]:.3e} s does not hold the window {WINDOW[0]:.3e} to {WINDOW[1]:.3e} s")
@@ -114,7 +115,7 @@ def demodulate(wave):
 
     ratio = fm / drive
     sign = 1.0 if ratio.real >= 0 else -1.0
-    return {"code": code, "f0_ghz": 1e-9 * f0, "cycles": len(frequency),
+    return {"code": code, "code_from_ns": 1e9 * code_start, "f0_ghz": 1e-9 * f0, "cycles": len(frequency),
             "modulation_ua": 1e6 * abs(drive), "deviation_mhz": 1e-6 * abs(fm),
             "pushing_dynamic_mhz_per_ma": sign * 1e-9 * abs(ratio),
             "modulation_phase_deg": math.degrees(np.angle(sign * ratio)),
@@ -170,7 +171,7 @@ def main(argv=None):
           " %.0f to %.0f ns" % (1e-6 * MOD_HZ, 1e9 * WINDOW[0], 1e9 * WINDOW[1]))
     for name in ("code", "cycles"):
         print("%s = %d" % (name, result[name]))
-    for name in ("f0_ghz", "modulation_ua", "deviation_mhz", "pushing_dynamic_mhz_per_ma",
+    for name in ("code_from_ns", "f0_ghz", "modulation_ua", "deviation_mhz", "pushing_dynamic_mhz_per_ma",
                  "modulation_phase_deg", "am_depth_pct"):
         print("%s = %.4f" % (name, result[name]))
 

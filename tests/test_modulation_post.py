@@ -21,7 +21,7 @@ START     = 4e-9
 MOD_OMEGA = 2 * math.pi * modulation_post.MOD_HZ
 
 
-def fm_record(path, pushing_hz_per_a, am_depth=0.0, code=3, current_scale=1.0):
+def fm_record(path, pushing_hz_per_a, am_depth=0.0, code=3, current_scale=1.0, code_from=0.13e-9):
     """Drains whose frequency follows f0 + K I(t), with I the sine drawn from CS."""
     time = ragged_time(modulation_post.WINDOW[1], seed=5, smallest=0.5e-12, largest=1.5e-12)
     time = np.append(time, modulation_post.WINDOW[1])
@@ -31,7 +31,8 @@ def fm_record(path, pushing_hz_per_a, am_depth=0.0, code=3, current_scale=1.0):
     amplitude = 0.45 * (1 + am_depth * np.sin(MOD_OMEGA * after + 0.9))
     dp = 0.9 + amplitude * np.sin(phase) + 0.02 * np.sin(3 * phase)
     dn = 0.9 - amplitude * np.sin(phase) - 0.02 * np.sin(3 * phase)
-    bits = [np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(3)]
+    held = np.where(time >= code_from, code, 0)
+    bits = [1.2 * ((held >> bit) & 1) for bit in range(3)]
     columns = []
     for vector in [dp, dn, current] + bits + [np.full_like(time, 1.2)]:
         columns += [time, vector]
@@ -56,6 +57,7 @@ def test_known_deviation_either_sign_with_and_without_am(tmp_path, capsys, pushi
     # the unmodulated third harmonic takes 0.04 V off every peak
     assert float(figures["am_depth_pct"]) == pytest.approx(100 * am_depth * 0.9 / 0.86, abs=0.5)
     assert float(figures["f0_ghz"]) == pytest.approx(13.52, abs=1e-3)
+    assert float(figures["code_from_ns"]) == pytest.approx(0.13, abs=0.002)
 
 
 def test_ratio_against_static_pushing(tmp_path, capsys):
@@ -87,6 +89,12 @@ def test_static_pushing_missing_or_garbled_fails(tmp_path, text):
 
 def test_wrong_code_fails(tmp_path):
     path = fm_record(tmp_path / "modulation.dat", -60e9, code=7)
+    with pytest.raises(spectrum.WaveformError):
+        modulation_post.main([str(path)])
+
+
+def test_code_reached_inside_the_window_fails(tmp_path):
+    path = fm_record(tmp_path / "modulation.dat", -60e9, code_from=20e-9)
     with pytest.raises(spectrum.WaveformError):
         modulation_post.main([str(path)])
 
