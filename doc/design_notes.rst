@@ -1724,3 +1724,139 @@ bench is marked extracted (core), a bench of the detector and comparator
 alone schematic, a command bench with cells model, and the logic bench logic.
 A run whose cells.spice shows the schematic of a cell that the configuration
 runs extracted stops the generator.
+
+9.7 Band-code step
+------------------
+The tune deck takes a parameter band_held. At its default of 0 the deck is
+the tune bench, and at 1 BAND is held at 7 from the operating point while
+VTUNE steps as before. ``make code-step`` runs both decks side by side and
+compares their code-7 points, where the tune bench has just stepped from
+code 6 (``signoff sim signoff/siapush.toml tune --corner tt`` and ``signoff
+sim benches/records.toml tune_held --corner tt --at band_held=1``, tt,
+2026-12-21, core extracted, 162,313 and 161,974 steps, 175.1 and 156.3 MB).
+The default run's circuit is the tune bench's own. ngspice's expanded
+listing of its deck matches, line for line apart from the line numbers, the
+listing of the same deck with the parameter lines taken out.
+
+The code-7 points of the two runs are given in the following table.
+
+=====  =========  ===============  ===============  ===============  ===============  ============
+Point  VTUNE (V)  2f0 stepped      2f0 held         f0 stepped       f0 held          f0 step
+                  (GHz)            (GHz)            (GHz)            (GHz)            (MHz)
+=====  =========  ===============  ===============  ===============  ===============  ============
+14     0.10       23.956271        23.937700        11.978136        11.968850        +9.29
+15     1.10       25.420803        25.415467        12.710401        12.707734        +2.67
+=====  =========  ===============  ===============  ===============  ===============  ============
+
+By these figures the code step moves f0 by 9.29 MHz at VTUNE 0.1 V, against
+the limit of 2 MHz. The held run is not a settled reference, however. With
+code 7 held over the whole run, f0 at VTUNE 0.1 V rises from 11.9418 GHz
+(point 0, window ending at 8 ns) to 11.9689 GHz (point 14), still by
+2.6 MHz over the last 8 ns, and at VTUNE 1.1 V from 12.6871 to 12.7077 GHz.
+The supply current at VTUNE 0.1 V rises from 15.13 to 15.53 mA over the
+same points. Both runs start the tank at the EN edge of 0.2 ns, so a bias
+that is still settling from start-up, not the code step, can account for
+the difference, and the 2 MHz limit is not decided by this run. A reference
+that starts at code 7 with EN high at the operating point, as the pnoise
+bench does, or a record long enough for the drift to end, is needed. Note
+also that code 7 is reached only 0.126 ns after the operating point (9.11).
+
+9.8 Pushing at 100 MHz
+----------------------
+``benches/modulation.sp`` holds code 3 and VTUNE = 0.6 V in the whole
+circuit with EN high from the operating point, and from 4 ns on draws a
+sine current of 0.15 mA peak at 100 MHz from CS, as Ipush of the pnoise
+bench draws its step. The post script takes the rising zero crossings of
+v(dp) - v(dn) from 14 to 54 ns (four modulation periods), forms the
+instantaneous frequency of each cycle, and fits the 100 MHz component with
+a quadratic drift by least squares. The current is read back through a
+zero-volt source and fitted in the same window, and the ratio of the two
+phasors is the dynamic pushing. The amplitude modulation that the same
+current makes does not enter the zero crossings. ``make modulation`` runs
+this bench and the pnoise bench side by side (``signoff sim
+benches/records.toml modulation pnoise --corner tt -j 2``, tt, 2026-12-21,
+core extracted, 76,301 steps and 110.9 MB for the modulation run, 70,008
+steps and 42.8 MB for the pnoise run).
+
+The run gives the following figures.
+
+==========================================  ===================
+Quantity                                    Value
+==========================================  ===================
+Current drawn from CS, peak                 150.0 uA at 100 MHz
+f0                                          13.544 GHz
+FM deviation, peak                          11.70 MHz
+Dynamic pushing                             -78.03 MHz/mA
+Phase of the FM against the current         -5.7 degrees
+AM depth of the drain peak                  1.52 %
+Static pushing of code 3 (pnoise bench)     -81.45 MHz/mA
+Dynamic against static pushing              -0.37 dB
+==========================================  ===================
+
+The dynamic pushing at 100 MHz agrees with the static pushing of the 0.3 mA
+step within 0.37 dB, against the requirement of 2 dB, and both have the same
+sign. The static figure was printed from the pnoise run's records by the
+post script of 9.13.
+
+9.9 Phase noise at slow_cold and fast_hot
+-----------------------------------------
+``make pnoise-corners`` runs the pnoise bench at the two extreme corners
+side by side (``signoff sim signoff/siapush.toml pnoise --corner
+slow_cold,fast_hot -j 2``, 2026-12-21, core extracted, 70,251 and 67,448
+steps, 42.9 and 42.7 MB). The figures were printed from the run's records
+by the post script of 9.13. The worst of the eight codes at each corner is
+given in the following table.
+
+==========  ====  ==========  =========  ==========  ==========  ==========
+Corner      Code  Estimate    Pushing    White part  Tail part   Figure of
+                  (dBc/Hz)    (MHz/mA)   (dBc/Hz)    (dBc/Hz)    merit
+                                                                 (dBc/Hz)
+==========  ====  ==========  =========  ==========  ==========  ==========
+slow_cold   3     -95.27      -102.7     -109.07     -95.46      -172.34
+fast_hot    3     -98.84      -47.0      -104.75     -100.13     -174.32
+==========  ====  ==========  =========  ==========  ==========  ==========
+
+Both corners meet -92 dBc/Hz, by 3.3 dB at slow_cold and 6.8 dB at
+fast_hot. The tail part still sets the estimate, and at slow_cold the pair
+gives 83% of the tail noise at 1 MHz and the largest pushing of the eight
+codes falls on code 3. The pnoise run at tt of 9.8 gives -95.66 dBc/Hz at
+code 3, its worst code.
+
+9.10 Held-code parameter refused
+--------------------------------
+The first held run stopped before simulating, with "the deck of bench
+tune_held never uses {band_held}", because sign-off looks for the
+parameter in braces and the deck used it only in ``.if (band_held == 0)``.
+ngspice refuses braces inside ``.if`` ("Expression err"). The held sources
+now take their level as {band_held*vdd}, and the default branch keeps the
+tune bench's own source lines.
+
+9.11 Code reached after the operating point
+-------------------------------------------
+The comparison script refused the held record, because its code bits were
+low at t = 0. The sequencer's bridges sit low at the operating point and
+follow BAND only after the first event, so CODE reached 7 at 0.126 ns in the
+held run and 3 at 0.127 ns in the modulation run, before the EN edge and the
+kick. The scripts now accept a code reached by 0.2 ns (code step) or before
+the fit window (modulation) and print that time. A held code at the
+operating point itself needs the code inputs of core_control driven
+directly, as in the pnoise bench.
+
+9.12 Held record read from the wrong folder
+-------------------------------------------
+The first ``make code-step`` ran both decks and then stopped at the
+comparison with "No such file or directory", because a run with
+``--at band_held=1`` writes into ``tt_band_held_1.0`` and not ``tt``. The
+target now reads that folder, and the comparison of 9.7 was made by the
+same command on the records of that run.
+
+9.13 Filter resistor drawn in segments
+--------------------------------------
+The pnoise post script stopped at every corner with "no noise from the
+filter resistor" (9.8 and 9.9). The extracted core draws RF as a chain of
+rhigh segments joined through internal nets, and the script looked for a
+single resistor from IREF to NF. The script of commit d8d5636 ("Take the
+filter resistor's segments as one source") takes the whole chain as one
+source, and it printed the figures of 9.8 and 9.9 from the records of
+those runs. Until that script is on this branch, both targets stop after
+the pnoise run.
