@@ -184,7 +184,7 @@ selfheat: netlist cosim extracted
 	signoff sim benches/selfheat.toml tune --corner tt --out $(BUILD)/buffer/selfheat
 
 # f0 at the code-7 points of the tune bench, reached through the code steps,
-# against the same deck with code 7 held from the operating point, tt
+# against the same deck with BAND held at 7 from the operating point, tt
 code-step: build
 	@status=0; \
 	  signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/code-step/stepped & stepped=$$!; \

@@ -26,8 +26,8 @@ Rrst     rst_s    rst_n 100
 Vvth_s   vth_s    0  0.6
 Rvth     vth_s    vth   1k
 
-* band_held = 1 holds BAND at 7 from the operating point on, so that the
-* code-7 points follow no code step (make code-step).
+* band_held = 1 holds BAND at 7 from the operating point on, for the
+* code-step comparison of make code-step.
 .param band_held = 0
 .if (band_held == 0)
 Vb0_s    b0_s     0  pwl(0n 0 12n 0 12.05n {vdd} 20n {vdd} 20.05n 0 28n 0 28.05n {vdd} 36n {vdd}

@@ -144,7 +144,7 @@ The commands below run from the project root.
 | `make ksweep` | the coupling factor sweep of the design notes (5.2), outside CI |
 | `make buffer-crossings` | the buffer block bench at the locked corners and the crossings, outside CI |
 | `make selfheat` | the tune bench at tt with HBT self-heating on, outside CI |
-| `make code-step` | the tune bench at tt beside the same deck with code 7 held from the operating point, and the f0 shift of the code steps at the code-7 points, outside CI |
+| `make code-step` | the tune bench at tt beside the same deck with BAND held at 7 from the operating point, and the f0 shift of the code steps at the code-7 points, outside CI |
 | `make modulation` | the pushing of code 3 at 100 MHz, demodulated from the drains, against the pnoise bench's static pushing, tt, outside CI |
 | `make pnoise-corners` | the pnoise bench at slow_cold and fast_hot, outside CI |
 
