@@ -26,7 +26,7 @@ set mirror_l    1.04
 # T main mirror, 0 to 2 segments, D dummy)
 set tail_order  {T T T 2 T T T 1 T T T 2 T T 0 R T T T 2 T T T 1 T T T 2 T T T}
 set tail_order2 {T T T T T 2 T T T 1 T T T T T 2 0 T T T T 1 T T T 2 T T T T T}
-set switch_fingers {6 12 21}  ;# drain switches W0 to W2, 2 um fingers
+set switch_fingers {8 16 28}  ;# drain switches W0 to W2, 2 um fingers
 set filter_res  {10 20}   ;# RF rhigh, 0.5 um wide, 200 um in all
 set filter_cap  35        ;# CF cmim side, eight units
 

@@ -203,18 +203,18 @@ C {lab_pin.sym} 780 2500 0 0 {name=l_mt0_g lab=NF}
 C {lab_pin.sym} 820 2530 0 1 {name=l_mt0_s lab=VSS}
 C {lab_pin.sym} 820 2500 0 1 {name=l_mt0_b lab=VSS}
 T {segments stay on the filtered gate and switch in the drain} 870 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=W0 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=W0 w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2770 0 1 {name=l_w0_d lab=TX}
 C {lab_pin.sym} 780 2800 0 0 {name=l_w0_g lab=G0}
 C {lab_pin.sym} 820 2830 0 1 {name=l_w0_s lab=TD0}
 C {lab_pin.sym} 820 2800 0 1 {name=l_w0_b lab=VSS}
-T {6u a unit, under 20 mV at slow_cold} 870 2780 0 0 0.2 0.2 {}
+T {8u a unit, under 20 mV at every corner} 870 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=MT1 w=32u l=1.04u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2470 0 1 {name=l_mt1_d lab=TD1}
 C {lab_pin.sym} 1180 2500 0 0 {name=l_mt1_g lab=NF}
 C {lab_pin.sym} 1220 2530 0 1 {name=l_mt1_s lab=VSS}
 C {lab_pin.sym} 1220 2500 0 1 {name=l_mt1_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=W1 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=W1 w=32u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2770 0 1 {name=l_w1_d lab=TX}
 C {lab_pin.sym} 1180 2800 0 0 {name=l_w1_g lab=G1}
 C {lab_pin.sym} 1220 2830 0 1 {name=l_w1_s lab=TD1}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1620 2470 0 1 {name=l_mt2_d lab=TD2}
 C {lab_pin.sym} 1580 2500 0 0 {name=l_mt2_g lab=NF}
 C {lab_pin.sym} 1620 2530 0 1 {name=l_mt2_s lab=VSS}
 C {lab_pin.sym} 1620 2500 0 1 {name=l_mt2_b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=W2 w=42u l=0.13u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2800 0 0 {name=W2 w=56u l=0.13u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2770 0 1 {name=l_w2_d lab=TX}
 C {lab_pin.sym} 1580 2800 0 0 {name=l_w2_g lab=G2}
 C {lab_pin.sym} 1620 2830 0 1 {name=l_w2_s lab=TD2}
