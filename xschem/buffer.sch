@@ -49,15 +49,15 @@ C {lab_pin.sym} 420 -30 0 1 {name=l116 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l117 lab=PB}
 C {lab_pin.sym} 420 30 0 1 {name=l118 lab=PB}
 C {lab_pin.sym} 420 0 0 1 {name=l119 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=0.5u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l120 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l121 lab=PB}
 C {lab_pin.sym} 820 30 0 1 {name=l122 lab=MIRROR}
 C {lab_pin.sym} 820 0 0 1 {name=l123 lab=VDD}
-T {8 x M7, about 0.67 mA into Q2. Wide and
-0.5 um long, so it stays saturated
-with 0.18 V across it at 1.08 V and
--40 C, where Q2 needs 0.9 V} 890 -30 0 0 0.2 0.2 {}
+T {10 x M7, about 0.93 mA into Q2 at tt.
+At 1.08 V and -40 C Q2 needs 0.94 V,
+which leaves M3 0.14 V, in triode
+at 0.72 mA} 890 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 130 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 780 160 0 0 {name=l125 lab=EN}
