@@ -24,6 +24,7 @@ C {opin.sym} -600 480 0 0 {name=p13 lab=N2}
 C {opin.sym} -600 520 0 0 {name=p14 lab=SBIAS0}
 C {opin.sym} -600 560 0 0 {name=p15 lab=SBIAS1}
 C {opin.sym} -600 600 0 0 {name=p16 lab=SBIAS2}
+C {opin.sym} -600 640 0 0 {name=p17 lab=ENK}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CVT w=52u l=52u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 0 {name=l25 lab=VTUNE}
 C {lab_pin.sym} 900 -170 0 0 {name=l26 lab=VSS}
@@ -163,6 +164,17 @@ C {lab_pin.sym} 20 4070 0 1 {name=l255 lab=ENB}
 C {lab_pin.sym} -20 4100 0 0 {name=l256 lab=EN}
 C {lab_pin.sym} 20 4130 0 1 {name=l257 lab=VSS}
 C {lab_pin.sym} 20 4100 0 1 {name=l258 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=Ekp w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 1 {name=l277 lab=VDD}
+C {lab_pin.sym} -20 4400 0 0 {name=l278 lab=EN}
+C {lab_pin.sym} 20 4430 0 1 {name=l279 lab=ENK}
+C {lab_pin.sym} 20 4400 0 1 {name=l280 lab=VDD}
+T {drives the core's mirror-gate charge return, apart from ENB so that the cascode gate's switches keep their timing} 70 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=Ekn w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4570 0 1 {name=l281 lab=ENK}
+C {lab_pin.sym} -20 4600 0 0 {name=l282 lab=EN}
+C {lab_pin.sym} 20 4630 0 1 {name=l283 lab=VSS}
+C {lab_pin.sym} 20 4600 0 1 {name=l284 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=Tn w=16u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3870 0 1 {name=l259 lab=VCB}
 C {lab_pin.sym} 380 3900 0 0 {name=l260 lab=EN}

@@ -12,9 +12,9 @@ V {}
 S {}
 E {}
 L 4 -120 -180 120 -180 {}
-L 4 -120 180 120 180 {}
-L 4 -120 -180 -120 180 {}
-L 4 120 -180 120 180 {}
+L 4 -120 220 120 220 {}
+L 4 -120 -180 -120 220 {}
+L 4 120 -180 120 220 {}
 B 5 -142.5 -142.5 -137.5 -137.5 {name=VDD dir=inout sim_pinnumber=1}
 L 4 -140 -140 -120 -140 {}
 T {VDD} -115 -146 0 0 0.2 0.2 {}
@@ -63,5 +63,8 @@ T {SBIAS1} 115 94 0 1 0.2 0.2 {}
 B 5 137.5 137.5 142.5 142.5 {name=SBIAS2 dir=out sim_pinnumber=16}
 L 4 140 140 120 140 {}
 T {SBIAS2} 115 134 0 1 0.2 0.2 {}
+B 5 137.5 177.5 142.5 182.5 {name=ENK dir=out sim_pinnumber=17}
+L 4 140 180 120 180 {}
+T {ENK} 115 174 0 1 0.2 0.2 {}
 T {@symname} -40 -210 0 0 0.3 0.3 {}
-T {@name} -40 185 0 0 0.2 0.2 {}
+T {@name} -40 225 0 0 0.2 0.2 {}

@@ -25,6 +25,7 @@ C {ipin.sym} -600 520 0 0 {name=p14 lab=N2}
 C {ipin.sym} -600 560 0 0 {name=p15 lab=SBIAS0}
 C {ipin.sym} -600 600 0 0 {name=p16 lab=SBIAS1}
 C {ipin.sym} -600 640 0 0 {name=p17 lab=SBIAS2}
+C {ipin.sym} -600 680 0 0 {name=p18 lab=ENK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 w=64u l=0.13u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
@@ -191,12 +192,16 @@ C {sg13g2_pr/cap_cmim.sym} 0 3100 0 0 {name=CF w=35u l=35u m=8 model=cap_cmim sp
 C {lab_pin.sym} 0 3070 0 0 {name=l_cf_p lab=NF}
 C {lab_pin.sym} 0 3130 0 0 {name=l_cf_m lab=VSS}
 T {14.6 pF MIM over the tail, bottom plate on VSS. MIM leaks nothing, unlike a thin-oxide gate} 70 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=384u l=1.04u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CE w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 3370 0 0 {name=l_ce_p lab=NF}
+C {lab_pin.sym} 0 3430 0 0 {name=l_ce_m lab=ENK}
+T {ENK falls as TX rises on the EN edge, and returns the charge that the mirror's gate-drain capacitance takes from NF. Without it NF rose 24 mV at tt and needed 11 us to recover} 70 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=480u l=1.04u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2470 0 1 {name=l_mt_d lab=TX}
 C {lab_pin.sym} 380 2500 0 0 {name=l_mt_g lab=NF}
 C {lab_pin.sym} 420 2530 0 1 {name=l_mt_s lab=VSS}
 C {lab_pin.sym} 420 2500 0 1 {name=l_mt_b lab=VSS}
-T {48 units always on. 1.04u for 9 dB less flicker than 0.26u at the same W/L} 470 2480 0 0 0.2 0.2 {}
+T {60 units always on. 1.04u for 9 dB less flicker than 0.26u at the same W/L} 470 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=MT0 w=16u l=1.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2470 0 1 {name=l_mt0_d lab=TD0}
 C {lab_pin.sym} 780 2500 0 0 {name=l_mt0_g lab=NF}

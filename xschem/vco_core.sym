@@ -66,5 +66,8 @@ T {GN} 115 -106 0 1 0.2 0.2 {}
 B 5 137.5 -62.5 142.5 -57.5 {name=CS dir=inout sim_pinnumber=7}
 L 4 140 -60 120 -60 {}
 T {CS} 115 -66 0 1 0.2 0.2 {}
+B 5 137.5 -22.5 142.5 -17.5 {name=ENK dir=in sim_pinnumber=18}
+L 4 140 -20 120 -20 {}
+T {ENK} 115 -26 0 1 0.2 0.2 {}
 T {@symname} -40 -290 0 0 0.3 0.3 {}
 T {@name} -40 265 0 0 0.2 0.2 {}
