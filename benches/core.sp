@@ -37,8 +37,8 @@ Rt       vt_s     vtune  50
 * Tank, core, control and buffer into 50 ohm
 * ==============================================================================
 XT       dp dn gn gp ctp cts 0  transformer
-Xcore    vddi 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2  vco_core
-Xctl     vddi 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2  core_control
+Xcore    vddi 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  vco_core
+Xctl     vddi 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  core_control
 Xbase    cs csb 0  base_coil
 Xbuffer  vddi 0 csb en col vfeed rfout iref  buffer
 Xchoke   col vfeed 0  choke

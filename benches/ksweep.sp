@@ -45,7 +45,8 @@ XCCP     ctp      0     cap_cmim w=25u l=25u m=16
 XCCS     cts      0     cap_cmim w=25u l=25u m=16
 
 XT       dp dn gn gp ctp cts 0  transformer k={k} lhalf={97p*lscale} lsec={185p*lscale}
-Xcore    vddi 0 dp dn gp gn cs vtune iref en b0 b1 b2  vco_core
+Xcore    vddi 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  vco_core
+Xctl     vddi 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  core_control
 Xdet     vddi 0 dp dn 0 vpk vrep ampp ampn  peak_detector
 
 * The link opens CS from the input network for the open-circuit run. Vprobe

@@ -26,8 +26,8 @@ Vt       vtune    0      0.6
 Iref     vdd      iref   dc 100u pwl(0 0 10n 100u 200u 100u 200.01u 110u)
 Riref    vdd      iref   1meg
 
-Xcore    vdd 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2  vco_core
-Xctl     vdd 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2  core_control
+Xcore    vdd 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  vco_core
+Xctl     vdd 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  core_control
 
 * Open unless altered: shorts the filter resistor, so that the tail with and
 * without the mirror gates' leakage through it can be compared.

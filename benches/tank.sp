@@ -18,8 +18,8 @@ Vb1      b1       0  0
 Vb2      b2       0  0
 Vt       vtune    0  0.1
 XT       dp  dn  gn  gp  vdd  vdd  0  transformer
-Xcore    vdd 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2  vco_core
-Xctl     vdd 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2  core_control
+Xcore    vdd 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  vco_core
+Xctl     vdd 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  core_control
 Xbase    cs  csb 0  base_coil
 Xbuffer  vdd 0 csb en col vfeed rfout iref  buffer
 Xchoke   col vfeed 0  choke

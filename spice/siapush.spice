@@ -24,9 +24,9 @@ XCCS     cts     VSS     cap_cmim w=25u l=25u m=16
 * S1 faces P1 (DP), so the gate of the DP device takes S2 (GP).
 XT       DP  DN  GN  GP  ctp  cts  VSS          transformer
 Xcore    vddi VSS DP DN GP GN CS VTUNE IREF VBV NC N0 N1 N2 SBIAS0 SBIAS1 SBIAS2
-+        vco_core
++        ENK  vco_core
 Xctl     vddi VSS VTUNE IREF EN CODE0 CODE1 CODE2 VBV NC N0 N1 N2 SBIAS0 SBIAS1
-+        SBIAS2  core_control
++        SBIAS2 ENK  core_control
 Xbase    CS  CSB VSS                            base_coil
 Xbuffer  vddi VSS CSB EN COL VFEED RFOUT IREF   buffer
 Xchoke   COL VFEED VSS                          choke

@@ -33,8 +33,8 @@ Vgp      gp       0  {vdd}
 Vgn      gn       0  {vdd}
 Vv1      xcore.vg1  0  0
 Vv2      xcore.vg2  0  0
-Xcore    vdd 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2  vco_core
-Xctl     vdd 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2  core_control
+Xcore    vdd 0 dp dn gp gn cs vtune iref vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  vco_core
+Xctl     vdd 0 vtune iref en b0 b1 b2 vbv nc n0 n1 n2 sbias0 sbias1 sbias2 enk  core_control
 Xdet     vdd 0 dp dn test vpk vrep ampp ampn  peak_detector
 Rtest    test     0  100
 Xbase    cs  csb 0  base_coil
