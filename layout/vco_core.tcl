@@ -24,11 +24,12 @@ set mirror_w    8         ;# one-finger mirror unit, 8 um by 1.04 um
 set mirror_l    1.04
 # mirror slots from the cascode outwards, P row then N row (R reference,
 # T main mirror, 0 to 2 segments, D dummy)
-set tail_order  {T T T 2 T T T 1 T T T 2 T T 0 R T T T 2 T T T 1 T T T 2 T T T}
-set tail_order2 {T T T T T 2 T T T 1 T T T T T 2 0 T T T T 1 T T T 2 T T T T T}
+set tail_order  {T T T 2 T T T T 1 T T T T 2 T T T 0 R T T T T 2 T T T T 1 T T T T 2 T T T}
+set tail_order2 {T T T T T T 2 T T T T T 1 T T T T T 2 0 T T T T 1 T T T T T 2 T T T T T T}
 set switch_fingers {8 16 28}  ;# drain switches W0 to W2, 2 um fingers
 set filter_res  {10 20}   ;# RF rhigh, 0.5 um wide, 200 um in all
 set filter_cap  35        ;# CF cmim side, eight units
+set return_cap  16        ;# CE cmim side, one unit
 
 # ==============================================================================
 # Drawing helpers
@@ -710,7 +711,10 @@ rect m2 $sw_x0 [lindex $sw_bar 0] [expr {$x - $sw_gap}] [lindex $sw_bar 1]
 # track. CF's eight units lie in two rows over the tail and the drivers, their
 # Metal5 bottom plates on VSS, so that they shield the devices below. Their
 # top plates are joined across the axis and come down to the NF tracks beside
-# the cascode.
+# the cascode. CE lies beyond CF's left end at the top of the P side, its
+# Metal5 bottom plate on ENK and kept apart from CF's. Its top plate drops to
+# the P-side NF track, which runs on over the drivers, and is joined to CF's
+# top plates in TopMetal1.
 set rf_pitch 1.5
 lassign [folded rhigh [expr {$iref_x - 0.25}] [expr {[lindex $mirror_ring 1] + 0.6}] 1 \
              $filter_res $rf_pitch] rf_iref rf_nf rf_y
@@ -749,6 +753,28 @@ for {set col 0} {$col < 4} {incr col} {
     set cx [expr {$cf_x0 + ($col + 0.5) * $cf_size}]
     rect m6 [expr {$cx - 2.5}] [expr {-$cf_y - 1.8}] [expr {$cx + 2.5}] [expr {$cf_y + 1.8}]
 }
+
+# charge return capacitor
+set ce_cell [cell cap_cmim w $return_cap l $return_cap]
+set ce_size [lindex [size_of $ce_cell] 0]
+set ce_x0   [expr {$cf_x0 - 1.0 - $ce_size}]
+set ce_y0   [expr {$cf_y + $cf_size - $ce_size}]
+set ce_mid  [expr {$ce_y0 + $ce_size / 2.0}]
+place $ce_cell $ce_x0 $ce_y0
+
+# riser to the P-side NF track
+set riser_x [expr {$ce_x0 + $ce_size / 2.0}]
+set ny [mid [dict get $tail_track NF]]
+lassign [dict get $tail_track NF] ya yb
+rect m4 [expr {$riser_x - 0.15}] $ya $nf_join $yb
+stack $riser_x $ny 4 6
+rect m6 [expr {$riser_x - 0.95}] [expr {$ny - 0.95}] [expr {$riser_x + 0.95}] [expr {$ce_y0 + 1.8}]
+
+# top plate to CF's
+rect m6 [expr {$ce_x0 + $ce_size - 1.8}] [expr {$ce_mid - 0.95}] [expr {$cf_x0 + 1.8}] [expr {$ce_mid + 0.95}]
+
+# ENK tab on the bottom plate at the core's left edge
+rect m5 $ce_x0 [expr {$ce_mid - 1.0}] [expr {$ce_x0 + 1.0}] [expr {$ce_mid + 1.0}]
 
 # ==============================================================================
 # Switch drivers
@@ -861,6 +887,7 @@ foreach net {N0 N1 N2} {
 foreach bit {0 1 2} {
     lappend pins [list SBIAS$bit m3 [expr {$sbias_x($bit) - 0.15}] -2.0 [expr {$sbias_x($bit) + 0.15}] -1.5]
 }
+lappend pins [list ENK m5 $ce_x0 [expr {$ce_mid - 1.0}] [expr {$ce_x0 + 1.0}] [expr {$ce_mid + 1.0}]]
 set index 1
 foreach item $pins {
     pin {*}$item $index
