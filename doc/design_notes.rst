@@ -258,10 +258,11 @@ The core is drawn by ``layout/vco_core.tcl`` with the kit's Magic device
 generators, and ``make layout`` writes ``build/layout/vco_core.gds``. It holds
 the pair, the varactors with their coupling capacitors and rppd bias, the
 3-bit bank with its switches, pull-downs and switch drivers, and the cascoded
-tail mirror with its segments, their drain switches and the RC filter of the
-mirror gate (RF and CF). The bias dividers, the VTUNE and bias decoupling, the
-cascode bias, the EN gates and the first inverter of each bank bit form the
-schematic leaf ``core_control``, which is not drawn. The nets that the benches
+tail mirror with its segments, their drain switches, the RC filter of the
+mirror gate (RF and CF) and the charge return capacitor CE. The bias dividers,
+the VTUNE and bias decoupling, the cascode bias, the EN gates, the ENK driver
+and the first inverter of each bank bit form the schematic leaf
+``core_control``, which is not drawn. The nets that the benches
 probe (``vg1``, ``vg2``, ``sa2``, ``sb2``, ``g2``) stay inside the drawn core.
 
 Every P-side item lies above the core's axis, and its N-side twin is drawn by
@@ -275,13 +276,13 @@ and the two halves of each bank bit are mirrored about the axis, with each
 bit's switch on the axis.
 
 The tail mirror is one row of 8 um by 1.04 um single-finger units on each side
-of the axis, left of the cascode. The reference device, the 64 units of the
+of the axis, left of the cascode. The reference device, the 60 units of the
 main mirror and the 2, 4 and 7 units of the segments are interleaved in two
-rows of 39 units, the segment units spread along both rows and the reference
-unit near the middle of the P row. A dummy closes each row end. Sources, TX
-drains and
-the three TD drains reach Metal2 bars that cross each row, and every gate but
-the diode-connected reference's rises to an NF track in Metal4 over its row.
+rows of 37 units, the segment units spread along both rows with each
+segment's centroid on the reference unit, which sits in the middle of the P
+row. A dummy closes each row end. Sources, TX drains and the three TD drains
+reach Metal2 bars that cross each row, and every gate but the
+diode-connected reference's rises to an NF track in Metal4 over its row.
 The drain switches W0 to W2 sit on the axis under the middle of the rows,
 where one Metal3 riser for each net joins a switch to the matching bars of
 both rows, and they take their gates from the G lines that run along the axis
@@ -289,52 +290,67 @@ from the drivers at the left end to the bank. RF is folded above the P row
 from ten straight rhigh segments of 20 um joined end to end in Metal1. CF's
 eight 35 um units lie in two rows over the mirror and the drivers, with their
 Metal5 bottom plates on VSS as a shield over the devices below, and they stop
-short of the cascode, so that no tank net runs under them. With the redrawn
-tail the core measures 21,436 um2 (figure ``vco_core.area_um2``), where the
-retune of section 6 left 17,173 um2. Its picture is
-``doc/vco_core_layout.png``, drawn by ``make layout-png``.
+short of the cascode, so that no tank net runs under them. The 37-unit rows
+still end under CF, with the drivers beyond them.
+
+CE (16 um, one unit) is placed beyond the left end of CF at the top of the P
+side, and has no N-side twin. Its Metal5 bottom plate is the ENK port, an
+island 1 um apart from CF's VSS plates, and ENK is labelled on it at the
+core's left edge, the side from which ``core_control`` also drives N0 to N2.
+Its top plate is joined to CF's top plates in TopMetal1 and also drops on a
+riser of its own to the P-side NF track, which runs on over the drivers. The
+nearest tank net, CS at the cascode, is more than 140 um away.
+
+With 60 mirror units and CE the core measures 22,765 um2 (figure
+``vco_core.area_um2``), against 21,436 um2 with 48 units and 17,173 um2 after
+the retune of section 6. CE's column adds the whole increase. The picture of
+the core is ``doc/vco_core_layout.png``, drawn by ``make layout-png``.
 
 The extracted wiring capacitance of the tank and tail nets is given in the
-following table, from Magic's C extraction in ``make extracted`` with the
-redrawn tail (2026-12-21). The totals with the former tail, the schematic's
-estimated wire loads (core group and top-level wires) and, in 3.6, the core
-as first drawn are given for comparison.
+following table, from Magic's C extraction in ``make extracted`` with 60
+mirror units and CE (2026-12-21). It excludes the devices themselves, CE's
+MIM among them. The totals with the 48-unit tail and the schematic's estimated
+wire loads (core group and top-level wires) are given for comparison, and
+3.6 gives the core as first drawn.
 
-====  ==========  ============================================  ===========  =============
-Net   Total (fF)  Largest parts (fF)                            Former tail  Estimate (fF)
-                                                                (fF)
-====  ==========  ============================================  ===========  =============
-DP    53.1        VSS 13.9, CS 11.5, SA2 7.1, GP 5.0, GN 4.8    53.1         8 + 4
-DN    53.1        VSS 13.9, CS 11.5, SB2 7.1, GN 5.0, GP 4.8    53.1         8 + 4
-GP    27.3        VSS 10.0, DP 5.0, DN 4.8, VG1 3.5, CS 2.3     27.3         5
-GN    27.3        VSS 10.0, DN 5.0, DP 4.8, VG2 3.5, CS 2.3     27.3         5
-CS    62.3        TX 24.6, DP 11.5, DN 11.5, VSS 5.6, NC 3.0    62.2         6 + 3
-TX    147.1       VSS 66.6, CS 24.6, NF 21.9, TD2 11.3, TD1 8.6 74.5         none
-NF    230.9       VSS 196.5, TX 21.9, TD2 4.6, TD1 2.9, G2 1.4  no net       none
-====  ==========  ============================================  ===========  =============
+====  ==========  ==============================================  ===========  =============
+Net   Total (fF)  Largest parts (fF)                              48 units     Estimate (fF)
+                                                                  (fF)
+====  ==========  ==============================================  ===========  =============
+DP    53.1        VSS 13.9, CS 11.5, SA2 7.1, GP 5.0, GN 4.8      53.1         8 + 4
+DN    53.1        VSS 13.9, CS 11.5, SB2 7.1, GN 5.0, GP 4.8      53.1         8 + 4
+GP    27.3        VSS 10.0, DP 5.0, DN 4.8, VG1 3.5, CS 2.3       27.3         5
+GN    27.3        VSS 10.0, DN 5.0, DP 4.8, VG2 3.5, CS 2.3       27.3         5
+CS    62.3        TX 24.6, DP 11.5, DN 11.5, VSS 5.6, NC 3.0      62.3         6 + 3
+TX    147.2       VSS 62.9, CS 24.6, NF 20.7, TD2 13.6, TD1 9.4   147.1        none
+NF    236.2       VSS 200.9, TX 20.7, TD2 4.5, TD1 2.7, G2 1.5    230.9        none
+ENK   5.9         VSS 4.5, NF 1.5                                 no net       none
+====  ==========  ==============================================  ===========  =============
 
-The tank nets keep their capacitance within 0.1 fF. TX and NF stay inside
-the tail, and NF's wiring adds 1.6% to CF's 14.6 pF. The G lines, which now
-run under CF and reach the drain switches, gain 10 to 17 fF each (G0 79.2 fF,
-G1 122.8 fF, G2 107.3 fF).
+The tank nets are unchanged. TX and NF stay inside the tail, and NF's wiring,
+with the track that runs on to CE, adds 1.6% to CF's 14.6 pF. ENK's wiring is
+mostly CE's bottom plate over the substrate, and it couples 1.5 fF to NF. The
+G lines, which run under CF to the drain switches, measure 78.6 fF (G0),
+122.3 fF (G1) and 108.3 fF (G2).
 
 The core bench (``benches/core.sp``) runs the core alone with its
 transformer, centre-tap decoupling, control leaf and buffer, at code 7 and
 VTUNE = 0.1 V, with the EN edge at 1 ns and 13 ns in all. Its start-up times
 with the core extracted by signoff are given in the following table, for the
-core as first drawn, as retuned and with the redrawn tail (``signoff run
-signoff/vco_core.toml``, 2026-12-21). The retuned pair is a third narrower,
-so it starts later. The final peak and the steps are those of the redrawn
-tail, and every t90 is within the 5 ns of the bench's row.
+core as first drawn, as retuned, with the redrawn tail of 48 mirror units and
+with 60 units and CE (``signoff run signoff/vco_core.toml``, 2026-12-21, the
+last with the decks of 3.10). The retuned pair is a third narrower, so it
+starts later. The final peak and the steps are those of the core with 60
+units and CE, and every t90 is within the 5 ns of the bench's row.
 
-==========  ===============  ===========  ==============  ==============  ===========
-Corner      t90 first drawn  t90 retuned  t90 redrawn     Final peak      Steps
-                                          tail            redrawn tail
-==========  ===============  ===========  ==============  ==============  ===========
-tt          1.74 ns          2.12 ns      2.02 ns         0.97 V          18,041
-slow_cold   2.00 ns          2.48 ns      2.30 ns         0.91 V          17,210
-fast_hot    1.73 ns          2.01 ns      2.15 ns         0.80 V          17,388
-==========  ===============  ===========  ==============  ==============  ===========
+==========  ===============  ===========  ===========  ===========  ==========  ===========
+Corner      t90 first drawn  t90 retuned  t90 48       t90 60       Final peak  Steps
+                                          units        units, CE
+==========  ===============  ===========  ===========  ===========  ==========  ===========
+tt          1.74 ns          2.12 ns      2.02 ns      2.03 ns      0.93 V      17,932
+slow_cold   2.00 ns          2.48 ns      2.30 ns      2.21 ns      0.90 V      17,222
+fast_hot    1.73 ns          2.01 ns      2.15 ns      2.07 ns      0.81 V      17,409
+==========  ===============  ===========  ===========  ===========  ==========  ===========
 
 Before the retune of section 6, the tune bench at tt gave the following
 figures on the schematic and with the core extracted (2026-12-21, one run
@@ -501,6 +517,17 @@ of the RF cell again (``signoff extract layout/extract.toml vco_core``,
 ``layout/fix_gds.py`` now adds nSD and EXTBlock over the pSD of every rhigh
 cell, as the kit's PCell draws them, and stops with an error when a resistor
 cell has no pSD or when the GDS holds no rppd or no rhigh cell.
+
+3.10 Core bench without ENK
+---------------------------
+The first run of the core with 60 mirror units and CE (``signoff run
+signoff/vco_core.toml``, 2026-12-21) passed DRC, LVS (47 devices and 18 ports)
+and the planted fault, but the start-up bench gave no value at any corner.
+``benches/core.sp`` still instantiated ``vco_core`` and ``core_control``
+without ENK, so ngspice refused both instances as having too few
+parameters. The decks that connect ENK from the control leaf to the core are
+not yet on this branch, so the run was repeated on a copy that holds them, and
+every check passed.
 
 4. Detector and comparator
 ==========================
