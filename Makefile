@@ -183,17 +183,9 @@ selfheat: netlist cosim extracted
 	@grep -q 'selft=1' $(BUILD)/selfheat/buffer.spice || { echo "no HBT in the buffer netlist"; exit 1; }
 	signoff sim benches/selfheat.toml tune --corner tt --out $(BUILD)/buffer/selfheat
 
-# f0 at the code-7 points of the tune bench, reached through the code steps,
-# against the same deck with BAND held at 7 from the operating point, tt
+# code 7 held against code 0 and code 6 stepped to 7, tt, f0 once settled
 code-step: build
-	@status=0; \
-	  signoff sim signoff/siapush.toml tune --corner tt --out $(BUILD)/code-step/stepped & stepped=$$!; \
-	  signoff sim benches/records.toml tune_held --corner tt --at band_held=1 \
-	    --out $(BUILD)/code-step/held & held=$$!; \
-	  wait $$stepped || status=1; wait $$held || status=1; \
-	  python3 benches/code_step.py $(BUILD)/code-step/stepped/spec/tune/tt/tune.dat \
-	    $(BUILD)/code-step/held/spec/tune_held/tt_band_held_1.0/tune.dat || status=1; \
-	  exit $$status
+	signoff sim benches/records.toml codestep --corner tt --out $(BUILD)/code-step
 
 # pushing of code 3 at 100 MHz against the static pushing of the pnoise bench, tt
 modulation: build

@@ -26,19 +26,10 @@ Rrst     rst_s    rst_n 100
 Vvth_s   vth_s    0  0.6
 Rvth     vth_s    vth   1k
 
-* band_held = 1 holds BAND at 7 from the operating point on, for the
-* code-step comparison of make code-step.
-.param band_held = 0
-.if (band_held == 0)
 Vb0_s    b0_s     0  pwl(0n 0 12n 0 12.05n {vdd} 20n {vdd} 20.05n 0 28n 0 28.05n {vdd} 36n {vdd}
 +                        36.05n 0 44n 0 44.05n {vdd} 52n {vdd} 52.05n 0 60n 0 60.05n {vdd})
 Vb1_s    b1_s     0  pwl(0n 0 20n 0 20.05n {vdd} 36n {vdd} 36.05n 0 52n 0 52.05n {vdd})
 Vb2_s    b2_s     0  pwl(0n 0 36n 0 36.05n {vdd})
-.else
-Vb0_s    b0_s     0  {band_held*vdd}
-Vb1_s    b1_s     0  {band_held*vdd}
-Vb2_s    b2_s     0  {band_held*vdd}
-.endif
 Rb0      b0_s     band0  100
 Rb1      b1_s     band1  100
 Rb2      b2_s     band2  100
