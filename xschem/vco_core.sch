@@ -192,10 +192,20 @@ C {sg13g2_pr/cap_cmim.sym} 0 3100 0 0 {name=CF w=35u l=35u m=8 model=cap_cmim sp
 C {lab_pin.sym} 0 3070 0 0 {name=l_cf_p lab=NF}
 C {lab_pin.sym} 0 3130 0 0 {name=l_cf_m lab=VSS}
 T {14.6 pF MIM over the tail, bottom plate on VSS. MIM leaks nothing, unlike a thin-oxide gate} 70 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CE w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 3400 0 0 {name=CS0 w=2.65u l=2.65u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 800 3370 0 0 {name=l_cs0_p lab=NF}
+C {lab_pin.sym} 800 3430 0 0 {name=l_cs0_m lab=N0}
+C {sg13g2_pr/cap_cmim.sym} 1200 3400 0 0 {name=CS1 w=3.75u l=3.75u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 3370 0 0 {name=l_cs1_p lab=NF}
+C {lab_pin.sym} 1200 3430 0 0 {name=l_cs1_m lab=N1}
+C {sg13g2_pr/cap_cmim.sym} 1600 3400 0 0 {name=CS2 w=4.95u l=4.95u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 3370 0 0 {name=l_cs2_p lab=NF}
+C {lab_pin.sym} 1600 3430 0 0 {name=l_cs2_m lab=N2}
+C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CE w=14.5u l=14.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 3370 0 0 {name=l_ce_p lab=NF}
 C {lab_pin.sym} 0 3430 0 0 {name=l_ce_m lab=ENK}
-T {ENK falls as TX rises on the EN edge, and returns the charge that the mirror's gate-drain capacitance takes from NF. Without it NF rose 24 mV at tt and needed 11 us to recover} 70 3380 0 0 0.2 0.2 {}
+T {ENK falls as TX rises on the EN edge, and returns the charge that the mirror's gate-drain capacitance takes from NF. Without it NF rose 24 mV at tt and needed 11 us to recover. Sized for the 60 main units} 70 3380 0 0 0.2 0.2 {}
+T {Each N falls as its segment's drain switch closes, and returns that segment's charge in proportion to its units. Without them a step from code 0 to 7 moved f0 by 14 MHz} 870 3280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MT w=480u l=1.04u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2470 0 1 {name=l_mt_d lab=TX}
 C {lab_pin.sym} 380 2500 0 0 {name=l_mt_g lab=NF}
