@@ -1900,3 +1900,195 @@ filter resistor's segments as one source") takes the whole chain as one
 source, and it printed the figures of 9.8 and 9.9 from the records of
 those runs. Until that script is on this branch, both targets stop after
 the pnoise run.
+
+10. Quiet tail
+==============
+
+The tail of the first drawn core set the phase noise (9.5). Its reference
+diode MR fed the mirror gate directly, and the mirror copied the diode's
+flicker noise 72 times. The quiet tail has four parts, each sized from a
+``.noise`` run of the tail current at 1 MHz that lists every device (a
+scratch deck of the pnoise circuit with one ``noise v(cs) ipush lin 1 1meg
+1meg 1`` at codes 0 and 7, schematic leaves, tt, 2026-12-21):
+
+* RF (rhigh, 0.5 um by 200 um, about 650 kohm) from the diode to the mirror
+  gate NF, and CF (eight cap_cmim units of 35 um, 14.6 pF) from NF to VSS.
+  With the mirror's own gate capacitance the corner lies near 13 kHz, so the
+  reference and any noise on IREF lie more than 30 dB down at 1 MHz.
+* The mirror units grew from 2 um by 0.26 um to 8 um by 1.04 um at the same
+  W/L. The reference is one unit, the main mirror 60 and the segments 2, 4
+  and 7. The cascode bias reference MBN is three units on IREF.
+* The segments stay on NF and are switched in their drains (W0 to W2, 8 um a
+  unit) into TX, the cascode's source.
+* The cascode bias feed has its own filter: RF2 (rhigh, 0.5 um by 620 um,
+  about 2 Mohm) from the generator to VCB with CB doubled to 8 pF, and the EN
+  pass gate Tn, Tp four times wider, because its channel noise reaches NC
+  unfiltered.
+
+The devices' parts of the tail noise at 1 MHz before and after are given in
+the following table. The last column is the circuit as first changed (64
+units of 8 um by 1.04 um, before the sizing of 10.4 to 10.7).
+
+=====================================  ===================  ===================
+Device                                 Before (pA/rtHz)     After (pA/rtHz)
+                                       code 0, code 7       code 0, code 7
+=====================================  ===================  ===================
+MR, reference diode                    874, 1033            5, 10
+MBN, cascode bias reference            220, 292             3, 24
+MBP, MBP2, cascode bias mirror         133 and 140, 176     2 to 24
+                                       and 187
+M1, M2, pair (each)                    83, 91               84, 94
+MT, main mirror                        61, 55               29, 26
+RF, filter resistor                    none                 39, 39
+RF2, feed filter resistor              none                 18, 27
+Tp, EN pass gate                       24, 32               18, 27
+MC, cascode                            18, 23               19, 29
+All devices                            932, 1116            134, 149
+=====================================  ===================  ===================
+
+The pair is now the largest source. The bench refers the noise of CS to a
+current drawn from CS (9.5), so the pair's flicker current counts as tail
+current. That overstates a switching pair's flicker upconversion, but the
+bench keeps it, so that the estimate stays an upper bound.
+
+10.1 Filter leakage
+-------------------
+MIM leaks nothing, so CF is a cap_cmim, but the mirror gates do. MT's gate
+tunnelled 6.1 nA at fast_hot (about 11 pA/um2 at 0.55 V), and with RF at
+1.5 Mohm the drop across it moved the tail by 5.2% at fast_hot and 2.3% at
+tt (scratch operating points, schematic leaves, 2026-12-21), against the 2%
+that the tail may move. RF is therefore 650 kohm with CF at 14.6 pF, and the
+gates that need no filtering stay on IREF: MBN, whose feed has its own filter,
+and the buffer's reference copy. The tail bench prints the shift as
+leak_shift_pct, the tail with RF as drawn against the tail with RF shorted by
+a resistor altered from the top level (``benches/tail.sp``).
+
+10.2 Mirror length
+------------------
+At the same W/L, the mirror's flicker current fell by 3.5 dB at 0.52 um,
+6.4 dB at 0.78 um and 8.7 to 9.2 dB at 1.04 um against 0.26 um (flicker
+generator of MT in the scratch ``.noise`` runs, codes 0 and 7, tt). The
+kit's flicker model gains less than the area ratio at the shorter lengths.
+The mirror of the first drawn core already ran in triode (PSP's vsat, that
+is Vds less Vdsat, of -0.085 V at tt and -0.137 V at slow_hot, code 7,
+operating point), and the 1.04 um mirror keeps the same or a better margin at
+every locked corner and slow_hot (-0.064 V at tt, -0.093 V at slow_cold,
+-0.136 V at slow_hot, -0.060 V at fast_hot).
+
+10.3 Output power and the mirror's channel
+------------------------------------------
+The cascode runs in triode too, so CS sees the mirror's drains at 2f0
+through a few tens of ohms. The 1.04 um mirror in triode puts about half of
+its channel capacitance, near 2 pF, on TX, and the worst output power at tt
+fell by 0.8 dB at the same drain amplitude (scratch runs of the pnoise
+circuit at code 7, VTUNE 1.1 V, extracted tank, 2026-12-21). A 10 nH coil
+between the cascode and the mirror, in a scratch deck only, brought both
+tails within 0.18 dB of each other, and 200 fF on TX of the first drawn
+core cost it 0.4 dB. Half the channel area (0.52 um) gave no better output
+and only 2 dB less flicker. The 0.78 um mirror gave 0.3 dB more output at
+slow_hot than the 1.04 um one at the same stress, for 6.4 dB instead of 9 dB
+less flicker, so the 1.04 um mirror stays.
+
+10.4 Tail sized on the schematic tank
+-------------------------------------
+The mirror was first sized so that its oscillating tail current matched the
+first drawn core's in the pnoise circuit with schematic leaves. The
+schematic tank runs near 16.6 GHz, and on the extracted tank the drain
+amplitude came out 7 to 8% low at every code. The tail is now sized against
+the drain amplitude, output power and oxide stress on the extracted tank.
+
+10.5 Stepped benches ran with a depressed tail
+----------------------------------------------
+In the first drawn core the segments' gates were switched from the mirror
+gate, and every code step drew charge from it. The tune bench steps the
+codes, so its stepped points ran with the tail a few percent low. With the
+segments switched in their drains the tail keeps its value, and the same
+circuit drove the drains 6 to 14% harder in the tune bench than the first
+drawn core (tune deck at tt, 1 ps step, both cores, 2026-12-21). At ff,
+1.32 V, -40 C with wcs passives the pair then saw 1.60 V gate to source and
+the output fell to -12.2 dBm at code 7 with VTUNE high. The first drawn core
+had met that case (1.486 V) only with the depressed tail.
+
+10.6 Mirror gate kicked by the EN edge
+--------------------------------------
+With EN low the cascode is off and TX sits at VSS. When EN rises, TX jumps
+by about 0.29 V, and the mirror's gate-drain capacitance in triode pushed NF
+up by 24 mV at tt, 16 mV at slow_cold and 32 mV at fast_hot. Behind RF and CF
+the step decays with an 11 us time constant, so every bench with an EN edge
+measured a tail 4 to 8% above its steady value (tune deck held at code 7,
+VTUNE 0.1 V, 60 ns, NF and NC probed, 2026-12-21). A capacitor CE from ENK to
+NF now returns that charge. ENK is a separate inverter of EN in the control
+leaf, because a load on ENB slowed the cascode's pass gate and moved NC by
+up to 26 mV. With CE of 16 um the step left on NF was -4.7 to +6.7 mV over
+tt, slow_cold, fast_hot and slow_hot (scratch tune points, extracted core,
+2026-12-21). CE is now 14.5 um, sized for the 60 main units, because most
+benches raise EN at code 0.
+
+10.7 Mirror gate kicked by the code steps
+-----------------------------------------
+A segment's drain rises from VSS to TX when its switch closes and kicks NF
+in the same way. A step from code 0 to 7 moved f0 by -13.8 MHz and a step
+from 6 to 7 by -2.3 MHz, 14 to 20 ns after the step (``make code-step``,
+schematic leaves, tt, 2026-12-21). CS0 to CS2 (2.65, 3.75 and 4.95 um
+cap_cmim) from N0 to N2, which fall as their segments switch on, now return
+that charge in proportion to the units, and the same runs gave -0.11 and
+-0.27 MHz.
+
+10.8 Pushing
+------------
+The pushing target is 35 MHz/mA at every code at tt. On the extracted tank
+with the new tail (scratch pushing deck, one code a run, 0.3 mA step drawn
+from CS, VTUNE 0.6 V, tt, 2026-12-21) it is -53 MHz/mA at code 7 to
+-81 MHz/mA at codes 0 and 3, and it varies with VTUNE at code 3 from
+-20 MHz/mA at 0.1 V to -85 MHz/mA at 0.85 V. With the varactors replaced
+by fixed 150 fF capacitors it is still -26 MHz/mA at code 7 to -60 MHz/mA
+at code 0, so about half comes from the varactors' bias point and the rest
+from the pair, whose drain troughs drive it deep into triode. Three attempts
+were recorded:
+
+==========================================  ====================================================
+Attempt                                     Pushing (MHz/mA)
+==========================================  ====================================================
+VBV at VDD instead of 0.75 VDD              -31 (code 7) to -54 (code 0), but the varactor
+                                            oxide would reach about 1.7 V at 1.32 V
+VBV at 0.875 VDD                            -52 (code 7) to -91 (code 0)
+Centre-tap strap 1 pH or 30 pH (10 pH)      -51 to -89, no gain
+Transformer kratio 0.7 (0.5)                -52 (code 7) to -77 (code 3)
+==========================================  ====================================================
+
+The only setting that reaches the target puts more than the 1.5 V rating on
+the varactor oxide, and the others move the worst code by at most 4 MHz/mA,
+so the pushing stays at its best figure and the stretch row stays open
+(signoff/pending). The 100 MHz check of 9.8 confirms the static figure.
+
+10.9 Output power at the crossings
+----------------------------------
+The stretch row of -7 dBm was missed at slow_hot and at ff with wcs
+passives before the quiet tail (6.6). With the tail sized for the ff case's
+stress, slow_hot fell to -9.9 dBm at code 7 with VTUNE high. Three attempts
+were recorded on that point and on ff, fast_hot and tt (scratch tune points
+held at one code from the operating point, extracted core, 2026-12-21):
+
+===================================  =========  ==========  ==========  ==========
+Attempt                              slow_hot   ff_cold     fast_hot    tt
+                                     (dBm)      _wcs (dBm)  (dBm)       (dBm)
+===================================  =========  ==========  ==========  ==========
+Before                               -9.88      -8.95       -6.55       -4.69
+Buffer mirror M3 160 um (128 um)     -9.37      -8.45       -5.90       -4.07
+Cascode bias RT 380 um (330 um)      -9.77      -9.68       -6.78       -4.89
+Choke 0.85 nH (0.75 nH)              -9.94      -9.00       -6.59       -4.74
+===================================  =========  ==========  ==========  ==========
+
+The buffer's current is the only lever that helped everywhere, by 0.5 to
+0.65 dB for about 1.7 mW at tt, and it is kept. The -7 dBm stretch row is
+still missed at slow_hot, so the item stays open.
+
+10.10 Analyses after a transient in one session
+-----------------------------------------------
+The pnoise bench first ran every code's transient and small-signal runs in
+one loop. The second and later transients started from the previous one's
+last state, with 0.17 V across the coil halves, and the AC and noise runs
+after a transient solved their operating point from there, with the drains
+at 18 V when EN was low. Code 0's loss read 26 ohm and code 5's tail noise
+57 pA/rtHz. Each code now begins with a reset, and the small-signal runs
+follow another one, with the bits and EN set again.

@@ -304,6 +304,51 @@ cases.
      - make ksweep.
      - See section 2.
 
+1.4 Review of the plan beyond the specification
+-----------------------------------------------
+
+The plan was extended by a quiet tail, a divide-by-four mode and more drawn
+leaves, and a reviewer who had no part in the extension read it against the
+built project. The findings that bear on the quiet tail are given in the
+following table. DR-24 and DR-26 concern the drawn comparator and buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - DR-22
+     - With the reference filtered and the mirror 6 dB quieter, the pair and
+       the mirror still add to about -92 dBc/Hz at tt, against the -95 dBc/Hz
+       goal.
+     - medium
+     - The pushing is a sized target of 35 MHz/mA at every code, and the
+       tail part is split among its sources in a budget.
+     - pnoise bench printing each source's share and the pushing at every
+       code, and the phase_noise_goal row at tt.
+     - See section 2.
+   * - DR-23
+     - A segment gate switched onto the filtered node drains it at every code
+       step and pulls the tail low for microseconds.
+     - high
+     - Every mirror and segment gate stays on the filtered node, the segments
+       are switched in their drains, and a code step moves f0 by no more than
+       2 MHz.
+     - make code-step, recorded, and the selftest row.
+     - See section 2.
+   * - DR-25
+     - The new runs break CI's step budget of 1.8 million weighted steps.
+     - medium
+     - Every new run states its steps and names the shortening that pays for
+       it. The phase noise at slow_cold and fast_hot is recorded outside CI.
+     - CI's printed step total and 2-core time.
+     - See section 2.
+
 2. Status in the current build
 ==============================
 
