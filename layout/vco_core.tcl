@@ -29,7 +29,8 @@ set tail_order2 {T T T T T T 2 T T T T T 1 T T T T T 2 0 T T T T 1 T T T T T 2 T
 set switch_fingers {8 16 28}  ;# drain switches W0 to W2, 2 um fingers
 set filter_res  {10 20}   ;# RF rhigh, 0.5 um wide, 200 um in all
 set filter_cap  35        ;# CF cmim side, eight units
-set return_cap  16        ;# CE cmim side, one unit
+set return_cap  14.5      ;# CE cmim side, one unit
+set step_caps   {2.65 3.75 4.95}  ;# CS0 to CS2 cmim sides
 
 # ==============================================================================
 # Drawing helpers
@@ -714,7 +715,8 @@ rect m2 $sw_x0 [lindex $sw_bar 0] [expr {$x - $sw_gap}] [lindex $sw_bar 1]
 # the cascode. CE lies beyond CF's left end at the top of the P side, its
 # Metal5 bottom plate on ENK and kept apart from CF's. Its top plate drops to
 # the P-side NF track, which runs on over the drivers, and is joined to CF's
-# top plates in TopMetal1.
+# top plates in TopMetal1. The riser sits 4 um in from the core's left edge
+# to leave room for the step capacitors' tabs below it.
 set rf_pitch 1.5
 lassign [folded rhigh [expr {$iref_x - 0.25}] [expr {[lindex $mirror_ring 1] + 0.6}] 1 \
              $filter_res $rf_pitch] rf_iref rf_nf rf_y
@@ -763,7 +765,7 @@ set ce_mid  [expr {$ce_y0 + $ce_size / 2.0}]
 place $ce_cell $ce_x0 $ce_y0
 
 # riser to the P-side NF track
-set riser_x [expr {$ce_x0 + $ce_size / 2.0}]
+set riser_x [expr {$ce_x0 + 4.0}]
 set ny [mid [dict get $tail_track NF]]
 lassign [dict get $tail_track NF] ya yb
 rect m4 [expr {$riser_x - 0.15}] $ya $nf_join $yb
@@ -862,6 +864,41 @@ dict for {net y} $channel {
     set end [expr {[string match G? $net] ? $bank_end : $drive_x1}]
     wire m4 0.3 [expr {$drive_x0 - 0.5}] $y [expr {$end + 0.15}] $y
 }
+
+# ==============================================================================
+# Step capacitors
+# ==============================================================================
+# CS2, CS1 and CS0 hang below the axis under CE, each centred on the riser,
+# whose TopMetal1 runs on down over their top plates. Each Metal5 bottom plate
+# is an island with a tab out to the right and up to its own N track, which
+# runs on from the drivers' channel under CF. The tabs nest, the upper
+# capacitor's innermost, so that no tab crosses another.
+set cs_top  -1.0
+set cs_tab  {13.0 11.0 9.0}   ;# tab x from the core's left edge, CS0 to CS2
+set cs_gap  1.0
+
+set y $cs_top
+foreach bit {2 1 0} {
+    set side [lindex $step_caps $bit]
+    set cap [cell cap_cmim w $side l $side]
+    set size [lindex [size_of $cap] 0]
+    set y0 [expr {$y - $size}]
+    set cy [expr {$y - $size / 2.0}]
+    place $cap [expr {$riser_x - $size / 2.0}] $y0
+
+    # tab to the track
+    set tx [expr {$ce_x0 + [lindex $cs_tab $bit]}]
+    set ty [dict get $channel N$bit]
+    rect m5 [expr {$riser_x + $size / 2.0 - 0.5}] [expr {$cy - 0.5}] [expr {$tx + 0.5}] [expr {$cy + 0.5}]
+    rect m5 [expr {$tx - 0.5}] [expr {$cy - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
+    stack $tx $ty 4 5
+    wire m4 0.3 [expr {$tx - 0.15}] $ty $drive_x0 $ty
+
+    set y [expr {$y0 - $cs_gap}]
+}
+
+# top plates up the riser from CS0
+rect m6 [expr {$riser_x - 0.95}] [expr {$cy - 0.95}] [expr {$riser_x + 0.95}] [mid [dict get $tail_track NF]]
 
 # ==============================================================================
 # Ports
