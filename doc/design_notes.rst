@@ -259,10 +259,10 @@ generators, and ``make layout`` writes ``build/layout/vco_core.gds``. It holds
 the pair, the varactors with their coupling capacitors and rppd bias, the
 3-bit bank with its switches, pull-downs and switch drivers, and the cascoded
 tail mirror with its segments, their drain switches, the RC filter of the
-mirror gate (RF and CF) and the charge return capacitor CE. The bias dividers,
-the VTUNE and bias decoupling, the cascode bias, the EN gates, the ENK driver
-and the first inverter of each bank bit form the schematic leaf
-``core_control``, which is not drawn. The nets that the benches
+mirror gate (RF and CF) and the charge return capacitors CE and CS0 to CS2.
+The bias dividers, the VTUNE and bias decoupling, the cascode bias, the EN
+gates, the ENK driver and the first inverter of each bank bit form the
+schematic leaf ``core_control``, which is not drawn. The nets that the benches
 probe (``vg1``, ``vg2``, ``sa2``, ``sb2``, ``g2``) stay inside the drawn core.
 
 Every P-side item lies above the core's axis, and its N-side twin is drawn by
@@ -293,28 +293,39 @@ Metal5 bottom plates on VSS as a shield over the devices below, and they stop
 short of the cascode, so that no tank net runs under them. The 37-unit rows
 still end under CF, with the drivers beyond them.
 
-CE (16 um, one unit) is placed beyond the left end of CF at the top of the P
-side, and has no N-side twin. Its Metal5 bottom plate is the ENK port, an
+CE (14.5 um, one unit) is placed beyond the left end of CF at the top of the
+P side, and has no N-side twin. Its Metal5 bottom plate is the ENK port, an
 island 1 um apart from CF's VSS plates, and ENK is labelled on it at the
 core's left edge, the side from which ``core_control`` also drives N0 to N2.
 Its top plate is joined to CF's top plates in TopMetal1 and also drops on a
-riser of its own to the P-side NF track, which runs on over the drivers. The
-nearest tank net, CS at the cascode, is more than 140 um away.
+riser of its own, 4 um from the core's left edge, to the P-side NF track,
+which runs on over the drivers.
 
-With 60 mirror units and CE the core measures 22,765 um2 (figure
-``vco_core.area_um2``), against 21,436 um2 with 48 units and 17,173 um2 after
-the retune of section 6. CE's column adds the whole increase. The picture of
+The step capacitors CS2, CS1 and CS0 (4.95, 3.75 and 2.65 um) hang below the
+axis in CE's column, in that order from the axis, each centred on CE's riser.
+The riser continues in TopMetal1 over their top plates, so they stay on NF
+through CE and not through CF. Each Metal5 bottom plate is an island with a
+tab that runs out to the right and up to its own N track. The N tracks
+continue from the drivers' channel under CF's left units to the tabs, and the
+tabs are nested so that none crosses another. The nearest tank net, CS at the
+cascode, is more than 140 um away from CE and the step capacitors.
+
+With 60 mirror units, CE and CS0 to CS2 the core measures 22,656 um2 (figure
+``vco_core.area_um2``), against 22,765 um2 with CE of 16 um, 21,436 um2 with
+48 units and 17,173 um2 after the retune of section 6. The step capacitors
+fit in CE's column, which the smaller CE made 1.5 um narrower. The picture of
 the core is ``doc/vco_core_layout.png``, drawn by ``make layout-png``.
 
-The extracted wiring capacitance of the tank and tail nets is given in the
-following table, from Magic's C extraction in ``make extracted`` with 60
-mirror units and CE (2026-12-21). It excludes the devices themselves, CE's
-MIM among them. The totals with the 48-unit tail and the schematic's estimated
-wire loads (core group and top-level wires) are given for comparison, and
-3.6 gives the core as first drawn.
+The extracted wiring capacitance of the tank, tail and band nets is given in
+the following table, from Magic's C extraction in ``make extracted`` with 60
+mirror units, CE and CS0 to CS2 (2026-12-21). It excludes the devices
+themselves, the MIM capacitors among them. The totals of the core with CE of
+16 um and no step capacitors and the schematic's estimated wire loads (core
+group and top-level wires) are given for comparison, and 3.6 gives the core
+as first drawn.
 
 ====  ==========  ==============================================  ===========  =============
-Net   Total (fF)  Largest parts (fF)                              48 units     Estimate (fF)
+Net   Total (fF)  Largest parts (fF)                              CE 16 um     Estimate (fF)
                                                                   (fF)
 ====  ==========  ==============================================  ===========  =============
 DP    53.1        VSS 13.9, CS 11.5, SA2 7.1, GP 5.0, GN 4.8      53.1         8 + 4
@@ -322,35 +333,42 @@ DN    53.1        VSS 13.9, CS 11.5, SB2 7.1, GN 5.0, GP 4.8      53.1         8
 GP    27.3        VSS 10.0, DP 5.0, DN 4.8, VG1 3.5, CS 2.3       27.3         5
 GN    27.3        VSS 10.0, DN 5.0, DP 4.8, VG2 3.5, CS 2.3       27.3         5
 CS    62.3        TX 24.6, DP 11.5, DN 11.5, VSS 5.6, NC 3.0      62.3         6 + 3
-TX    147.2       VSS 62.9, CS 24.6, NF 20.7, TD2 13.6, TD1 9.4   147.1        none
-NF    236.2       VSS 200.9, TX 20.7, TD2 4.5, TD1 2.7, G2 1.5    230.9        none
-ENK   5.9         VSS 4.5, NF 1.5                                 no net       none
+TX    147.2       VSS 62.9, CS 24.6, NF 20.7, TD2 13.6, TD1 9.4   147.2        none
+NF    239.5       VSS 202.5, TX 20.7, TD2 4.5, TD1 2.7, G2 1.5    236.2        none
+ENK   5.3         VSS 3.9, NF 1.4                                 5.9          none
+N0    17.5        VSS 6.9, N1 6.3, G2 2.4, G0 0.7, NF 0.5         9.2          none
+N1    20.7        N0 6.3, N2 6.2, VSS 4.8, VDD 1.0, G1 0.9        10.2         none
+N2    18.4        VSS 7.5, N1 6.2, VDD 1.6, G2 1.3, NF 1.3        10.1         none
 ====  ==========  ==============================================  ===========  =============
 
-The tank nets are unchanged. TX and NF stay inside the tail, and NF's wiring,
-with the track that runs on to CE, adds 1.6% to CF's 14.6 pF. ENK's wiring is
-mostly CE's bottom plate over the substrate, and it couples 1.5 fF to NF. The
-G lines, which run under CF to the drain switches, measure 78.6 fF (G0),
-122.3 fF (G1) and 108.3 fF (G2).
+The tank nets and TX are unchanged. NF's wiring, with the track and riser
+that run on to CE and the step capacitors, adds 1.6% to CF's 14.6 pF. ENK's
+wiring is mostly CE's bottom plate over the substrate, and it couples 1.4 fF
+to NF. The wiring of the N lines nearly doubled, because their tracks now
+run on under CF to the step capacitors, beside each other and under CF's VSS
+plates. Their wiring to NF (0.5, 0.6 and 1.3 fF) adds 3 to 5% to the 11, 22
+and 38 fF of CS0 to CS2. The G lines, which run under CF to the drain
+switches, measure 78.6 fF (G0), 122.3 fF (G1) and 108.3 fF (G2).
 
 The core bench (``benches/core.sp``) runs the core alone with its
 transformer, centre-tap decoupling, control leaf and buffer, at code 7 and
 VTUNE = 0.1 V, with the EN edge at 1 ns and 13 ns in all. Its start-up times
 with the core extracted by signoff are given in the following table, for the
-core as first drawn, as retuned, with the redrawn tail of 48 mirror units and
-with 60 units and CE (``signoff run signoff/vco_core.toml``, 2026-12-21, the
-last with the decks of 3.10). The retuned pair is a third narrower, so it
-starts later. The final peak and the steps are those of the core with 60
-units and CE, and every t90 is within the 5 ns of the bench's row.
+core as first drawn, as retuned, with the redrawn tail of 48 mirror units,
+with 60 units and CE of 16 um (``signoff run signoff/vco_core.toml``,
+2026-12-21, the last with the decks of 3.10) and with CE of 14.5 um and CS0
+to CS2 (the same command, 2026-12-21). The retuned pair is a third narrower,
+so it starts later. The final peak and the steps are those of the core with
+CS0 to CS2, and every t90 is within the 5 ns of the bench's row.
 
-==========  ===============  ===========  ===========  ===========  ==========  ===========
-Corner      t90 first drawn  t90 retuned  t90 48       t90 60       Final peak  Steps
-                                          units        units, CE
-==========  ===============  ===========  ===========  ===========  ==========  ===========
-tt          1.74 ns          2.12 ns      2.02 ns      2.03 ns      0.93 V      17,932
-slow_cold   2.00 ns          2.48 ns      2.30 ns      2.21 ns      0.90 V      17,222
-fast_hot    1.73 ns          2.01 ns      2.15 ns      2.07 ns      0.81 V      17,409
-==========  ===============  ===========  ===========  ===========  ==========  ===========
+==========  ===============  ===========  ===========  ===========  ===========  ==========  ===========
+Corner      t90 first drawn  t90 retuned  t90 48       t90 60       t90 CS0      Final peak  Steps
+                                          units        units, CE    to CS2
+==========  ===============  ===========  ===========  ===========  ===========  ==========  ===========
+tt          1.74 ns          2.12 ns      2.02 ns      2.03 ns      1.94 ns      0.95 V      18,010
+slow_cold   2.00 ns          2.48 ns      2.30 ns      2.21 ns      2.21 ns      0.92 V      17,225
+fast_hot    1.73 ns          2.01 ns      2.15 ns      2.07 ns      2.07 ns      0.82 V      17,407
+==========  ===============  ===========  ===========  ===========  ===========  ==========  ===========
 
 Before the retune of section 6, the tune bench at tt gave the following
 figures on the schematic and with the core extracted (2026-12-21, one run
