@@ -95,9 +95,9 @@ check: test
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # datasheet and its plots from the last sign-off run and the model's records
-datasheet: model-records
+datasheet: model-records pnoise-corners
 	python3 benches/datasheet.py $(BUILD)/signoff/siapush --records $(BUILD)/model/records \
-	    --out doc/datasheet.rst
+	    --pnoise-corners $(BUILD)/pnoise/corners --out doc/datasheet.rst
 
 # ------------------------------------------------------------------------------
 # Behavioural model

@@ -22,6 +22,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import pnoise_post  # noqa: E402
 
 TABLE_COLUMNS   = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS   = ["row", "where", "value", "unit", "netlist"]
@@ -439,7 +440,7 @@ def fmt(value, digits=4):
 # Datasheet
 # ==============================================================================
 class Sheet:
-    def __init__(self, run, config_path, records_folder, root=ROOT, plot_folder=None):
+    def __init__(self, run, config_path, records_folder, root=ROOT, plot_folder=None, pnoise_corners=None):
         self.root = pathlib.Path(root)
         self.run = pathlib.Path(run)
         if not self.run.is_dir():
@@ -458,6 +459,14 @@ class Sheet:
         self.self_heating = read_self_heating(self.root / "xschem" / "buffer.sch")
         self.run_name = f"sign-off run of {self.report['date']} with the verdict {self.report['verdict']}"
         self.specs = {spec["name"]: spec for spec in self.config.get("spec", [])}
+        self.pnoise_corners = pnoise_corners
+        self.pnoise_corners_name = None
+        if pnoise_corners is not None:
+            logs = sorted((pathlib.Path(pnoise_corners) / "spec").glob("*/*/post.log"))
+            if not logs:
+                raise SheetError(f"{pnoise_corners}: no run of the corner phase-noise bench")
+            day = datetime.date.fromtimestamp(max(log.stat().st_mtime for log in logs))
+            self.pnoise_corners_name = f"signoff sim of {day.isoformat()}"
         for row in {entry["row"] for entry in self.values}:
             if row not in self.specs:
                 raise SheetError(f"values.csv names row {row}, which the configuration does not hold")
@@ -642,6 +651,7 @@ class Sheet:
         parts += self.tune_points()
         parts += self.stress()
         parts += self.phase_noise()
+        parts += self.tail_bias()
         for name in ("pout", "startup"):
             if name in self.plots:
                 parts.append(self.plots[name])
@@ -694,15 +704,20 @@ class Sheet:
             parts.append("The phase noise at 2f0 is a Leeson estimate from .noise parameters. The "
                          f"{self.run_name} holds no figure for it, because {reason}.")
             return parts
-        figures = log_figures(run_folders(self.run, bench)[0] / "post.log")
-        names = [("loaded_q", "Loaded Q of the tank", ""), ("noise_factor", "Effective noise factor", ""),
+        post = run_folders(self.run, bench)[0] / "post.log"
+        figures = log_figures(post)
+        names = [("worst_code", "Worst code", ""),
+                 ("loaded_q", "Loaded Q of the tank", ""), ("noise_factor", "Effective noise factor", ""),
                  ("amplitude_v", "Differential drain amplitude", "V"),
                  ("signal_dbm", "Signal power in the tank", "dBm"),
-                 ("pushing_mhz_per_ma", "Pushing of f0 by the tail current, code 3", "MHz/mA"),
+                 ("pushing_mhz_per_ma", "Pushing of f0 by the tail current", "MHz/mA"),
                  ("tail_noise_pa_rthz", "Tail noise current at 1 MHz", "pA/rtHz"),
                  ("l1m_white_dbc_hz", "White part at 2f0, 1 MHz offset", "dBc/Hz"),
-                 ("l1m_flicker_dbc_hz", "Tail flicker part at 2f0, 1 MHz offset", "dBc/Hz"),
-                 ("l1m_dbc_hz", "Estimate at 2f0, 1 MHz offset", "dBc/Hz")]
+                 ("l1m_flicker_dbc_hz", "Tail part at 2f0, 1 MHz offset", "dBc/Hz"),
+                 ("l1m_dbc_hz", "Estimate at 2f0, 1 MHz offset", "dBc/Hz"),
+                 ("power_mw", "Supply power of the macro", "mW"),
+                 ("fom_dbc_hz", "Figure of merit at 2f0", "dBc/Hz"),
+                 ("iref_noise_1db_pa_rthz", "IREF noise at 1 MHz that costs 1 dB", "pA/rtHz")]
         for name, _, _ in names:
             if name not in figures:
                 raise SheetError(f"the {bench} log prints no {name}")
@@ -713,13 +728,86 @@ class Sheet:
             "runs of the core, tank, detector and buffer with the pair biased, the noise factor from "
             ".noise of the current across the drains against the thermal noise of the tank loss, and "
             "the signal power from the amplitude of a short transient. The low-frequency noise of the "
-            "tail current, from .noise, is turned into phase noise through the pushing that the "
-            "transient measures, and adds to the white part. The worst of codes 0, 3 and 7 at VTUNE = "
-            f"0.6 V is code {int(figures.get('worst_code', -1))}. The f0 figures are carried to 2f0 with "
-            "6.02 dB for the frequency doubling. The figures are given in the following table.")
+            "tail current, from .noise, is turned into phase noise through each code's own pushing, "
+            "which the same transient measures with a 0.3 mA step of the tail, and adds to the white "
+            "part. The figures are carried to 2f0 with 6.02 dB for the frequency doubling, and the "
+            "figure of merit is the estimate less 20 log(2f0/1 MHz), plus 10 log of the macro's supply "
+            "power in mW. The figures of the worst of the eight codes at VTUNE = 0.6 V are given in the "
+            "following table.")
         parts.append(rst_table(["Figure", "Value", "Unit"],
                                [[label, fmt(figures[name], 4), unit] for name, label, unit in names]))
+        table = log_table(post, "code")
+        if len(table) != 8:
+            raise SheetError(f"the {bench} log gives {len(table)} codes, expected 8")
+        parts.append("The estimate and the pushing of each code are given in the following table.")
+        parts.append(rst_table(
+            ["Code", "f0 (GHz)", "Pushing (MHz/mA)", "Tail noise (pA/rtHz)", "White part (dBc/Hz)",
+             "Tail part (dBc/Hz)", "Estimate (dBc/Hz)"],
+            [[int(row["code"]), f"{row['f0_ghz']:.3f}", f"{row['pushing_mhz_per_ma']:.1f}",
+              f"{row['tail_noise_pa_rthz']:.1f}", f"{row['l1m_white_dbc_hz']:.2f}",
+              f"{row['l1m_flicker_dbc_hz']:.2f}", f"{row['l1m_dbc_hz']:.2f}"] for row in table]))
+        rows = []
+        for source in pnoise_post.SOURCES:
+            current = figures.get(f"source_{source}_pa_rthz")
+            if current is None:
+                raise SheetError(f"the {bench} log prints no share of the {pnoise_post.SOURCE_TITLES[source]}")
+            level = figures.get(f"source_{source}_dbc_hz")
+            budget = pnoise_post.BUDGET_DBC_HZ.get(source)
+            rows.append([pnoise_post.SOURCE_TITLES[source], f"{current:.1f}",
+                         "" if level is None else f"{level:.1f}", "" if budget is None else f"{budget:.1f}"])
+        rows.append(["tail part in all", fmt(figures["tail_noise_pa_rthz"], 4),
+                     f"{figures['l1m_flicker_dbc_hz']:.1f}", f"{pnoise_post.BUDGET_DBC_HZ['tail']:.1f}"])
+        parts.append(f"The tail part of code {int(figures['worst_code'])} is split among its sources in the "
+                     "following table, each source's noise current at 1 MHz turned into phase noise at 2f0 "
+                     "through that code's pushing, beside the budget of each source.")
+        parts.append(rst_table(["Source", "Noise (pA/rtHz)", "At 2f0 (dBc/Hz)", "Budget (dBc/Hz)"], rows))
+        if self.pnoise_corners is not None:
+            parts += self.phase_noise_corners(bench)
         return parts
+
+    def phase_noise_corners(self, bench):
+        rows = []
+        for corner in ("slow_cold", "fast_hot"):
+            folder = pathlib.Path(self.pnoise_corners) / "spec" / bench / corner
+            figures = log_figures(folder / "post.log")
+            for name in ("worst_code", "l1m_dbc_hz", "pushing_mhz_per_ma", "l1m_white_dbc_hz",
+                         "l1m_flicker_dbc_hz", "fom_dbc_hz"):
+                if name not in figures:
+                    raise SheetError(f"the {bench} log at {corner} prints no {name}")
+            rows.append([corner, int(figures["worst_code"]), f"{figures['l1m_dbc_hz']:.2f}",
+                         f"{figures['pushing_mhz_per_ma']:.1f}", f"{figures['l1m_white_dbc_hz']:.2f}",
+                         f"{figures['l1m_flicker_dbc_hz']:.2f}", f"{figures['fom_dbc_hz']:.2f}"])
+        return ["The same bench run once outside CI at the extreme corners (make pnoise-corners, "
+                f"{self.pnoise_corners_name}) gives the following figures of the worst code.",
+                rst_table(["Corner", "Code", "Estimate (dBc/Hz)", "Pushing (MHz/mA)", "White part (dBc/Hz)",
+                           "Tail part (dBc/Hz)", "Figure of merit (dBc/Hz)"], rows)]
+
+    def tail_bias(self):
+        if not any(entry.get("name") == "tail" for entry in self.config.get("bench", [])):
+            return []
+        view = mark(self.config, self.run, "tail")
+        names = [("tail_ma", "Tail current at code 7", "mA"),
+                 ("leak_shift_pct", "Tail moved by the gates' leakage through RF", "%"),
+                 ("switch_drop_mv", "Largest drop across a segment switch", "mV"),
+                 ("settle_powerup_us", "Settling to 1% after IREF starts", "us"),
+                 ("settle_iref_step_us", "Settling to 1% after a 10% IREF step", "us")]
+        rows = {name: [] for name, _, _ in names}
+        corners = []
+        for folder in run_folders(self.run, "tail"):
+            figures = log_figures(folder / "run.log")
+            figures.update(log_figures(folder / "post.log"))
+            corners.append(folder.name)
+            for name, _, _ in names:
+                if name not in figures:
+                    raise SheetError(f"the tail log at {folder.name} prints no {name}")
+                rows[name].append(fmt(figures[name], 4))
+        return [heading("4.4 Tail bias", "-"),
+                "The mirror gate sits behind an RC filter of about 13 kHz, so the tail follows IREF with "
+                "a settling time of tens of microseconds, and the gates' leakage through the filter "
+                "resistor moves it a little. The tail bench (core and control leaf at DC, code 7, marked "
+                f"{view}, {self.run_name}) gives the following figures.",
+                rst_table(["Figure", *[f"{corner}" for corner in corners], "Unit"],
+                          [[label, *rows[name], unit] for name, label, unit in names])]
 
     def test_mode(self):
         gain = self.constants["det_gain"]
@@ -902,12 +990,15 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/siapush.toml", help="configuration, from the root")
     parser.add_argument("--records", default="build/model/records",
                         help="model records folder (default: build/model/records)")
+    parser.add_argument("--pnoise-corners", default=None,
+                        help="signoff sim folder of the pnoise bench at slow_cold and fast_hot")
     parser.add_argument("--out", default="doc/datasheet.rst", help="the plots are written beside it")
     args = parser.parse_args(argv)
     root = pathlib.Path(args.root)
     try:
         sheet = Sheet(root / args.run, root / args.config, root / args.records, root=root,
-                      plot_folder=(root / args.out).parent)
+                      plot_folder=(root / args.out).parent,
+                      pnoise_corners=None if args.pnoise_corners is None else root / args.pnoise_corners)
         text = sheet.text()
     except (SheetError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import pathlib
+import re
 import shutil
 import sys
 
@@ -254,3 +255,31 @@ def test_command_line_writes_the_sheet_and_plots(project):
     for name in ("plot_tuning.png", "plot_pout.png", "plot_startup.png", "plot_detector.png"):
         assert (project / "doc" / name).stat().st_size > 1000
         assert f".. image:: {name}" in text
+
+
+def pnoise_log(project):
+    return project / "run" / "siapush" / "spec" / "pnoise" / "tt" / "post.log"
+
+
+def test_phase_noise_gives_every_code_and_source(project):
+    text = sheet(project).text()
+    assert "Figure of merit at 2f0" in text
+    assert "filter resistor" in text and "cascode bias feed" in text
+    for code in range(8):
+        assert re.search(rf"^{code} +1[0-9]\.[0-9]{{3}} +-[0-9]+\.[0-9] ", text, re.M), code
+
+
+def test_phase_noise_with_a_code_missing_fails(project):
+    path = pnoise_log(project)
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.strip().startswith("5 ")) + "\n")
+    with pytest.raises(datasheet.SheetError, match="7 codes"):
+        sheet(project).text()
+
+
+def test_phase_noise_without_a_source_share_fails(project):
+    path = pnoise_log(project)
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("source_feed_pa_rthz")) + "\n")
+    with pytest.raises(datasheet.SheetError, match="cascode bias feed"):
+        sheet(project).text()
