@@ -52,10 +52,10 @@ PINS = [
 ]
 
 BLOCK_DIAGRAM = """\
- IREF --> tail mirror, segments --+                       VDD
- EN   -->  (cascode gate)         |                        |
-                                  CS --|cmim|--> buffer --> choke + cmim --> RFOUT (50 ohm)
-            +---- pair -----------+
+ IREF --> reference --> RC filter --> tail mirror, segments --+                          VDD
+ EN   -->  (cascode gate, filtered bias)                      |                           |
+                                                             CS --|cmim|--> buffer --> choke + cmim --> RFOUT (50 ohm)
+            +---- pair ----------------------------------------+
   primary   |  DP/DN <-- bank[2:0] <-- CODE <-- sequencer <-- CLK, RST_N, TEST, BAND[2:0]
   (L1, VDD) |                                       ^   |
   secondary |  GP/GN <-- varactors <-- VTUNE        |   +--> PASS[7:0], DONE

@@ -16,10 +16,10 @@ sequencer latches one pass bit per band code.
 The blocks and their signals are shown below.
 
 ```
- IREF ──► tail mirror, segments ──┐                       VDD
- EN  ───►  (cascode gate)         │                        │
-                                  CS ──┤cmim├──► buffer ──► choke + cmim ──► RFOUT (50 ohm)
-            ┌──── pair ───────────┘
+ IREF ──► reference ──► RC filter ──► tail mirror, segments ──┐                          VDD
+ EN  ───►  (cascode gate, filtered bias)                      │                           │
+                                                             CS ──┤cmim├──► buffer ──► choke + cmim ──► RFOUT (50 ohm)
+            ┌──── pair ──────────────────────────────────────┘
   primary   │  DP/DN ◄── bank[2:0] ◄── CODE ◄── sequencer ◄── CLK, RST_N, TEST, BAND[2:0]
   (L1, VDD) │                                       ▲   │
   secondary │  GP/GN ◄── varactors ◄── VTUNE        │   └──► PASS[7:0], DONE
@@ -144,6 +144,9 @@ The commands below run from the project root.
 | `make ksweep` | the coupling factor sweep of the design notes (5.2), outside CI |
 | `make buffer-crossings` | the buffer block bench at the locked corners and the crossings, outside CI |
 | `make selfheat` | the tune bench at tt with HBT self-heating on, outside CI |
+| `make code-step` | code 7 held against codes 0 and 6 stepped to 7, f0 once settled, tt (outside CI) |
+| `make modulation` | the tail current modulated at 100 MHz against the static pushing of code 3, tt (outside CI) |
+| `make pnoise-corners` | the phase-noise estimate at slow_cold and fast_hot (outside CI) |
 | `make code-step` | the tune bench at tt beside the same deck with BAND held at 7 from the operating point, and the f0 shift of the code steps at the code-7 points, outside CI |
 | `make modulation` | the pushing of code 3 at 100 MHz, demodulated from the drains, against the pnoise bench's static pushing, tt, outside CI |
 | `make pnoise-corners` | the pnoise bench at slow_cold and fast_hot, outside CI |
