@@ -1678,23 +1678,32 @@ slope of the susceptance across the drains at the lower root with the pair
 biased (AC) and G is the real part of the admittance there with the tail off
 (EN low). The noise factor is the current density across the drains from
 ``.noise`` with the pair biased, against 4kTG. The signal power is
-A^2 G/2, where A is the differential drain amplitude at f0 from a 16.5 ns
-transient at codes 3, 0 and 7 with VTUNE = 0.6 V. In the white-noise form of
-Leeson's formula G cancels, so that part depends only on the noise density,
-A and B'. Note that the noise comes from the balanced operating point, where
-both devices conduct, which overstates the noise of a switching pair.
+A^2 G/2, where A is the differential drain amplitude at f0. In the
+white-noise form of Leeson's formula G cancels, so that part depends only on
+the noise density, A and B'. Note that the noise comes from the balanced
+operating point, where both devices conduct, which overstates the noise of a
+switching pair.
 
-The tail's low-frequency noise adds a flicker part (9.5). The bench refers
-the noise of CS to a current drawn from CS, which is the tail current noise,
-and the same transient holds code 3 once more with 0.3 mA more tail current,
-which gives the pushing df0/dI. The flicker part is (K i)^2/(2 fm^2) at the
-offset fm = 1 MHz, with K the pushing of code 3 and i the tail noise of each
-code. Both parts are carried to 2f0 with 6.02 dB for the frequency doubling
-and added as powers, and the worst of the three codes is the figure.
+Every code runs its own transient of 6.2 ns from its operating point at
+VTUNE = 0.6 V, with EN high. The window from 1.2 to 3.2 ns gives A and the
+supply power, and 0.3 mA more current drawn from CS from 3.2 ns gives the
+pushing df0/dI in the window from 4.2 to 6.2 ns. On the 16 windows of the
+first form of the bench these windows agreed with 3 ns windows within
+1.8 MHz/mA. The bench refers the noise of CS to a current drawn from CS,
+which is the tail current noise (9.5), and a single ``.noise`` point at
+1 MHz lists each device's part of it. The tail part is (K i)^2/(2 fm^2) at
+fm = 1 MHz, with K and i the code's own pushing and tail noise. Both parts
+are carried to 2f0 with 6.02 dB for the frequency doubling and added as
+powers, and the worst of the eight codes is the figure. The bench also
+prints each source's share of the tail part, the figure of merit and the
+noise density on IREF that would raise the estimate by 1 dB, from the
+current gain of IREF into the tail at 1 MHz.
 
-The bench gives the following figures (signoff sim, core extracted,
-2026-12-21, one run each, 22,687 to 23,547 steps). The tail-off Q is the
-tank's own Q at its own resonance, and the pushing is that of f0 at code 3.
+The first drawn core gave the following figures in the first form of the
+bench, which held codes 3, 0 and 7 in one 16.5 ns transient and used the
+pushing of code 3 for every code (signoff sim, core extracted, 2026-12-21,
+one run each, 22,687 to 23,547 steps). The tail-off Q is the tank's own Q
+at its own resonance.
 
 ==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
 Corner      Code  Loaded Q  Tail-off  Noise   Amplitude  Pushing   White part  Tail part   Estimate
@@ -1707,10 +1716,9 @@ slow_cold   7     11.48     10.77     3.45    0.867      -95.1     -108.09     -
 fast_hot    7     10.56     9.44      3.57    0.821      -46.9     -105.51     -82.83      -82.80
 ==========  ====  ========  ========  ======  =========  ========  ==========  ==========  ==========
 
-The estimate at tt is -78.8 dBc/Hz at 1 MHz, against the specification's
-stretch figure of -92 dBc/Hz, which is missed by 13.2 dB. The white part
-alone would meet it with 15 dB to spare. Only tt is a row, and the other
-corners were run once outside CI.
+The estimate at tt was -78.8 dBc/Hz at 1 MHz, against the specification's
+stretch figure of -92 dBc/Hz. The quiet tail of section 10 brings it to the
+figures of 10.11.
 
 9.1 Poly resistors in the noise analysis
 ----------------------------------------
@@ -1785,39 +1793,32 @@ runs extracted stops the generator.
 
 9.7 Band-code step
 ------------------
-The tune deck takes a parameter band_held. At its default of 0 the deck is
-the tune bench, and at 1 BAND is held at 7 from the operating point while
-VTUNE steps as before. ``make code-step`` runs both decks side by side and
-compares their code-7 points, where the tune bench has just stepped from
-code 6 (``signoff sim signoff/siapush.toml tune --corner tt`` and ``signoff
-sim benches/records.toml tune_held --corner tt --at band_held=1``, tt,
-2026-12-21, core extracted, 162,313 and 161,974 steps, 175.1 and 156.3 MB).
-The default run's circuit is the tune bench's own. ngspice's expanded
-listing of its deck matches, line for line apart from the line numbers, the
-listing of the same deck with the parameter lines taken out.
+A band-code change must move f0 by no more than 2 MHz once the core has
+settled. The first comparison ran the tune deck twice, stepping through the
+codes and with BAND held at 7, and compared the code-7 points. With the
+64-unit tail of 10.4 (2026-12-21) it gave +9.29 MHz at VTUNE 0.1 V, but the
+held run was no settled reference. Its f0 rose by 27 MHz over the run,
+because the tune deck moves VTUNE between its ends every 4 ns, and the
+sequencer steps the code once after the operating point (9.11).
 
-The code-7 points of the two runs are given in the following table.
+``benches/codestep.sp`` now drives the control leaf's code inputs directly,
+as the pnoise bench does, with EN high from the operating point and VTUNE
+held at 0.6 V. Three transients of 24 ns hold code 7 throughout, step from
+code 0 to 7 at 4 ns and from 6 to 7 at 4 ns, and f0 is fitted from 18 to
+21 ns and from 21 to 24 ns. ``make code-step`` (``signoff sim
+benches/records.toml codestep --corner tt``, core extracted, 2026-12-21,
+33,280 to 33,558 steps a run, 27.1 MB) gives the following figures at f0.
 
-=====  =========  ===============  ===============  ===============  ===============  ============
-Point  VTUNE (V)  2f0 stepped      2f0 held         f0 stepped       f0 held          f0 step
-                  (GHz)            (GHz)            (GHz)            (GHz)            (MHz)
-=====  =========  ===============  ===============  ===============  ===============  ============
-14     0.10       23.956271        23.937700        11.978136        11.968850        +9.29
-15     1.10       25.420803        25.415467        12.710401        12.707734        +2.67
-=====  =========  ===============  ===============  ===============  ===============  ============
+========  =================  =================  ===================  ===================
+Window    f0 held (GHz)      Step 0 to 7 (MHz)  Step 6 to 7 (MHz)    Held drift (MHz)
+========  =================  =================  ===================  ===================
+18-21 ns  12.399589          -0.150             -0.111
+21-24 ns  12.399133          -0.089             -0.235               -0.456
+========  =================  =================  ===================  ===================
 
-By these figures the code step moves f0 by 9.29 MHz at VTUNE 0.1 V, against
-the limit of 2 MHz. The held run is not a settled reference, however. With
-code 7 held over the whole run, f0 at VTUNE 0.1 V rises from 11.9418 GHz
-(point 0, window ending at 8 ns) to 11.9689 GHz (point 14), still by
-2.6 MHz over the last 8 ns, and at VTUNE 1.1 V from 12.6871 to 12.7077 GHz.
-The supply current at VTUNE 0.1 V rises from 15.13 to 15.53 mA over the
-same points. Both runs start the tank at the EN edge of 0.2 ns, so a bias
-that is still settling from start-up, not the code step, can account for
-the difference, and the 2 MHz limit is not decided by this run. A reference
-that starts at code 7 with EN high at the operating point, as the pnoise
-bench does, or a record long enough for the drift to end, is needed. Note
-also that code 7 is reached only 0.126 ns after the operating point (9.11).
+A code step moves f0 by at most 0.23 MHz against the 2 MHz limit, with the
+charge returns of 10.6 and 10.7 in place. The held run still drifts by
+0.46 MHz between its windows, the same in all three runs.
 
 9.8 Pushing at 100 MHz
 ----------------------
@@ -1832,9 +1833,9 @@ zero-volt source and fitted in the same window, and the ratio of the two
 phasors is the dynamic pushing. The amplitude modulation that the same
 current makes does not enter the zero crossings. ``make modulation`` runs
 this bench and the pnoise bench side by side (``signoff sim
-benches/records.toml modulation pnoise --corner tt -j 2``, tt, 2026-12-21,
-core extracted, 76,301 steps and 110.9 MB for the modulation run, 70,008
-steps and 42.8 MB for the pnoise run).
+benches/records.toml modulation pnoise --corner tt -j 2``, core extracted,
+the circuit of section 10, 2026-12-21, 75,904 steps and 111.1 MB for the
+modulation run).
 
 The run gives the following figures.
 
@@ -1842,47 +1843,44 @@ The run gives the following figures.
 Quantity                                    Value
 ==========================================  ===================
 Current drawn from CS, peak                 150.0 uA at 100 MHz
-f0                                          13.544 GHz
-FM deviation, peak                          11.70 MHz
-Dynamic pushing                             -78.03 MHz/mA
-Phase of the FM against the current         -5.7 degrees
-AM depth of the drain peak                  1.52 %
-Static pushing of code 3 (pnoise bench)     -81.45 MHz/mA
-Dynamic against static pushing              -0.37 dB
+f0                                          13.542 GHz
+FM deviation, peak                          11.91 MHz
+Dynamic pushing                             -79.37 MHz/mA
+Phase of the FM against the current         -5.5 degrees
+AM depth of the drain peak                  1.53 %
+Static pushing of code 3 (pnoise bench)     -82.34 MHz/mA
+Dynamic against static pushing              -0.32 dB
 ==========================================  ===================
 
 The dynamic pushing at 100 MHz agrees with the static pushing of the 0.3 mA
-step within 0.37 dB, against the requirement of 2 dB, and both have the same
-sign. The static figure was printed from the pnoise run's records by the
-post script of 9.13.
+step within 0.32 dB, against the requirement of 2 dB, and both have the same
+sign.
 
 9.9 Phase noise at slow_cold and fast_hot
 -----------------------------------------
 ``make pnoise-corners`` runs the pnoise bench at the two extreme corners
 side by side (``signoff sim signoff/siapush.toml pnoise --corner
-slow_cold,fast_hot -j 2``, 2026-12-21, core extracted, 70,251 and 67,448
-steps, 42.9 and 42.7 MB). The figures were printed from the run's records
-by the post script of 9.13. The worst of the eight codes at each corner is
-given in the following table.
+slow_cold,fast_hot -j 2``, core extracted, the circuit of section 10,
+2026-12-21, 70,723 and 67,440 steps). The worst of the eight codes at each
+corner is given in the following table.
 
 ==========  ====  ==========  =========  ==========  ==========  ==========
 Corner      Code  Estimate    Pushing    White part  Tail part   Figure of
                   (dBc/Hz)    (MHz/mA)   (dBc/Hz)    (dBc/Hz)    merit
                                                                  (dBc/Hz)
 ==========  ====  ==========  =========  ==========  ==========  ==========
-slow_cold   3     -95.27      -102.7     -109.07     -95.46      -172.34
-fast_hot    3     -98.84      -47.0      -104.75     -100.13     -174.32
+slow_cold   3     -95.27      -101.1     -109.18     -95.45      -172.00
+fast_hot    3     -98.49      -48.2      -104.78     -99.66      -173.53
 ==========  ====  ==========  =========  ==========  ==========  ==========
 
-Both corners meet -92 dBc/Hz, by 3.3 dB at slow_cold and 6.8 dB at
-fast_hot. The tail part still sets the estimate, and at slow_cold the pair
-gives 83% of the tail noise at 1 MHz and the largest pushing of the eight
-codes falls on code 3. The pnoise run at tt of 9.8 gives -95.66 dBc/Hz at
-code 3, its worst code.
+Both corners meet -92 dBc/Hz, by 3.3 dB at slow_cold and 6.5 dB at
+fast_hot. The tail part sets the estimate at both, and at slow_cold the
+pushing of code 3 is the largest of all codes and corners.
 
 9.10 Held-code parameter refused
 --------------------------------
-The first held run stopped before simulating, with "the deck of bench
+The first form of the code-step comparison (9.7) used a parameter of the
+tune deck. Its first held run stopped before simulating, with "the deck of bench
 tune_held never uses {band_held}", because sign-off looks for the
 parameter in braces and the deck used it only in ``.if (band_held == 0)``.
 ngspice refuses braces inside ``.if`` ("Expression err"). The held sources
@@ -1911,13 +1909,10 @@ same command on the records of that run.
 9.13 Filter resistor drawn in segments
 --------------------------------------
 The pnoise post script stopped at every corner with "no noise from the
-filter resistor" (9.8 and 9.9). The extracted core draws RF as a chain of
-rhigh segments joined through internal nets, and the script looked for a
-single resistor from IREF to NF. The script of commit d8d5636 ("Take the
-filter resistor's segments as one source") takes the whole chain as one
-source, and it printed the figures of 9.8 and 9.9 from the records of
-those runs. Until that script is on this branch, both targets stop after
-the pnoise run.
+filter resistor". The extracted core draws RF as a chain of rhigh segments
+joined through internal nets, and the script looked for a single resistor
+from IREF to NF. It now takes every resistor of the chain that joins IREF
+to NF as one source.
 
 10. Quiet tail
 ==============
