@@ -1562,6 +1562,70 @@ figures and record before and after (``signoff sim signoff/siapush.toml tune
 tt, five corners side by side stay far inside the 24 GB machine, so the
 records now run with ``make -j5``.
 
+7.11 Frequency agreement with the quiet tail
+--------------------------------------------
+With the quiet tail of section 10 the model bench at tt (core extracted,
+2026-12-21, the clean-clone CI run and a local sign-off run, which printed the
+same table) gives a largest 2f0 error of 1.0759% at code 5, against the
+specification's 1%. The row is not met and stands in the pending list.
+
+====  ===============  ====================  =========  ===============  ====================
+Code  Model 2f0 (GHz)  Transistor 2f0 (GHz)  Error (%)  Model peak (V)   Transistor peak (V)
+====  ===============  ====================  =========  ===============  ====================
+0     28.9378          29.1841               -0.844     0.744            0.848
+1     28.3661          28.5350               -0.592     0.785            0.848
+2     27.7790          27.8078               -0.103     0.816            0.841
+3     27.2128          27.0861               +0.468     0.839            0.858
+4     26.6336          26.3680               +1.007     0.836            0.871
+5     26.0818          25.8042               +1.076     0.844            0.943
+6     25.5257          25.2979               +0.900     0.843            0.980
+7     25.0018          24.8328               +0.681     0.841            1.012
+====  ===============  ====================  =========  ===============  ====================
+
+The tail now gives 5.64 mA at code 0 to 6.77 mA at code 7 (the pair bench's
+operating points), and the transistors' drain peak rises from 0.85 V at codes
+0 to 2 to 1.01 V at code 7, while the model's stays near 0.84 V. Codes 4 to 7
+moved up by about 0.5% against section 7.5.
+
+Whole-circuit runs that hold code 0, 2, 4 and 7 from the operating point for
+12 to 20 ns (the model bench's deck with the band inputs held) give 29.1818,
+27.8234, 26.3839 and 24.8175 GHz, within 0.07% of the stepped run, so the
+transistor side is settled. From the same runs the gate-to-drain swing ratio
+is 1.560, 1.381, 1.264 and 1.161, against the model's 1.668, 1.489, 1.347 and
+1.194. With the transistors' amplitude forced into the model the errors are
+-1.165% (code 0) to +0.936% (code 4), so amplitude alone does not close the
+row. Solving for the drain and gate capacitance that the model would need to
+give both the transistors' 2f0 and their swing ratio gives +16.6, +21.9, +24.9
+and +12.7 fF on the drain and -11.4, -11.1, -7.8 and -4.2 fF on the gate at
+codes 0, 2, 4 and 7: the transistors carry more capacitance at the drains and
+less at the gates than the small-signal core at rest.
+
+Three attempts were run against the row (model bench's pair and model
+functions, tt, 2026-12-21, with the committed block parameters):
+
+=======  ===================================================================  ====================
+Attempt  Model                                                                Largest error
+=======  ===================================================================  ====================
+1        the pair's fundamental taken between the frozen phases (CS left to   1.166% (code 0)
+         the tail) and the same phases with CS held at the level where the
+         tail alone feeds the pair on average, weighted by the real part of
+         the CS ripple that the CS load leaves standing at 2f0
+2        as 1, with the core's 2 x 2 susceptance averaged over the held       1.366% (code 5)
+         phases with the weight 2 sin^2 and added as a change from rest
+3        as 1, with the quadrature fundamental from the CS ripple's phase     dC of -9 to -14 fF
+         (CS sensitivity of the held phases times the loaded ripple)          at the drain, of the
+                                                                              wrong sign; not run
+                                                                              through the model
+=======  ===================================================================  ====================
+
+Attempt 1 brings the model's peak to 0.85 to 0.95 V (transistors 0.84 to
+1.01 V) but moves code 0 further low. Attempt 2 moves every code up by about
+0.5%, because the held susceptance lowers the gate capacitance by about 3 fF
+and leaves the drain within 0.2 fF. Neither reproduces the drain's extra
+capacitance, which is the open cause. The best figure, 1.0759% with the
+committed model, stands; attempts 1 and 2 are kept apart from the product and
+are not in its model.
+
 8. Sequencer
 ============
 
