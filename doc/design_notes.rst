@@ -1564,10 +1564,10 @@ records now run with ``make -j5``.
 
 7.11 Frequency agreement with the quiet tail
 --------------------------------------------
-With the quiet tail of section 10 the model bench at tt (core extracted,
-2026-12-21, the clean-clone CI run and a local sign-off run, which printed the
-same table) gives a largest 2f0 error of 1.0759% at code 5, against the
-specification's 1%. The row is not met and stands in the pending list.
+With the quiet tail of section 10 the model bench at tt (core extracted, the
+clean-clone CI run of 2026-12-21 and a local sign-off run, which printed the
+same table) gave a largest 2f0 error of 1.0759% at code 5, against the
+specification's 1%.
 
 ====  ===============  ====================  =========  ===============  ====================
 Code  Model 2f0 (GHz)  Transistor 2f0 (GHz)  Error (%)  Model peak (V)   Transistor peak (V)
@@ -1588,20 +1588,33 @@ operating points), and the transistors' drain peak rises from 0.85 V at codes
 moved up by about 0.5% against section 7.5.
 
 Whole-circuit runs that hold code 0, 2, 4 and 7 from the operating point for
-12 to 20 ns (the model bench's deck with the band inputs held) give 29.1818,
-27.8234, 26.3839 and 24.8175 GHz, within 0.07% of the stepped run, so the
-transistor side is settled. From the same runs the gate-to-drain swing ratio
-is 1.560, 1.381, 1.264 and 1.161, against the model's 1.668, 1.489, 1.347 and
-1.194. With the transistors' amplitude forced into the model the errors are
--1.165% (code 0) to +0.936% (code 4), so amplitude alone does not close the
-row. Solving for the drain and gate capacitance that the model would need to
-give both the transistors' 2f0 and their swing ratio gives +16.6, +21.9, +24.9
-and +12.7 fF on the drain and -11.4, -11.1, -7.8 and -4.2 fF on the gate at
-codes 0, 2, 4 and 7: the transistors carry more capacitance at the drains and
-less at the gates than the small-signal core at rest.
+12 to 20 ns (the model bench's deck with the band inputs held, 2026-12-22)
+give 29.1818, 27.8234, 26.3839 and 24.8175 GHz, within 0.07% of the stepped
+run, so the transistor side is settled. From the same runs the gate-to-drain
+swing ratio is 1.560, 1.381, 1.264 and 1.161, against the model's 1.668,
+1.489, 1.347 and 1.194. With the transistors' amplitude forced into the model
+the errors were still -1.165% (code 0) to +0.936% (code 4), so amplitude
+alone did not close the row. The drain and gate capacitance that the model
+would need to give both the transistors' 2f0 and their ratio came out at
++16.6, +21.9, +24.9 and +12.7 fF on the drain and -11.4, -11.1, -7.8 and
+-4.2 fF on the gate at codes 0, 2, 4 and 7.
 
-Three attempts were run against the row (model bench's pair and model
-functions, tt, 2026-12-21, with the committed block parameters):
+The cause was found by driving the core, with its control, detector, buffer
+and wire loads as in the model's core bench, from sources at code 4
+(2026-12-22). With sinusoidal drains and gates at the transistors' 2f0,
+swing, ratio and gate lead (-5.36 degrees) and their common modes held at
+the supply, the core and the tank bench's transformer left a drain current
+that needs 22.2 fF more at the drains. With the transistors' own drain and
+gate waveforms replayed, which hold their harmonics, the rest fell to 1.7 fF
+at the drains and -9.2 fF at the gates. The replayed gates carry a 2f0 common
+mode of 0.201 V and the drains one of 0.094 V. Adding these two alone to the
+sinusoidal drive left 2.5 fF; the gates' common mode alone moved the drains
+by 15.8 fF and the drains' own by about 5 fF, and with the varactor nodes
+held the gate common mode still moved the drain by 15.7 fF, so it acts
+through the pair, not through the varactors. The model's quasi-static pair
+holds both common modes at the supply and cannot see this mixing.
+
+Three attempts were run against the row (tt, 2026-12-22):
 
 =======  ===================================================================  ====================
 Attempt  Model                                                                Largest error
@@ -1612,19 +1625,53 @@ Attempt  Model                                                                La
          the CS ripple that the CS load leaves standing at 2f0
 2        as 1, with the core's 2 x 2 susceptance averaged over the held       1.366% (code 5)
          phases with the weight 2 sin^2 and added as a change from rest
-3        as 1, with the quadrature fundamental from the CS ripple's phase     dC of -9 to -14 fF
-         (CS sensitivity of the held phases times the loaded ripple)          at the drain, of the
-                                                                              wrong sign; not run
-                                                                              through the model
+3        the drive bench below, two rounds                                    0.584% (code 0)
 =======  ===================================================================  ====================
 
-Attempt 1 brings the model's peak to 0.85 to 0.95 V (transistors 0.84 to
-1.01 V) but moves code 0 further low. Attempt 2 moves every code up by about
-0.5%, because the held susceptance lowers the gate capacitance by about 3 fF
-and leaves the drain within 0.2 fF. Neither reproduces the drain's extra
-capacitance, which is the open cause. The best figure, 1.0759% with the
-committed model, stands; attempts 1 and 2 are kept apart from the product and
-are not in its model.
+Attempts 1 and 2 brought the model's peak to 0.85 to 0.95 V but left the
+drains' missing capacitance, and were not kept.
+
+The drive bench (``benches/blocks/model_drive.sp``) drives drains and gates
+differentially from floating sources at f0 in the mode that the model
+solved, with the macro's own transformer, centre taps and supply network,
+core, control, detector, buffer and wire loads, so that the common modes of
+drains, gates and CS are the circuit's own. It settles for 2 ns and reads
+twelve periods. At the transistors' own operating point at code 4 its sources
+carry 0.32 - 0.19j mA at the drains and -0.10 + 0.04j mA at the gates, where
+the transformer alone draws 3.5 - 25.1j mA (2026-12-22), so the bench holds
+the oscillator's balance. The model takes the transformer's current (tank
+bench) and the core's small-signal current (core bench, with the varactor
+branch averaged at the swing) off the sources' current, and what is left at
+each port, over the port's voltage, is the core's large-signal change. Two
+runs a round at 0.9 and 1.1 times the last solution's drain swing (then 0.95
+and 1.05, with the gate lead of the first round) give the change against the
+swing, and the model solves det(Y_tank + Y_core + dY) = 0 for 2f0 and the
+swing, with the mode and its gate lead from the null vector. The drive runs
+take 9,462 to 10,514 steps a code and 80,248 in all.
+
+The model bench at tt with the drive rounds (``signoff sim
+signoff/siapush.toml model --corner tt``, core extracted, 2026-12-22) gives:
+
+====  ===============  ====================  =========  ===============  ====================  ================
+Code  Model 2f0 (GHz)  Transistor 2f0 (GHz)  Error (%)  Model peak (V)   Transistor peak (V)   E difference (mV)
+====  ===============  ====================  =========  ===============  ====================  ================
+0     29.0136          29.1841               -0.584     0.910            0.848                 12.8
+1     28.4094          28.5350               -0.440     0.918            0.848                 10.0
+2     27.7699          27.8078               -0.136     0.915            0.841                 5.6
+3     27.1299          27.0861               +0.162     0.906            0.858                 5.0
+4     26.4406          26.3680               +0.275     0.894            0.871                 6.3
+5     25.7912          25.8042               -0.050     0.920            0.943                 10.5
+6     25.2377          25.2979               -0.238     0.913            0.980                 14.0
+7     24.6925          24.8328               -0.565     0.979            1.012                 19.8
+====  ===============  ====================  =========  ===============  ====================  ================
+
+Both model rows are met: 0.5844% against 1% and 19.77 mV against 30 mV. The
+bench took 175,588 steps (95,328 before) and 14.0 min while a clean-clone CI
+run shared the machine. The model's records and its block-bench overlap
+(``model blocks``) stay quasi-static, without drive runs, because the drive
+rounds at the records' 51 VTUNE points and eight codes would take some 4.1
+million steps a corner; their tuning figures come from the quasi-static
+solution of sections 7.5 and 7.8.
 
 8. Sequencer
 ============

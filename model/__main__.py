@@ -26,6 +26,8 @@ RECORD_STEP   = 0.02
 ROW_STEP      = 0.1
 SWINGS        = (0.25, 0.1, 4)
 OFFSET_SIGMAS = 3
+# drain swings of the drive runs, as parts of the last solution's, per round
+DRIVE_ROUNDS  = ((0.9, 1.1), (0.95, 1.05))
 
 
 # ==============================================================================
@@ -95,12 +97,16 @@ def pair_offset(netlist):
     return OFFSET_SIGMAS * math.sqrt(2) * blocks.threshold_mismatch() / math.sqrt(blocks.pair_area(netlist))
 
 
-def predict(params, code, vtune, leakage=True):
-    """Operating point of one code with the pair's frozen-swing currents."""
+def predict(params, code, vtune, leakage=True, driven=False):
+    """Operating point of one code with the pair's frozen-swing currents and,
+    if driven, the core's change from the drive runs."""
     _, _, folder, header, netlist = signoff_environment()
     first = vco.solve(params, code, vtune)
     pair = blocks.run_pair(folder, header, netlist, code, first["gate_ratio"], SWINGS)
     result = vco.solve(params, code, vtune, pair)
+    result["drive_steps"] = 0
+    if driven:
+        result = drive(params, code, vtune, result)
     result["pair"] = pair
     if leakage:
         offset = pair_offset(netlist)
@@ -109,6 +115,23 @@ def predict(params, code, vtune, leakage=True):
                                name=f"model_offset{code}")
         result["rejection_db"] = vco.rejection_db(params, rows, result["f0_hz"])
         result["offset_v"] = offset
+    return result
+
+
+def drive(params, code, vtune, quasi_static):
+    """The core driven in the mode of the last solution, twice a round, and
+    the operating point solved again with its change (design notes 7.11)."""
+    _, _, folder, header, netlist = signoff_environment()
+    result, lead, steps = quasi_static, 0.0, 0
+    for number, parts in enumerate(DRIVE_ROUNDS):
+        swing = result["amplitude_v"] / 2
+        runs = [blocks.run_drive(folder, header, netlist, code, result["f0_hz"], part * swing,
+                                 result["gate_ratio"], lead, name=f"model_drive{code}_{number}{k}")
+                for k, part in enumerate(parts)]
+        steps += sum(run["steps"] for run in runs)
+        result = vco.solve_driven(params, code, vtune, runs, quasi_static)
+        lead = result["gate_lead_deg"]
+    result["drive_steps"] = steps
     return result
 
 
@@ -136,7 +159,7 @@ def command_point(args):
     code, vtune, _ = check_point(os.environ.get("SIGNOFF_CODE", args.code),
                                  os.environ.get("SIGNOFF_VTUNE", args.vtune), corner)
     _, params = parameters((vtune, vtune, 1.0))
-    result = predict(params, code, vtune)
+    result = predict(params, code, vtune, driven=True)
     text = blocks.compose(os.path.join(blocks.ROOT, "benches", "model.sp"), header, netlist)
     offsets, steps = model_offsets(params, [result], text, folder)
     benches = ", ".join(params["sources"] + [f"model_pair{code}", f"model_offset{code}", "model_detector"])
@@ -153,7 +176,7 @@ def command_point(args):
     print(f"amplitude_v = {result['amplitude_v']:.4f}")
     print(f"rejection_db = {result['rejection_db']:.2f}")
     print(f"e_mv = {offsets[code]:.2f}")
-    print(f"steps = {steps}")
+    print(f"steps = {steps + result['drive_steps']}")
     return 0
 
 
@@ -270,7 +293,7 @@ def command_bench(args):
     corner, supply, folder, header, netlist = signoff_environment()
     vtune = float(os.environ.get("SIGNOFF_VTUNE", args.vtune))
     _, params = parameters((vtune, vtune, 1.0))
-    model = {code: predict(params, code, vtune, leakage=False) for code in range(8)}
+    model = {code: predict(params, code, vtune, leakage=False, driven=True) for code in range(8)}
 
     # whole VCO, core as signoff hands it (extracted)
     text = blocks.compose(os.path.join(blocks.ROOT, "benches", "model.sp"), header, netlist,
@@ -302,7 +325,8 @@ def command_bench(args):
     print(f"freq_error_worst_code = {worst_code}")
     print(f"offset_error_max_mv = {e_worst:.2f}")
     print(f"offset_error_worst_code = {e_code}")
-    print(f"steps = {int(steps['steps']) + replay_steps + model_steps}")
+    drive_steps = sum(model[code]["drive_steps"] for code in model)
+    print(f"steps = {int(steps['steps']) + replay_steps + model_steps + drive_steps}")
     return 0
 
 

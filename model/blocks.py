@@ -349,6 +349,7 @@ def run_blocks(folder, corner, header, netlist, vtune_rows, fref=13.75e9):
 
 
 PAIR_DECK = os.path.join(ROOT, "benches", "blocks", "model_pair.sp")
+DRIVE_DECK = os.path.join(ROOT, "benches", "blocks", "model_drive.sp")
 
 
 def run_pair(folder, header, netlist, code, ratio, swings, offset=0.0, name=None):
@@ -368,3 +369,31 @@ def run_pair(folder, header, netlist, code, ratio, swings, offset=0.0, name=None
         raise ParameterError(f"pair bench at code {code} printed {len(rows)} rows, "
                              f"expected {phases * count}")
     return rows
+
+
+def parse_drive(output):
+    """Fundamental currents into drains and gates of one drive run."""
+    rows = _rows(output, "drive")
+    if len(rows) != 1 or len(rows[0]) != 10:
+        raise ParameterError("the drive bench printed no drive row, or a row with the wrong field count")
+    try:
+        code, f, vd, ratio, lead, dr, di, gr, gi = (float(v) for v in rows[0][1:])
+    except ValueError as error:
+        raise ParameterError("the drive row holds a value that is not a number") from error
+    steps = [row for row in _rows(output, "steps") if len(row) == 3 and row[1] == "="]
+    if len(steps) != 1:
+        raise ParameterError("the drive bench printed no step count")
+    return {"code": int(code), "f": f, "vd": vd, "ratio": ratio, "lead": lead,
+            "i_drain": complex(dr, di), "i_gate": complex(gr, gi), "steps": int(float(steps[0][2]))}
+
+
+def run_drive(folder, header, netlist, code, f, vd, ratio, lead=0.0, name=None):
+    """One run of the drive bench: the core in its mode at f, drain swing vd,
+    gate-to-drain ratio and gate lead in degrees."""
+    text = compose(DRIVE_DECK, header, netlist, csparams={
+        "code": str(code), "fd": f"{f:.9g}", "vd": f"{vd:.6f}", "ratio": f"{ratio:.6f}",
+        "lead": f"{lead:.4f}"})
+    drive = parse_drive(run_deck(text, folder, name or f"model_drive{code}"))
+    if drive["code"] != code:
+        raise ParameterError(f"the drive bench ran code {drive['code']} for code {code}")
+    return drive

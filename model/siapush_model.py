@@ -403,3 +403,119 @@ def rejection_db(params, offset_rows, f0):
     if out[0] <= 0:
         raise ParameterError("the offset gave no f0 at CS")
     return 20 * math.log10(out[1] / out[0])
+
+
+# ==============================================================================
+# Driven correction of the core
+# ==============================================================================
+def varactor_branch(params, vtune, gate_swing, w):
+    """Admittance of one varactor branch (coupling capacitor and varactor
+    averaged over its swing) at the gate swing, and the coupling capacitance."""
+    coupling, u_grid, c_var, g_var = varactor_curve(params, vtune)
+    u_bias = params["vbv"] - vtune
+    c_eff = float(np.interp(u_bias, u_grid, c_var))
+    for _ in range(20):
+        node_swing = gate_swing * coupling / (coupling + c_eff)
+        c_eff = describing_capacitance(u_grid, c_var, u_bias, node_swing)
+    y_node = float(np.interp(u_bias, u_grid, g_var)) + 1j * w * c_eff
+    return 1j * w * coupling * y_node / (1j * w * coupling + y_node), coupling, c_eff, node_swing
+
+
+def small_signal_core(params, code, vtune, f, gate_swing):
+    """2 x 2 admittance of the core at f, per differential volt: the core
+    bench's admittance with the tail on and the varactor branch at the swing."""
+    on = params["admittance"][(code, True)]
+    w = 2 * math.pi * f
+    y = interpolate_matrix(on["freq"], on["y"], f).astype(complex)
+    branch, coupling, _, _ = varactor_branch(params, vtune, gate_swing, w)
+    y[1, 1] += (branch - 1j * w * coupling) / 2
+    return y
+
+
+def drive_correction(params, code, vtune, drive):
+    """Large-signal change of the core's admittance at each port, from one
+    run of the drive bench.
+
+    drive holds the drive's f, vd, ratio, lead (degrees) and the fundamental
+    currents into drains and gates. The transformer's own current (from the
+    tank bench) is taken off, and what the core draws beyond its
+    small-signal admittance at the same voltages is the change.
+    """
+    f, vd = drive["f"], drive["vd"]
+    volts = np.array([2 * vd, 2 * vd * drive["ratio"] * np.exp(1j * math.radians(drive["lead"]))])
+    y_tank = np.linalg.inv(interpolate_matrix(params["band_hz"], params["z_band"], f))
+    core = np.array([drive["i_drain"], drive["i_gate"]]) - y_tank @ volts
+    model = small_signal_core(params, code, vtune, f, vd * drive["ratio"]) @ volts
+    return (core - model) / volts
+
+
+def solve_driven(params, code, vtune, drives, first, iterations=40):
+    """Frequency, amplitude and mode with the core's driven change.
+
+    The oscillation condition det(Y_tank + Y_core + diag(dY)) = 0 is solved
+    for f and the drain swing, with dY linear in the drain swing between the
+    drive runs (two or more) and beyond them. first is the quasi-static
+    solution, which starts the search.
+    """
+    if len(drives) < 2:
+        raise ParameterError(f"code {code}: the driven correction needs two drive runs")
+    swings = np.array([d["vd"] for d in drives])
+    order = np.argsort(swings)
+    swings = swings[order]
+    changes = np.array([drive_correction(params, code, vtune, drives[i]) for i in order])
+
+    def change(vd):
+        # linear in the drain swing, the end segments carried beyond the runs
+        i = min(max(int(np.searchsorted(swings, vd)), 1), len(swings) - 1)
+        return changes[i - 1] + (vd - swings[i - 1]) * (changes[i] - changes[i - 1]) / (swings[i] - swings[i - 1])
+
+    def matrix(f, vd, ratio):
+        y = np.linalg.inv(interpolate_matrix(params["band_hz"], params["z_band"], f)).astype(complex)
+        y = y + small_signal_core(params, code, vtune, f, vd * ratio)
+        dy = change(vd)
+        y[0, 0] += dy[0]
+        y[1, 1] += dy[1]
+        return y
+
+    def mode(y):
+        vector = np.array([-y[0, 1], y[0, 0]])
+        return vector[1] / vector[0]
+
+    f, vd, ratio = first["f0_hz"], first["amplitude_v"] / 2, first["gate_ratio"]
+    for _ in range(iterations):
+        def residual(x):
+            value = np.linalg.det(matrix(x[0], x[1], ratio))
+            return np.array([value.real, value.imag])
+        x = np.array([f, vd])
+        value = residual(x)
+        jacobian = np.empty((2, 2))
+        for k, step in enumerate((1e5, 1e-4)):
+            moved = x.copy()
+            moved[k] += step
+            jacobian[:, k] = (residual(moved) - value) / step
+        x = x - np.linalg.solve(jacobian, value)
+        if not (0.5 * first["f0_hz"] < x[0] < 1.5 * first["f0_hz"] and 0 < x[1] < 1.0):
+            raise ParameterError(f"code {code}: the driven operating point left the range "
+                                 f"({2e-9 * x[0]:.2f} GHz, {2 * x[1]:.3f} V)")
+        shape = mode(matrix(x[0], x[1], ratio))
+        done = abs(x[0] - f) < 1e2 and abs(x[1] - vd) < 1e-6 and abs(abs(shape) - ratio) < 1e-6
+        f, vd, ratio = float(x[0]), float(x[1]), float(abs(shape))
+        if done:
+            break
+    else:
+        raise ParameterError(f"code {code}: the driven operating point did not converge")
+    _, coupling, c_eff, node_swing = varactor_branch(params, vtune, vd * ratio, 2 * math.pi * f)
+    result = dict(first)
+    result.update({
+        "f2_ghz": 2e-9 * f,
+        "amplitude_v": 2 * vd,
+        "gate_ratio": ratio,
+        "gate_lead_deg": math.degrees(np.angle(shape)),
+        "varactor_f": c_eff,
+        "node_swing_v": node_swing,
+        "f0_hz": f,
+        "coupling_f": coupling,
+        "quasi_static_f2_ghz": first["f2_ghz"],
+        "quasi_static_amplitude_v": first["amplitude_v"],
+    })
+    return result

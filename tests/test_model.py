@@ -232,3 +232,60 @@ def test_varactor_rows_take_a_point_at_the_printed_end():
     assert capacitance == pytest.approx([0.25e-12, 0.3e-12, 0.35e-12])
     with pytest.raises(ParameterError):
         vco.varactor_curve(params, 1.25)
+
+
+# ==============================================================================
+# Driven correction
+# ==============================================================================
+def synthetic_params():
+    """A coupled tank, a constant core and a linear varactor, all by hand."""
+    freq = np.linspace(10e9, 20e9, 11)
+    z_band = []
+    for f in freq:
+        w = 2 * math.pi * f
+        own = 2e-3 + 1j * (w * 0.6e-12 - 1 / (w * 0.25e-9))
+        mutual = 1j / (w * 1.0e-9)
+        z_band.append(np.linalg.inv(np.array([[own, mutual], [mutual, own]])))
+    core = np.array([[0.5e-3 + 1j * 1e-3, -4e-3 + 1j * 0.2e-3], [0.1e-3j, 0.1e-3 + 2e-3j]])
+    rows = []
+    w_ref = 2 * math.pi * 13.75e9
+    for vtune in (0.1, 1.2198):
+        for u in np.linspace(-1.5, 1.5, 13):
+            rows.append([vtune, u, 1e-3, w_ref * (0.8e-12 + 0.3e-12 + 0.05e-12 * u), -w_ref * 0.8e-12])
+    return {"band_hz": freq, "z_band": np.array(z_band), "vbv": 0.6, "fref": 13.75e9,
+            "varactor": np.array(rows),
+            "admittance": {(3, True): {"freq": freq, "y": np.array([core] * len(freq))}}}
+
+
+def test_drive_that_the_model_predicts_leaves_no_change():
+    params = synthetic_params()
+    f, vd, ratio, lead = 13.2e9, 0.1, 1.2, -5.0
+    volts = np.array([2 * vd, 2 * vd * ratio * np.exp(1j * math.radians(lead))])
+    admittance = (np.linalg.inv(vco.interpolate_matrix(params["band_hz"], params["z_band"], f))
+                  + vco.small_signal_core(params, 3, 0.6, f, vd * ratio))
+    currents = admittance @ volts
+    drive = {"f": f, "vd": vd, "ratio": ratio, "lead": lead, "i_drain": currents[0], "i_gate": currents[1]}
+    assert np.abs(vco.drive_correction(params, 3, 0.6, drive)) == pytest.approx([0, 0], abs=1e-12)
+    # one more milliampere into the drains reads as 1 mA over 2 vd on the drain port alone
+    drive["i_drain"] += 1e-3
+    change = vco.drive_correction(params, 3, 0.6, drive)
+    assert change[0] == pytest.approx(1e-3 / (2 * vd))
+    assert abs(change[1]) == pytest.approx(0, abs=1e-12)
+
+
+def test_driven_solve_needs_two_runs_and_a_limited_swing():
+    params = synthetic_params()
+    first = {"f0_hz": 13.2e9, "amplitude_v": 0.2, "gate_ratio": 1.2}
+    drive = {"f": 13.2e9, "vd": 0.1, "ratio": 1.2, "lead": 0.0, "i_drain": 0j, "i_gate": 0j}
+    with pytest.raises(ParameterError, match="two drive runs"):
+        vco.solve_driven(params, 3, 0.6, [drive], first)
+
+
+def test_garbled_drive_rows_fail():
+    good = "drive 3 1.3e10 0.42 1.3 -5 1e-4 -2e-4 3e-5 4e-5\nsteps = 2465\n"
+    assert blocks.parse_drive(good)["i_drain"] == pytest.approx(1e-4 - 2e-4j)
+    for output in ("drive 3 1.3e10 0.42 1.3 -5 1e-4 -2e-4 3e-5\nsteps = 2465\n",
+                   "drive 3 1.3e10 0.42 1.3 -5 1e-4 -2e-4 3e-5 x\nsteps = 2465\n",
+                   "drive 3 1.3e10 0.42 1.3 -5 1e-4 -2e-4 3e-5 4e-5\n", ""):
+        with pytest.raises(ParameterError):
+            blocks.parse_drive(output)
