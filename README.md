@@ -61,7 +61,7 @@ estimated wire loads.
 | decide | 8 decisions through the SR latch at both ends of the VPK range | 8 | tt, slow_cold, fast_hot | schematic | met |
 | startup | 90% amplitude within 5 ns of EN | 2.82 ns | slow_cold | extracted | met |
 | bias_stability | envelope ripple at most 5% | 0.71% (slow_cold) | tt, slow_cold, fast_hot | extracted | met |
-| model_frequency | model 2f0 within 1% of the transistors at the eight codes, VTUNE 0.6 V | 1.076% (code 5) | tt | model against extracted | not met, pending (design notes 7.11) |
+| model_frequency | model 2f0 within 1% of the transistors at the eight codes, VTUNE 0.6 V | 0.584% (code 0) | tt | model against extracted | met |
 | model_offset | model E within 30 mV of the transistors' at the eight codes | 15.3 mV (code 7) | tt | model against extracted | met |
 | model_overlap | model overlap of adjacent codes at least 1 MHz | 1135 MHz | tt | model | met |
 | phase_noise | -92 dBc/Hz at 1 MHz (stretch), Leeson estimate | -78.3 dBc/Hz (estimate) | tt | extracted | missed, gates nothing |
