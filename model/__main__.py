@@ -125,7 +125,7 @@ def drive(params, code, vtune, quasi_static):
     result, lead, steps = quasi_static, 0.0, 0
     for number, parts in enumerate(DRIVE_ROUNDS):
         swing = result["amplitude_v"] / 2
-        runs = [blocks.run_drive(folder, header, netlist, code, result["f0_hz"], part * swing,
+        runs = [blocks.run_drive(folder, header, netlist, code, vtune, result["f0_hz"], part * swing,
                                  result["gate_ratio"], lead, name=f"model_drive{code}_{number}{k}")
                 for k, part in enumerate(parts)]
         steps += sum(run["steps"] for run in runs)

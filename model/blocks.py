@@ -387,11 +387,11 @@ def parse_drive(output):
             "i_drain": complex(dr, di), "i_gate": complex(gr, gi), "steps": int(float(steps[0][2]))}
 
 
-def run_drive(folder, header, netlist, code, f, vd, ratio, lead=0.0, name=None):
-    """One run of the drive bench: the core in its mode at f, drain swing vd,
-    gate-to-drain ratio and gate lead in degrees."""
+def run_drive(folder, header, netlist, code, vtune, f, vd, ratio, lead=0.0, name=None):
+    """One run of the drive bench: the core in its mode at VTUNE, f, drain
+    swing vd, gate-to-drain ratio and gate lead in degrees."""
     text = compose(DRIVE_DECK, header, netlist, csparams={
-        "code": str(code), "fd": f"{f:.9g}", "vd": f"{vd:.6f}", "ratio": f"{ratio:.6f}",
+        "code": str(code), "vtune": f"{vtune:.6f}", "fd": f"{f:.9g}", "vd": f"{vd:.6f}", "ratio": f"{ratio:.6f}",
         "lead": f"{lead:.4f}"})
     drive = parse_drive(run_deck(text, folder, name or f"model_drive{code}"))
     if drive["code"] != code:

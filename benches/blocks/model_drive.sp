@@ -14,6 +14,7 @@ model_drive  core driven in its oscillating mode, common modes left free
 .option num_threads=1 method=gear
 .csparam supply = {vdd}
 .csparam code   = 0
+.csparam vtune  = 0.6
 .csparam fd     = 13.75g
 .csparam vd     = 0.42
 .csparam ratio  = 1.4
@@ -66,7 +67,8 @@ alterparam vg_amp = $&vg_set
 alterparam fd_drive = $&fd
 alterparam lead_rad = $&lead_set
 reset
-* the band code after the reset, which would undo it
+* VTUNE and the band code after the reset, which would undo them
+alter vt dc = $&vtune
 let bit0 = code - 2 * floor(code / 2)
 let bit1 = floor(code / 2) - 2 * floor(code / 4)
 let bit2 = floor(code / 4)
