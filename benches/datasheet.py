@@ -893,7 +893,10 @@ class Sheet:
             heading("6. Model", "="),
             "The Python model (make model CODE=3 VTUNE=0.4) takes tank and varactor parameters from "
             "block benches at the same corner and predicts frequency, amplitude, fundamental leakage "
-            "and detector error. Its records cover every code over a fine VTUNE grid at each corner.",
+            "and detector error. Its records cover every code over a fine VTUNE grid at each corner, "
+            "from its quasi-static solution. Its bench against the transistors (the model_frequency "
+            "and model_offset rows) also drives the core in the mode that it solved and solves again "
+            "with the core's large-signal change (design notes 7.11).",
             f"The model gives the following tuning at tt, marked model, from its record ({tt['comment']}).",
             rst_table(["Code", "2f0 (GHz)", "Kvco (MHz/V)", "Drain amplitude (V)"], rows),
             "The model's band at each corner is given in the following table, marked model.",

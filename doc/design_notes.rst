@@ -1673,6 +1673,32 @@ rounds at the records' 51 VTUNE points and eight codes would take some 4.1
 million steps a corner; their tuning figures come from the quasi-static
 solution of sections 7.5 and 7.8.
 
+7.12 Drive runs held at 0.6 V
+-----------------------------
+The first ``make model-ends`` with the drive rounds gave 7.35% at VTUNE 0.1 V
+and 3.12% at 1.1 V, with the model's 2f0 at both ends within 0.3% of its
+figure at 0.6 V (tt, 2026-12-22). The drive deck held VTUNE at 0.6 V, while
+the model took the varactor at the bench's VTUNE off the drive's currents,
+so the whole varactor change from 0.6 V came back as the core's
+large-signal change. The deck now takes VTUNE from the model and sets it
+after its reset. At 0.6 V nothing changed. The model bench at both ends
+then gives (``make model-ends`` equivalent, ``signoff sim
+signoff/siapush.toml model --corner tt --at vtune=...``, core extracted,
+2026-12-22):
+
+=========  ===============  ==================  =========================
+VTUNE (V)  2f0 error        E difference        Model amplitude against
+                                                the transistors'
+=========  ===============  ==================  =========================
+0.1        0.432% (code 3)  13.2 mV (code 7)    -4.2 to +3.2%
+0.6        0.584% (code 0)  19.8 mV (code 7)    -6.8 to +8.8%
+1.1        0.275% (code 7)  18.1 mV (code 7)    -1.4 to +4.0%
+=========  ===============  ==================  =========================
+
+With the drive rounds the model meets 1% at both ends, where the
+quasi-static solution of 7.8 erred by up to 1.35%. The records and the block
+overlap stay quasi-static (7.11).
+
 8. Sequencer
 ============
 
@@ -2216,3 +2242,62 @@ after a transient solved their operating point from there, with the drains
 at 18 V when EN was low. Code 0's loss read 26 ohm and code 5's tail noise
 57 pA/rtHz. Each code now begins with a reset, and the small-signal runs
 follow another one, with the bits and EN set again.
+
+10.11 Results of the quiet tail
+-------------------------------
+The clean-clone CI runs of 2026-12-22 (commits ab78f1e and 715d560, the
+same circuit) give the following figures of the locked corners with the core
+extracted.
+
+==========  ================  ===========  =========  ==========  ===========
+Corner      2f0 band (GHz)    Overlap      Pout min   Oxide peak  Power max
+                              (MHz)        (dBm)      (V)         (mW)
+==========  ================  ===========  =========  ==========  ===========
+tt          23.945 to 29.782  1057         -4.44      1.334       19.83
+slow_cold   23.625 to 29.653  847          -2.19      1.429       -
+fast_hot    24.393 to 29.907  1244         -6.28      1.196       -
+==========  ================  ===========  =========  ==========  ===========
+
+The pnoise bench at tt gives -95.37 dBc/Hz at 2f0 and 1 MHz (code 3), with a
+figure of merit of -171.1 dBc/Hz, against the project's -95 dBc/Hz and the
+stretch row's -92 dBc/Hz. The tail part's sources at code 3 are the pair
+(-96.7 dBc/Hz), the mirror, segments and cascode (-107.4), the filter
+resistor (-104.9), the cascode bias feed (-123.3) and the reference and IREF
+behind the filter (-127.5). An IREF noise density of 102 pA/rtHz at 1 MHz
+would cost 1 dB. The pushing at f0 is -82.3 MHz/mA at code 3 and -53.9
+MHz/mA at code 7 (10.8). The recorded corners give -95.27 dBc/Hz at
+slow_cold and -98.49 dBc/Hz at fast_hot (``make pnoise-corners``, 2026-12-21,
+the same circuit).
+
+The tail bench gives a leakage shift of 1.35% at fast_hot (0.20% at tt), a
+drop of 13.45 mV across the segment switches at fast_hot (12.01 mV at
+slow_cold), and a settling to 1% of the final tail current in 71 us from
+power-up and 30 us from an IREF step at tt (122 and 45 us at slow_cold, 40
+and 17 us at fast_hot).
+
+The selftest latched 8 correct bits at tt with the smallest margin 142.0 mV
+(code 7) against a decision budget of 111.5 mV, 30.5 mV over it, and the
+start-up from EN takes 2.39 ns at slow_cold.
+
+The crossings ran with the committed circuit (``signoff sim
+benches/crossings.toml`` of the five crossing benches at the six crossing
+corners, ``-j 4``, core extracted, 2026-12-22, tabled in
+``doc/crossings.rst``). Every binding row of the specification is met there: the band
+reaches 23.09 to 24.89 GHz at its low end and 29.27 to 30.23 GHz at its high
+end, the overlap is at least 858 MHz, the output at least -8.37 dBm
+(slow_hot), start-up at most 3.76 ns (slow_hot) and every decision is
+correct. The stretch output of -7 dBm is missed at slow_hot (-8.37 dBm),
+ff_cold_wcs (-7.77 dBm) and fast_cold_high (-7.31 dBm).
+
+The thin-oxide peak is 1.512 V at fast_cold_high (pair gate to CS, code 5,
+VTUNE 1.22 V, drain peak 1.228 V), above the kit's 1.5 V rating, where the
+first drawn core gave 1.387 V; at ff_cold_wcs it fell from 1.486 to 1.433 V.
+The first tail was set by NC through RT, whose temperature term lowered the
+tail when cold (6.3); the quiet tail copies IREF through the mirror and keeps
+its current when cold, where the tank's Q is highest. A scratch tune point
+held at code 5 and VTUNE 1.22 V from the operating point (the crossing
+deck, 10 ns, 2026-12-22) repeats it with 1.524 V, and the same point at
+slow_hot code 7, VTUNE 0.98 V gives -8.43 dBm. The two points pull the same
+way, since the amplitude at codes 4 to 7 with VTUNE high sets both, so the
+fix is a tail that falls when cold rather than a smaller one. The item stands
+in the pending list.

@@ -354,10 +354,11 @@ following table. DR-24 and DR-26 concern the drawn comparator and buffer.
 
 The status of each finding in the present build is given in the following
 table. Whole-circuit figures are taken with the core extracted. Locked-corner
-figures come from the release run of 2026-12-21 on commit 58a979b, which the
-README results table also quotes and whose figures equal those of the
-clean-clone CI run of the same commit. Crossing figures come from the
-recorded runs of section 3. Rows that are not met stand in signoff/pending.
+figures come from the clean-clone CI runs of 2026-12-22 (commits ab78f1e and
+715d560, the same circuit), which the README results table also quotes, and
+the model's from the second of them. Crossing figures come from the crossing
+runs of 2026-12-22 (design notes 10.11). Rows that are not met stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -372,15 +373,16 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
        with thresholds on both sides of the amplitudes at alternate codes.
      - covered, met
    * - DR-2
-     - Startup bench at slow_cold: t90 = 2.82 ns, supply current at 90% of
-       its step 4.48 ns after the EN edge, envelope ripple 0.71%.
+     - Startup bench at slow_cold: t90 = 2.39 ns, envelope ripple at most
+       0.149% (fast_hot).
      - covered, met
    * - DR-3
      - Tank bench prints both roots at both VTUNE ends. Tune bench: gate
        swing 168 to 178 degrees from the drain swing at every point, so every
-       point oscillates on the lower root. The model solves the lower root
-       with large-signal capacitances and agrees with the transistors within
-       0.856% at the eight codes (model bench, tt, VTUNE 0.6 V).
+       point oscillates on the lower root. The model solves the lower root,
+       corrected by drive runs of the core in its mode, and agrees with the
+       transistors within 0.584% at the eight codes (model bench, tt, VTUNE
+       0.6 V), and within 0.432% and 0.275% at VTUNE 0.1 and 1.1 V.
      - covered, met
    * - DR-4
      - The selftest starts with TEST high and RST_N low, reads AMPN
@@ -396,14 +398,15 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
      - Leads lower 2f0 by 2.8 to 3.6% at slow_cold (section 3).
      - covered
    * - DR-7
-     - Tune bench: every thin-oxide peak at most 1.39 V at the locked
-       corners and 1.486 V at the crossings. The case of ff, 1.32 V, -40 C
-       with wcs passives (ff_cold_wcs) gave 1.53 V before the shorter
-       cascode bias resistor of design notes 6.6.
-     - covered, met
+     - Tune bench: every thin-oxide peak at most 1.429 V at the locked
+       corners (slow_cold). At the crossings the quiet tail gives 1.512 V at
+       fast_cold_high (code 5, VTUNE 1.22 V), above the 1.5 V rating, and
+       1.433 V at ff_cold_wcs (design notes 10.11).
+     - covered, not met at fast_cold_high (pending)
    * - DR-8
      - Tune, startup, buffer, decide and comparator benches run at the five
-       crossings (make crossings, doc/crossings.rst). Every row is met there.
+       crossings and ff_cold_wcs (doc/crossings.rst). Every binding row is
+       met there; the oxide peak of DR-7 is not.
      - covered, met
    * - DR-9
      - Tune bench at tt with selft = 1 on the extracted core: -5.30 dBm
@@ -423,12 +426,12 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
      - Thresholds are set for each code (DR-17).
      - covered, met
    * - DR-16
-     - Selftest 340,530 steps, the longest run. CI total 1,772,281
-       weighted steps.
+     - Selftest 340,537 steps, the longest run. CI total
+       1,747,987 weighted steps.
      - covered, met
    * - DR-17
      - VTH forced for each code with its E on the edge that starts the code.
-       Smallest margin at the comparator 158.8 mV at tt.
+       Smallest margin at the comparator 142.0 mV at tt (code 7).
      - covered, met
    * - DR-18
      - E moves from tt by +24.6 to +40.0 mV at ss_27 and by -30.9 to
@@ -442,26 +445,25 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
        prints E at both VTUNE ends at every corner.
      - covered, met
    * - DR-20
-     - Budget 111.6 mV (50 ohm error 19.8, residual of E 14.2, process spread
-       45.2, comparator 28.6, drift 3.8). Smallest margin 158.8 mV, 47.2 mV
-       over the budget. The model's E agrees with the transistors' within
-       15.3 mV at the eight codes (model_offset row, tt). With the model's E
-       forced by the selftest, 146.9 mV against 109.6 mV (design notes
-       4.14).
+     - Budget 111.5 mV. With the model's published E forced by the
+       selftest the smallest margin is 142.0 mV, 30.5 mV over the budget
+       (decision_margin row, tt). The model's E agrees with the transistors'
+       within 19.8 mV at the eight codes (model_offset row, tt).
      - covered, met
    * - DR-21
      - CI prints each run's steps, the weighted sum, the longest run and the
        2-core time. The extracted core runs at about 180 steps a second.
      - covered, met
    * - R-1
-     - Weighted steps 1,772,281 (limit 1.8 million), longest run
-       340,530 (limit 550,000), 2-core time 78.3 minutes (limit 100).
+     - Weighted steps 1,747,987 (limit 1.8 million), longest run
+       340,537 (limit 550,000), 2-core time 77.3 minutes (limit
+       100).
      - covered, met
    * - R-2
      - As DR-5 and DR-17 to DR-20.
      - covered, met
    * - R-3
-     - Pout at least -5.95 dBm at the locked corners and -8.30 dBm at the
+     - Pout at least -6.28 dBm at the locked corners and -8.37 dBm at the
        crossings (slow_hot), against the project's -8.5 dBm.
      - covered, met
    * - R-4
@@ -485,6 +487,27 @@ recorded runs of section 3. Rows that are not met stand in signoff/pending.
    * - SR-3
      - As R-4.
      - covered
+   * - DR-22
+     - pnoise bench at tt: -95.37 dBc/Hz at code 3 (phase_noise_goal row,
+       -95 dBc/Hz), each source's share beside the budget (pair -96.7,
+       mirror and segments -107.4, filter resistor -104.9, cascode bias feed
+       -123.3, reference and IREF -127.5 dBc/Hz) and the pushing at all
+       eight codes, -53.9 to -82.3 MHz/mA. The pushing target of 35 MHz/mA
+       is not met after three recorded attempts (design notes 10.8).
+     - covered, goal met, pushing open (pending)
+   * - DR-23
+     - Every mirror and segment gate is on the filtered node and the
+       segments are switched in their drains (segment_switch row, at most
+       13.45 mV). make code-step: a code step moves f0 by at most 0.23 MHz
+       once settled (design notes 9.7). Selftest at tt: 8 of 8 bits.
+     - covered, met
+   * - DR-25
+     - CI prints each run's steps and peak memory: 1,747,987 weighted
+       steps, longest 340,537, 2-core time 77.3 minutes, largest
+       run 598 MB. The phase noise at slow_cold (-95.27 dBc/Hz) and
+       fast_hot (-98.49 dBc/Hz) is recorded outside CI (make
+       pnoise-corners).
+     - covered, met
 
 3. Recorded runs
 ================
