@@ -134,7 +134,7 @@ C {lab_pin.sym} 1980 1900 0 0 {name=l244 lab=ND}
 C {lab_pin.sym} 2020 1930 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 2020 1900 0 1 {name=l246 lab=VSS}
 T {wide diode in moderate inversion under RT} 2070 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2400 1900 0 0 {name=RT w=1u l=330u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2400 1900 0 0 {name=RT w=1u l=300u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1870 0 0 {name=l271 lab=VCG}
 C {lab_pin.sym} 2400 1930 0 0 {name=l272 lab=ND}
 T {rsil, 0.31 %/K like the coil metal: the cascode gate
