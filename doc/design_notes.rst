@@ -2299,5 +2299,54 @@ held at code 5 and VTUNE 1.22 V from the operating point (the crossing
 deck, 10 ns, 2026-12-22) repeats it with 1.524 V, and the same point at
 slow_hot code 7, VTUNE 0.98 V gives -8.43 dBm. The two points pull the same
 way, since the amplitude at codes 4 to 7 with VTUNE high sets both, so the
-fix is a tail that falls when cold rather than a smaller one. The item stands
-in the pending list.
+fix is a tail that falls when cold rather than a smaller one (10.12).
+
+10.12 Oxide peak when cold
+--------------------------
+The mirror runs in triode (10.2), so its current follows the cascode gate,
+and RT (rsil, 0.31 %/K) lowers that gate when cold. A shorter RT therefore
+takes more off the tail when cold than when hot. Scratch tune points held at
+one code and VTUNE from the operating point (the crossing decks, 10 ns,
+core extracted, 2026-12-22) gave:
+
+=========  ===========================  ============================
+RT (um)    fast_cold_high, code 5,      slow_hot, code 7,
+           VTUNE 1.22 V: oxide peak     VTUNE 0.98 V: Pout (dBm)
+           (V)
+=========  ===========================  ============================
+330        1.524                        -8.43
+315        1.509                        -8.46
+300        1.491                        -8.51
+250        1.389                        -8.80
+200        1.216                        -9.68
+=========  ===========================  ============================
+
+The held points read the oxide peak 12 mV above the tune bench and the
+output 0.06 dB below it (1.524 V and -8.43 dBm against 1.512 V and -8.37 dBm
+at 330 um). RT is 300 um. The crossing benches with it (``signoff sim
+benches/crossings.toml``, ``-j 3``, core extracted, 2026-12-22, tabled in
+``doc/crossings.rst``) give an oxide peak of 1.480 V at fast_cold_high and
+1.417 V at ff_cold_wcs, and -8.46 dBm at slow_hot against the project's
+-8.5 dBm. Every binding row is met there. The stretch output of -7 dBm is
+still missed at slow_hot (-8.46 dBm), ff_cold_wcs (-7.33 dBm) and
+fast_cold_high (-7.01 dBm).
+
+The clean-clone CI run with RT at 300 um (commit 69bbe17, 2026-12-22, SIGNOFF
+PASS with 31 of 31 spec items and 4 of 4 planted faults) gives at the locked
+corners:
+
+==========  ================  ===========  =========  ==========  ===========
+Corner      2f0 band (GHz)    Overlap      Pout min   Oxide peak  Power max
+                              (MHz)        (dBm)      (V)         (mW)
+==========  ================  ===========  =========  ==========  ===========
+tt          23.951 to 29.797  1067         -4.22      1.320       19.67
+slow_cold   23.630 to 29.668  859          -2.09      1.418       -
+fast_hot    24.404 to 29.928  1247         -6.04      1.177       -
+==========  ================  ===========  =========  ==========  ===========
+
+The pnoise bench gives -95.46 dBc/Hz at tt (code 3, figure of merit
+-171.2 dBc/Hz, pushing -53.8 to -82.5 MHz/mA), and the recorded corners
+-95.30 dBc/Hz at slow_cold and -98.65 dBc/Hz at fast_hot (``make
+pnoise-corners``, 2026-12-22). The selftest's smallest margin is 155.4 mV
+against a decision budget of 115.0 mV, the model meets its rows with 0.599%
+and 18.75 mV, and the segment switches drop at most 12.26 mV.

@@ -354,11 +354,10 @@ following table. DR-24 and DR-26 concern the drawn comparator and buffer.
 
 The status of each finding in the present build is given in the following
 table. Whole-circuit figures are taken with the core extracted. Locked-corner
-figures come from the clean-clone CI runs of 2026-12-22 (commits ab78f1e and
-715d560, the same circuit), which the README results table also quotes, and
-the model's from the second of them. Crossing figures come from the crossing
-runs of 2026-12-22 (design notes 10.11). Rows that are not met stand in
-signoff/pending.
+figures come from the clean-clone CI run of 2026-12-22 on commit 69bbe17,
+which the README results table also quotes. Crossing figures come from the
+crossing runs of 2026-12-22 with the same circuit (design notes 10.12).
+Rows that are not met stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -374,15 +373,16 @@ signoff/pending.
      - covered, met
    * - DR-2
      - Startup bench at slow_cold: t90 = 2.39 ns, envelope ripple at most
-       0.149% (fast_hot).
+       0.159% (fast_hot).
      - covered, met
    * - DR-3
      - Tank bench prints both roots at both VTUNE ends. Tune bench: gate
        swing 168 to 178 degrees from the drain swing at every point, so every
        point oscillates on the lower root. The model solves the lower root,
        corrected by drive runs of the core in its mode, and agrees with the
-       transistors within 0.584% at the eight codes (model bench, tt, VTUNE
-       0.6 V), and within 0.432% and 0.275% at VTUNE 0.1 and 1.1 V.
+       transistors within 0.599% at the eight codes (model bench, tt, VTUNE
+       0.6 V). With RT at 330 um it gave 0.584% there and 0.432% and 0.275%
+       at VTUNE 0.1 and 1.1 V (design notes 7.12).
      - covered, met
    * - DR-4
      - The selftest starts with TEST high and RST_N low, reads AMPN
@@ -398,15 +398,15 @@ signoff/pending.
      - Leads lower 2f0 by 2.8 to 3.6% at slow_cold (section 3).
      - covered
    * - DR-7
-     - Tune bench: every thin-oxide peak at most 1.429 V at the locked
-       corners (slow_cold). At the crossings the quiet tail gives 1.512 V at
-       fast_cold_high (code 5, VTUNE 1.22 V), above the 1.5 V rating, and
-       1.433 V at ff_cold_wcs (design notes 10.11).
-     - covered, not met at fast_cold_high (pending)
+     - Tune bench: every thin-oxide peak at most 1.418 V at the locked
+       corners (slow_cold) and 1.480 V at the crossings (fast_cold_high),
+       after RT was shortened to 300 um; with 330 um the quiet tail gave
+       1.512 V there (design notes 10.11, 10.12).
+     - covered, met
    * - DR-8
      - Tune, startup, buffer, decide and comparator benches run at the five
        crossings and ff_cold_wcs (doc/crossings.rst). Every binding row is
-       met there; the oxide peak of DR-7 is not.
+       met there.
      - covered, met
    * - DR-9
      - Tune bench at tt with selft = 1 on the extracted core: -5.30 dBm
@@ -426,12 +426,12 @@ signoff/pending.
      - Thresholds are set for each code (DR-17).
      - covered, met
    * - DR-16
-     - Selftest 340,537 steps, the longest run. CI total
-       1,747,987 weighted steps.
+     - Selftest 340,532 steps, the longest run. CI total
+       1,742,310 weighted steps.
      - covered, met
    * - DR-17
      - VTH forced for each code with its E on the edge that starts the code.
-       Smallest margin at the comparator 142.0 mV at tt (code 7).
+       Smallest margin at the comparator 155.4 mV at tt.
      - covered, met
    * - DR-18
      - E moves from tt by +24.6 to +40.0 mV at ss_27 and by -30.9 to
@@ -445,25 +445,25 @@ signoff/pending.
        prints E at both VTUNE ends at every corner.
      - covered, met
    * - DR-20
-     - Budget 111.5 mV. With the model's published E forced by the
-       selftest the smallest margin is 142.0 mV, 30.5 mV over the budget
+     - Budget 115.0 mV. With the model's published E forced by the
+       selftest the smallest margin is 155.4 mV, 40.4 mV over the budget
        (decision_margin row, tt). The model's E agrees with the transistors'
-       within 19.8 mV at the eight codes (model_offset row, tt).
+       within 18.8 mV at the eight codes (model_offset row, tt).
      - covered, met
    * - DR-21
      - CI prints each run's steps, the weighted sum, the longest run and the
        2-core time. The extracted core runs at about 180 steps a second.
      - covered, met
    * - R-1
-     - Weighted steps 1,747,987 (limit 1.8 million), longest run
-       340,537 (limit 550,000), 2-core time 77.3 minutes (limit
+     - Weighted steps 1,742,310 (limit 1.8 million), longest run
+       340,532 (limit 550,000), 2-core time 76.9 minutes (limit
        100).
      - covered, met
    * - R-2
      - As DR-5 and DR-17 to DR-20.
      - covered, met
    * - R-3
-     - Pout at least -6.28 dBm at the locked corners and -8.37 dBm at the
+     - Pout at least -6.04 dBm at the locked corners and -8.46 dBm at the
        crossings (slow_hot), against the project's -8.5 dBm.
      - covered, met
    * - R-4
@@ -488,24 +488,24 @@ signoff/pending.
      - As R-4.
      - covered
    * - DR-22
-     - pnoise bench at tt: -95.37 dBc/Hz at code 3 (phase_noise_goal row,
+     - pnoise bench at tt: -95.46 dBc/Hz at code 3 (phase_noise_goal row,
        -95 dBc/Hz), each source's share beside the budget (pair -96.7,
-       mirror and segments -107.4, filter resistor -104.9, cascode bias feed
-       -123.3, reference and IREF -127.5 dBc/Hz) and the pushing at all
-       eight codes, -53.9 to -82.3 MHz/mA. The pushing target of 35 MHz/mA
+       mirror and segments -107.6, filter resistor -105.2, cascode bias feed
+       -120.9, reference and IREF -127.2 dBc/Hz) and the pushing at all
+       eight codes, -53.8 to -82.5 MHz/mA. The pushing target of 35 MHz/mA
        is not met after three recorded attempts (design notes 10.8).
      - covered, goal met, pushing open (pending)
    * - DR-23
      - Every mirror and segment gate is on the filtered node and the
        segments are switched in their drains (segment_switch row, at most
-       13.45 mV). make code-step: a code step moves f0 by at most 0.23 MHz
+       12.26 mV). make code-step: a code step moves f0 by at most 0.23 MHz
        once settled (design notes 9.7). Selftest at tt: 8 of 8 bits.
      - covered, met
    * - DR-25
-     - CI prints each run's steps and peak memory: 1,747,987 weighted
-       steps, longest 340,537, 2-core time 77.3 minutes, largest
-       run 598 MB. The phase noise at slow_cold (-95.27 dBc/Hz) and
-       fast_hot (-98.49 dBc/Hz) is recorded outside CI (make
+     - CI prints each run's steps and peak memory: 1,742,310 weighted
+       steps, longest 340,532, 2-core time 76.9 minutes, largest
+       run 586 MB. The phase noise at slow_cold (-95.30 dBc/Hz) and
+       fast_hot (-98.65 dBc/Hz) is recorded outside CI (make
        pnoise-corners).
      - covered, met
 
