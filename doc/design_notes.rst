@@ -1699,6 +1699,16 @@ With the drive rounds the model meets 1% at both ends, where the
 quasi-static solution of 7.8 erred by up to 1.35%. The records and the block
 overlap stay quasi-static (7.11).
 
+7.13 Drive runs at code 0
+-------------------------
+The first drive deck set the band code and then altered the drive's
+parameters with ``alterparam`` and ``reset``. The reset restored every
+source's netlisted value, so each run went at code 0 whatever code it was
+given. At the transistors' own operating point at code 4 the drains then
+drew -8.58j mA from the drive, about 114 fF, the capacitance of bank 2
+(2026-12-22). The deck now sets VTUNE and the band code after the reset, and
+the same point draws 0.39 - 0.12j mA.
+
 8. Sequencer
 ============
 

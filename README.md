@@ -118,8 +118,8 @@ the common modes left to the circuit, and solves again with the core's
 large-signal change (design notes 7.11); its records and its overlap row stay
 quasi-static.
 
-The phase-noise figure is a Leeson estimate from .noise parameters and each
-code's own pushing (loaded Q 14.8, noise factor 4.35, 1.34 dBm in the tank at
+The phase-noise figure (pnoise bench, same run) is a Leeson estimate from
+.noise parameters and each code's own pushing (loaded Q 14.8, noise factor 4.35, 1.34 dBm in the tank at
 code 3, figure of merit -171.2 dBc/Hz). The reference and IREF now lie at
 -127.2 dBc/Hz behind the RC filter (corner below 30 kHz), the filter resistor
 at -105.2 dBc/Hz, and the pair's own noise at -96.7 dBc/Hz sets the tail part
