@@ -15,10 +15,13 @@ import argparse
 import pathlib
 import re
 import sys
+import textwrap
 
 FIGURE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 LOGS   = ("run.log", "post.log")
 SKIP   = {"steps"}
+NOTES  = {"tune": "Each point is taken 1 to 4 ns after VTUNE steps to it, before the varactor bias has "
+                  "settled, so its figures are not settled values."}
 
 
 class ReportError(ValueError):
@@ -84,7 +87,10 @@ def table(bench, runs, order):
         rows.append(["(no figure)"] + ["failed"] * len(corners))
     widths = [max(len(line[i]) for line in [header] + rows) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    lines = [bench, "-" * len(bench), "", rule,
+    lines = [bench, "-" * len(bench), ""]
+    if bench in NOTES:
+        lines += [textwrap.fill(NOTES[bench], 100, break_on_hyphens=False), ""]
+    lines += [rule,
              "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
     lines += [rule, ""]

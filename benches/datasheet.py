@@ -35,6 +35,9 @@ TEST_VTUNE_V    = 0.6
 DATE            = re.compile(r"\b(\d{4}-\d{2}-\d{2})\b")
 FIGURE          = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 CSPARAM         = re.compile(r"^\s*\.csparam\s+(\w+)\s*=\s*(\S+)", re.I)
+ROW_CONDITIONS  = {"rejection": "codes 0, 3 and 7, VTUNE = 0.6 V"}
+UNSETTLED       = ("Each point is taken 1 to 4 ns after VTUNE steps to it, before the varactor bias has "
+                   "settled, so its figures are not settled values.")
 
 PINS = [
     ("VDD, VSS", "supply", "1.08 to 1.32 V", "single supply of every block"),
@@ -47,7 +50,8 @@ PINS = [
     ("CLK", "digital input", "50 MHz", "tester clock of the sequencer and the comparator"),
     ("RST_N", "digital input", "", "sequencer reset, active low"),
     ("VTH", "analog input", "0.2 to 1.1 V", "comparator threshold forced by the tester"),
-    ("AMPP, AMPN", "analog output", "DC", "detector peak and replica levels, read by the tester"),
+    ("AMPP, AMPN", "analog output", "DC", "detector peak and replica levels, read by the tester. VPK and "
+     "VREP behind 50 kohm each; G and A0 were fitted with 100 Mohm on each pin"),
     ("PASS[7:0], DONE", "digital output", "", "pass bit of each code, sequence complete"),
 ]
 
@@ -586,6 +590,8 @@ class Sheet:
             worst = table_row["Worst"]
             where = table_row["Where"]
             worst_text = f"{fmt(float(worst), 4)} ({where})" if worst else "not measured"
+            if worst and name in ROW_CONDITIONS:
+                worst_text += f", {ROW_CONDITIONS[name]}"
             rows.append([name, table_row["Limit"], spec.get("unit", "")] + cells +
                         [worst_text, view or "none", bench, self.status(name)])
         return header, rows
@@ -666,8 +672,8 @@ class Sheet:
                 for row in table]
         return [heading("4.1 Figures at each code", "-"),
                 "The tune bench at tt gives the following figures at each code and VTUNE end, marked "
-                f"{view}, from the {self.run_name}. The current is the whole macro's supply current in "
-                "normal mode.",
+                f"{view}, from the {self.run_name}. {UNSETTLED} The current is the whole macro's supply "
+                "current in normal mode.",
                 rst_table(["Code", "VTUNE (V)", "2f0 (GHz)", "Drain peak (V)", "Pout (dBm)",
                            "f0 rejection (dB)", "Current (mA)"], rows)]
 
@@ -687,7 +693,7 @@ class Sheet:
         return [heading("4.2 Device stress", "-"),
                 "The thin-oxide devices are rated at 1.5 V. The largest voltage across each device class "
                 "over the codes and VTUNE ends is given in the following table, from the tune bench, marked "
-                f"{mark(self.config, self.run, 'tune')}, in the {self.run_name}.",
+                f"{mark(self.config, self.run, 'tune')}, in the {self.run_name}. {UNSETTLED}",
                 rst_table(["Device", *[f"{corner} (V)" for corner in corners]], rows)]
 
     def phase_noise(self):

@@ -54,7 +54,7 @@ stay schematics with estimated wire loads.
 | power_test_mode | test-mode power at most 30 mW | 18.87 mW | tt | extracted | met |
 | selftest | 8 pass bits agree with amplitude against threshold | 8 | tt | extracted | met |
 | decision_margin | smallest margin at the comparator less the decision budget at least 0 | 40.4 mV | tt | extracted | met |
-| rejection | f0 rejection at least 25 dBc, worst of 20 samples | 41.82 dBc (sample 13) | tt | extracted | met |
+| rejection | f0 rejection at least 25 dBc, worst of 20 samples | 41.82 dBc (sample 13), codes 0, 3 and 7, VTUNE = 0.6 V | tt | extracted | met |
 | detector | reading error at most 30 mV, worst of 20 samples | 19.79 mV (sample 20) | tt | schematic | met |
 | comparator_offset | comparator input offset, 3 sigma of 20 samples, within 9 mV | -8.53 to +6.20 mV | tt | schematic | met |
 | decide | 8 decisions through the SR latch at both ends of the VPK range | 8 | tt, slow_cold, fast_hot | schematic | met |
@@ -80,7 +80,9 @@ the specification's ranges and at ff, 1.32 V, -40 C with wcs passives are
 tabled in `doc/crossings.rst`.
 
 The tune bench at tt gives the following figures at each code and VTUNE end
-(same run). Current is the whole macro's supply current in normal mode.
+(same run). Each point is taken 1 to 4 ns after VTUNE steps to it, before the
+varactor bias has settled, so its figures are not settled values. Current is
+the whole macro's supply current in normal mode.
 
 | Code | VTUNE (V) | 2f0 (GHz) | Drain peak (V) | Gate-to-drain ratio | Pout (dBm) | f0 rejection (dB) | Current (mA) |
 |---|---|---|---|---|---|---|---|
